@@ -1,0 +1,102 @@
+# ----------------------------------------------------------------------
+# test_kits.py  Kit files: grid, simulation keys and refusals
+# ----------------------------------------------------------------------
+import re
+
+import pytest
+
+from conftest import ROOT
+from nickel_sizer import kits
+from nickel_sizer.errors import SizerError
+
+
+def kit_copy(tmp_path, name, old, new, count=1):
+    text = (ROOT / "kits" / f"{name}.toml").read_text()
+    changed, found = re.subn(old, new, text, count=count, flags=re.M)
+    assert found == count, f"{old!r} not found in kits/{name}.toml"
+    (tmp_path / f"{name}.toml").write_text(changed)
+    return tmp_path
+
+
+@pytest.mark.parametrize("name", kits.KNOWN_KITS)
+def test_grid_follows_the_plan(name):
+    grid = kits.load_kit(name).grid
+    assert grid.vds[:3] == (0.002, 0.004, 0.006)
+    assert grid.vds[24:27] == (0.05, 0.06, 0.07) and grid.vds[-1] == 0.7
+    assert len(grid.vds) == 25 + 65 and min(grid.vds) > 0
+    assert grid.vsb == (0.0, 0.1, 0.2, 0.3)
+    assert grid.temp_c == (-40.0, -10.0, 27.0, 55.0, 85.0)
+    assert grid.vgs[-1] == 0.7 and grid.vgs[1] - grid.vgs[0] == pytest.approx(0.01)
+
+
+def test_sg13g2_tables_start_above_the_negative_gm():
+    kit = kits.load_kit("sg13g2")
+    assert kit.grid_of("nmos").vgs[0] == 0.02
+    assert kit.grid_of("sg13_lv_pmos").vgs[0] == 0.12
+    assert kits.load_kit("sky130").grid_of("pmos").vgs[0] == 0.0
+
+
+def test_vector_sums_are_read():
+    kit = kits.load_kit("sky130")
+    assert kit.spice.vectors["cgd"] == ("-cgd", "cgdo")
+    assert kit.spice.corners["ss"] == "ss"
+    assert kits.load_kit("sg13g2").spice.corners["ss"] == "mos_ss"
+
+
+@pytest.mark.parametrize("key,old", [
+    ("spice.library", r"^library .*\n"),
+    ("spice.corners.fs", r"^fs = .*\n"),
+    ("spice.vectors.gds", r"^gds  = .*\n"),
+    ("grid.finger_w_um", r"^finger_w_um .*\n"),
+    ("grid.l_um", r"^l_um .*\n"),
+])
+def test_missing_key_is_named(tmp_path, key, old):
+    folder = kit_copy(tmp_path, "sky130", old, "")
+    with pytest.raises(SizerError, match=rf"sky130\.toml: missing key {re.escape(key)}"):
+        kits.load_kit("sky130", folder=folder)
+
+
+@pytest.mark.parametrize("old,new,message", [
+    (r"^vds_v .*$", "vds_v = [[0.0, 0.05, 0.002]]", r"grid\.vds_v must start above 0 V"),
+    (r"^vds_v .*$", "vds_v = [[0.002, 0.051, 0.002]]", r"does not step evenly"),
+    (r"^vsb_v .*$", "vsb_v = [0.0, 0.2, 0.1, 0.3]", r"grid\.vsb_v must rise"),
+    (r"^vsb_v .*$", "vsb_v = [0.0, 0.1, 0.2]", r"at least 4 points"),
+    (r"^temp_c .*$", 'temp_c = ["cold", 27.0]', r"grid\.temp_c must be a list of numbers"),
+    (r"^finger_w_um .*$", "finger_w_um = 0.3", r"below the 0\.42 um minimum finger"),
+    (r"^l_um .*$", "l_um = [0.15, 0.35]", r"starts below the 0\.35 um minimum length"),
+    (r"^gm   = .*$", 'gm   = ["g m"]', r"spice\.vectors\.gm must be a list of vector names"),
+    (r"^\[spice\.vectors\]$", "[spice.vectors]\nft = [\"ft\"]", r"spice\.vectors\.ft is not one of"),
+])
+def test_bad_value_is_refused_with_its_line(tmp_path, old, new, message):
+    folder = kit_copy(tmp_path, "sky130", old, new)
+    with pytest.raises(SizerError, match=rf"sky130\.toml: line \d+: .*{message}"):
+        kits.load_kit("sky130", folder=folder)
+
+
+def test_device_grid_with_other_keys_is_refused(tmp_path):
+    folder = kit_copy(tmp_path, "sg13g2", r"^\[grid\.pmos\]$", "[grid.pmos]\nvsb_v = [0.0, 0.1, 0.2, 0.3]")
+    with pytest.raises(SizerError, match=r"grid\.pmos may only hold vgs_v"):
+        kits.load_kit("sg13g2", folder=folder)
+
+
+def test_garbled_kit_file_names_file_and_line(tmp_path):
+    folder = kit_copy(tmp_path, "sg13g2", r"^probe .*$", "probe = [")
+    with pytest.raises(SizerError, match=r"sg13g2\.toml: line \d+"):
+        kits.load_kit("sg13g2", folder=folder)
+
+
+def test_missing_kit_file_is_named(tmp_path):
+    with pytest.raises(SizerError, match=r"sg13g2\.toml: cannot read"):
+        kits.load_kit("sg13g2", folder=tmp_path)
+
+
+def test_nokit_is_refused():
+    with pytest.raises(SizerError, match=r"unknown kit 'nokit'; the known kits are sky130, sg13g2"):
+        kits.load_kit("nokit")
+
+
+def test_unset_pdk_root_is_refused(monkeypatch):
+    kit = kits.load_kit("sky130")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SizerError, match="PDK_ROOT is not set"):
+        kit.spice.library_path()

@@ -28,6 +28,16 @@ def extract_command(args):
     extract.command(args)
 
 
+def sweep_command(args):
+    from . import sweep
+    sweep.command(args)
+
+
+def lookup_command(args):
+    from . import table
+    table.command(args)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="nickel-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -50,6 +60,25 @@ def main(argv=None):
     extract.add_argument("--schematic", required=True, help="sized netlist, for the port order")
     extract.add_argument("-o", "--output", required=True)
     extract.set_defaults(run=extract_command)
+
+    sweep = commands.add_parser("sweep", help="build the lookup tables of a kit with batch ngspice")
+    sweep.add_argument("--kit", required=True)
+    sweep.add_argument("--device", help="one device, by name or as nmos or pmos")
+    sweep.add_argument("--corner", help="one corner")
+    sweep.add_argument("--jobs", type=int, help="ngspice processes at once (default: the cores)")
+    sweep.add_argument("--out", default="build/tables", help="table folder")
+    sweep.set_defaults(run=sweep_command)
+
+    lookup = commands.add_parser("lookup", help="interpolate one operating point from the tables")
+    lookup.add_argument("--kit", required=True)
+    lookup.add_argument("--device", required=True, help="device name, or nmos or pmos")
+    for axis in ("vgs", "vds", "vsb"):
+        lookup.add_argument(f"--{axis}", type=float, required=True, help="volts, magnitudes on a PMOS")
+    lookup.add_argument("--l", type=float, required=True, help="channel length in um")
+    lookup.add_argument("--temp", type=float, required=True, help="temperature in C")
+    lookup.add_argument("--corner", required=True)
+    lookup.add_argument("--tables", default="build/tables", help="table folder")
+    lookup.set_defaults(run=lookup_command)
 
     args = parser.parse_args(argv)
     try:

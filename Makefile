@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# Makefile  Netlists, layout, extraction, tests and sign-off
+# Makefile  Tables, netlists, layout, extraction, tests and sign-off
 # ----------------------------------------------------------------------
 PYTHON   ?= python3
 ifndef PDK_ROOT
@@ -12,9 +12,26 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 SIZER    := $(PYTHON) -m nickel_sizer.cli
 
-.PHONY: all netlists layout extract test signoff clean
+.PHONY: all tables bench-tables probe-tables netlists layout extract test signoff clean
 
 all: netlists layout extract
+
+# ---- Lookup tables ----------------------------------------------------------
+TABLE_KITS    := sky130 sg13g2
+TABLE_SOURCES := $(addprefix nickel_sizer/,kits.py spice.py sweep.py rawfile.py)
+
+tables: $(foreach kit,$(TABLE_KITS),build/tables/$(kit)/swept)
+
+build/tables/%/swept: kits/%.toml $(TABLE_SOURCES)
+	rm -f $@
+	$(SIZER) sweep --kit $*
+	touch $@
+
+bench-tables:
+	$(PYTHON) -m nickel_sizer.bench_tables --kit sky130 --device nmos --corner tt
+
+probe-tables: tables
+	$(PYTHON) -m nickel_sizer.probe_tables
 
 # ---- Netlists -------------------------------------------------------------
 netlists: views/sky130/qmixer.spice
@@ -43,7 +60,7 @@ $(BUILD)/qmixer_pex.spice: $(BUILD)/qmixer_magic.spice views/sky130/qmixer.spice
 	$(SIZER) extract $< --kit sky130 --schematic views/sky130/qmixer.spice -o $@
 
 # ---- Tests and sign-off ---------------------------------------------------
-test:
+test: tables
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

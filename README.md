@@ -13,9 +13,9 @@ It is proven on the quadrature switched-transconductor mixer of a micropower
 GPS front end (An Ultra Low Voltage Micropower GPS Receiver RF Front-End for
 Wildlife Tracking, Chapter 5), built from one design file on both kits, and on
 its neighbour, a process and temperature sensor that sets the mixer's bias
-trim. Today the SKY130 mixer is hand-sized and taken through layout,
-extraction and sign-off. The table sweeper, the solver, the SG13G2 build and
-the sensor are listed in signoff/pending until they exist.
+trim. Today the lookup tables are swept on both kits, and the SKY130 mixer is
+hand-sized and taken through layout, extraction and sign-off. The solver, the
+SG13G2 build and the sensor are listed in signoff/pending until they exist.
 
 ## 1. Set-up
 
@@ -24,10 +24,14 @@ On a fresh machine with the PDKs under $PDK_ROOT, two commands are needed.
 | Command     | Result |
 | ----------- | ------ |
 | `make`      | the default design, the SKY130 mixer: its sized netlist, layout (build/sky130/qmixer/qmixer.gds) and merged extraction |
-| `make test` | the tests (pytest) |
+| `make test` | the lookup tables of both kits where they are missing or stale, then the tests (pytest) |
 
 The package installs with `pip install -e ".[test]"` (Python 3.11, NumPy,
-pytest), which gives the console script `nickel-sizer`. SciPy is not used yet.
+pytest), which gives the console script `nickel-sizer`. SciPy is not used.
+The tables take about 16 CPU minutes and 1 GB under build/tables, and
+`make tables` builds them alone. `make bench-tables` times the sweeper
+and `make probe-tables` measures the table error at the temperature cell
+centres (doc/tables.rst).
 
 ## 2. Sign-off
 
@@ -43,6 +47,8 @@ The command line has one verb per step.
 
 | Command | Writes |
 | ------- | ------ |
+| `nickel-sizer sweep --kit KIT` | build/tables/KIT/DEVICE/CORNER.npz for both devices and every corner |
+| `nickel-sizer lookup --kit KIT --device DEV --vgs V --vds V --vsb V --l L --temp T --corner C` | ID, gm, gds, gm/ID and the capacitances of one finger, on standard output |
 | `nickel-sizer netlist designs/qmixer.toml --kit sky130` | views/sky130/qmixer.spice |
 | `nickel-sizer layout designs/qmixer.toml --kit sky130 -o FILE` | the sizes file that layout/magic/qmixer.tcl reads |
 | `nickel-sizer extract MAGIC.spice --kit sky130 --schematic SCH -o OUT` | the finger-merged extraction that sign-off simulates |
@@ -52,7 +58,7 @@ The command line has one verb per step.
 | Path | Contents |
 | ---- | -------- |
 | nickel_sizer/ | the Python package |
-| kits/ | kit facts: models, device names, rules |
+| kits/ | kit facts: models, device names, rules, operating-point vectors and the table grid |
 | designs/ | design files |
 | benches/sky130/ | testbenches that signoff runs |
 | layout/magic/ | the Magic layout and extraction scripts |

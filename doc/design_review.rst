@@ -61,8 +61,11 @@ The table below lists every finding, its severity and its cover.
      - serious
      - VDS axis from 2 mV, L discrete, temperature in 1/T, no logarithm of a
        non-positive value.
-     - The agreement test and the table build test come with the sweeper
-       (step 2).
+     - tests/test_tables.py holds 207 points a kit and device (50 with VDS
+       from 2 to 30 mV, the fixed points at 15, 25 and 35 mV and one at
+       mid-cell) to fresh ngspice operating points within 5 %, and loads
+       every table that ``make tables`` built. tests/test_table_interp.py
+       refuses a table with a non-positive or non-finite value.
    * - R5
      - Sixteen samples put the 3 sigma of a 0.5 dB design anywhere from 0.35
        to 0.65 dB, so such a design passes 41 % of the time.
@@ -167,3 +170,59 @@ corner each.
        output leads I by 90 degrees at IF.
      - conv prints iq_phase_deg, held by the project's iq_phase row to 80 to
        100 degrees at every corner.
+
+1.3 Findings of the review of the changed topology
+==================================================
+
+After the move to AC-coupled switch gates and LO-clocked pull-ups, one
+reviewer who had no part in the change worked cases through the rewritten
+plan with ngspice operating points and DC sweeps on SKY130. Its five findings
+are listed below. None is covered yet, and each stays open in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R12
+     - The pull-ups lift each opened source node from vdd, and the switch
+       dumps that charge, so the block draws 4 C dV f_LO on top of the
+       channels, near 300 uA at ff_hot in the review's case.
+     - serious
+     - The prediction adds the pull-up charge term with the node's whole
+       capacitance, and the solver sizes node capacitance and lift inside
+       200 uA.
+     - current_match at three corners, and a solver test that refuses a node
+       capacitance breaking 200 uA (step 3).
+   * - R13
+     - 1 UT on the source node moves a weak-inversion current by 2.2 times,
+       while current_match allows 0.27 UT.
+     - serious
+     - Each on-phase transconductor's mean current is held within 10 % of its
+       table value.
+     - conv prints that ratio at three corners (step 3).
+   * - R14
+     - On current times the duty cycle over-predicts the running current by
+       9 % to 20 %.
+     - moderate
+     - The prediction steps the switch gates through the LO swing and solves
+       both pairs at each step.
+     - The sizing bench's stepped points against the solver's at tt (step 3).
+   * - R15
+     - The startup band of 5 % is tighter than a table prediction of a PTAT
+       reference can be.
+     - moderate
+     - The predicted bias current is an ngspice operating point of the sized
+       generator, checked against UT ln K / R.
+     - startup at three corners with that band (step 3).
+   * - R16
+     - With AC-coupled gates a frozen LO leaves both pairs half on, a state
+       that nothing predicts.
+     - minor
+     - Static figures and the noise bench hold the switch gates themselves.
+     - The sizing bench (step 3) and the noise bench (step 4).

@@ -247,11 +247,15 @@ def test_length_between_listed_lengths_is_refused(device_table):
         device_table.lookup(0.4, 0.1, 0.0, between, 27.0, "tt")
 
 
+def lookup_command(kit_name, vgs, vds, vsb, length, temp):
+    return subprocess.run([sys.executable, "-m", "nickel_sizer.cli", "lookup", "--kit", kit_name,
+                           "--device", "nmos", "--vgs", str(vgs), "--vds", str(vds),
+                           "--vsb", str(vsb), "--l", str(length), "--temp", str(temp),
+                           "--corner", "tt"], cwd=ROOT, capture_output=True, text=True)
+
+
 def test_nokit_is_refused():
-    result = subprocess.run([sys.executable, "-m", "nickel_sizer.cli", "lookup", "--kit", "nokit",
-                             "--device", "nmos", "--vgs", "0.4", "--vds", "0.1", "--vsb", "0",
-                             "--l", "1", "--temp", "27", "--corner", "tt"],
-                            cwd=ROOT, capture_output=True, text=True)
+    result = lookup_command("nokit", 0.4, 0.1, 0, 1, 27)
     assert result.returncode == 2
     assert "unknown kit 'nokit'" in result.stderr
 
@@ -314,10 +318,7 @@ def test_capacitances_against_ac_analysis(device_table, tmp_path):
 
 
 def test_lookup_command_prints_the_point():
-    result = subprocess.run([sys.executable, "-m", "nickel_sizer.cli", "lookup", "--kit", "sky130",
-                             "--device", "nmos", "--vgs", "0.405", "--vds", "0.105", "--vsb", "0.05",
-                             "--l", "0.35", "--temp", "30", "--corner", "tt"],
-                            cwd=ROOT, capture_output=True, text=True)
+    result = lookup_command("sky130", 0.405, 0.105, 0.05, 0.35, 30)
     assert result.returncode == 0, result.stderr
     for name in ("ID", "gm", "gds", "gm/ID", "Cgg", "Cgs", "Cgd", "Cdd"):
         assert re.search(rf"(?m)^{re.escape(name)} +\S+ ", result.stdout), name
@@ -327,9 +328,6 @@ def test_lookup_command_prints_the_point():
 
 
 def test_lookup_command_refuses_a_point_off_the_grid():
-    result = subprocess.run([sys.executable, "-m", "nickel_sizer.cli", "lookup", "--kit", "sky130",
-                             "--device", "nmos", "--vgs", "0.405", "--vds", "0.001", "--vsb", "0",
-                             "--l", "0.35", "--temp", "27", "--corner", "tt"],
-                            cwd=ROOT, capture_output=True, text=True)
+    result = lookup_command("sky130", 0.405, 0.001, 0, 0.35, 27)
     assert result.returncode == 2
     assert "VDS = 0.001 V is outside the table's grid, 0.002 V to 0.7 V" in result.stderr

@@ -1,0 +1,260 @@
+.. ----------------------------------------------------------------------
+.. tables.rst  Lookup tables of both kits
+.. ----------------------------------------------------------------------
+
+=================
+1. Lookup tables
+=================
+
+Each table holds one unit finger of one device at one corner, swept by batch
+ngspice over VGS, VDS, VSB, channel length and temperature. A design uses
+whole multiples of that finger, so scaling by the finger count is exact. The
+tables are built by ``make tables`` (``nickel-sizer sweep --kit KIT``) into
+build/tables/KIT/DEVICE/CORNER.npz and are never committed. CI builds them
+from source.
+
+1.1 Contents
+============
+
+Every grid point stores the quantities below, per finger. PMOS tables store
+magnitudes, and their axes are VSG, VSD and VBS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - Quantity
+     - SKY130 (BSIM4 vectors)
+     - SG13G2 (PSP vectors)
+   * - ID
+     - id
+     - ids
+   * - gm, gds, gmb
+     - gm, gds, gmbs
+     - gm, gds, gmb
+   * - VTH
+     - vth
+     - vth
+   * - Cgg
+     - cgg + cgso + cgdo + cgbo
+     - cgg + cgsol + cgdol
+   * - Cgs
+     - cgso - cgs
+     - cgs + cgsol
+   * - Cgd
+     - cgdo - cgd
+     - cgd + cgdol
+   * - Cdd
+     - cdd + capbd + cgdo
+     - cdd + cjd + cgdol
+
+BSIM4 reports its intrinsic capacitances without the overlaps, and cgs and cgd
+with a negative sign. Each sum was chosen so that it equals the small-signal
+capacitance of an AC run, and the test of section 1.5 holds it there. The
+SKY130 finger is given a drain and source of 0.29 um by its width, so Cdd
+carries the junction that the extraction will find. The SG13G2 subcircuit
+works out its own diffusion.
+
+1.2 Grid
+========
+
+The grid is the plan's default and lives in kits/KIT.toml. The VDS axis never
+includes 0 V, where ID is leakage of either sign.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Axis
+     - SKY130
+     - SG13G2
+   * - finger width
+     - 5 um
+     - 1 um
+   * - VGS
+     - 0 to 0.70 V in 10 mV steps
+     - NMOS 0.02 V, PMOS 0.12 V, to 0.70 V in 10 mV steps
+   * - VDS
+     - 2 to 50 mV in 2 mV steps, then to 0.70 V in 10 mV steps
+     - the same
+   * - VSB
+     - 0, 0.1, 0.2, 0.3 V
+     - the same
+   * - L
+     - 0.35, 0.42, 0.5, 0.6, 0.7, 0.85, 1.0, 1.25, 1.5, 2.0 um
+     - 0.13, 0.16, 0.2, 0.25, 0.3, 0.35, 0.42, 0.5, 0.6, 0.7, 0.85, 1.0,
+       1.5, 2.0 um
+   * - temperature
+     - -40, -10, 27, 55, 85 C
+     - the same
+   * - corner
+     - tt, ss, ff, sf, fs
+     - the same (mos_tt and so on in cornerMOSlv.lib)
+
+The SG13G2 VGS axes start above 0 V because the PSP gm follows the drain
+terminal current, which carries the gate tunnelling current. Where the
+channel carries only femtoamperes, gm turns negative. A sweep from 0 V found
+negative gm at VGS up to 0.01 V on the NMOS (ss, -40 C, L of 0.13 and
+0.16 um, ID at most 2 fA) and at VSG up to 0.11 V on the PMOS (every corner,
+ID at most 34 fA), and the table build refused both. A query below the start
+is refused like any other point outside the grid.
+
+1.3 Sweep
+=========
+
+One ngspice process runs for each kit, device and corner, one solver thread
+each, in a pool as wide as the machine's cores, each in its own run folder.
+It loads the models once. Every listed length is its own instance between
+the same four nets, so one DC point solves all of them, and the deck nests
+two-source DC sweeps (VGS inside VDS) under each VSB and temperature. A
+sweep whose ngspice is missing, fails or prints an error stops with that
+message and leaves no table. A table that holds a non-finite value, or a
+non-positive ID, gm, gds or gmb, is refused with the place of the first one.
+
+1.4 Interpolation
+=================
+
+VGS, VDS and VSB are interpolated by four-point Lagrange cubics and
+temperature linearly in 1/T (kelvin). L and corner are discrete. ID, gm, gds
+and gmb are interpolated as logarithms, and ID, gm and gmb are first divided
+by 1 - exp(-VDS/UT), which takes out their fall to zero at VDS = 0. gm and
+gmb are divided as well as ID because in weak inversion they are ID times a
+constant. The capacitances and VTH are interpolated as they are.
+
+A query outside the grid on any axis, at a length that is not listed or at a
+corner that is not tabulated, is refused with an error that names the axis,
+the value and the range. There is no extrapolation.
+
+``nickel-sizer lookup`` prints one point, and ``Table.lookup`` in
+nickel_sizer/table.py takes NumPy arrays.
+
+1.5 Accuracy
+============
+
+tests/test_tables.py draws 200 points a kit and device (seed 4) inside the
+region of use, with at least 1 nA a finger by the table, off every grid line
+by at least a tenth of a cell, at listed lengths. A quarter have VDS from 2 to
+30 mV, and the temperatures fill the four cells in turn. Seven fixed points
+are added at tt (VGS 0.405 V, the shortest length): VDS of 15, 25 and 35 mV
+at VSB of 0 and 0.1 V, and one at 41 C, VSB 0.15 V and VDS 0.105 V. Each is
+compared with a fresh ngspice operating point, one process a corner. The
+table below gives the worst of ID, gm and gds, from ``make test``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 14 46
+
+   * - Device
+     - Points
+     - Worst
+     - Where
+   * - sky130_fd_pr__nfet_01v8_lvt
+     - 207
+     - 1.22 %
+     - gds, fs, L 2 um, -1 C
+   * - sky130_fd_pr__pfet_01v8_lvt
+     - 207
+     - 4.01 %
+     - gm, sf, L 0.6 um, 13 C, VSG 0.68 V
+   * - sg13_lv_nmos
+     - 207
+     - 1.51 %
+     - gds, ff, L 0.35 um, 5 C
+   * - sg13_lv_pmos
+     - 207
+     - 2.59 %
+     - gds, fs, L 0.85 um, 5 C
+
+No point misses 5 %, so tests/cases/op_agreement_misses.toml lists none. The
+same run printed gmb within 4.23 % and VTH within 2.49 mV at every point. The
+test also prints the worst point in each cell of each axis.
+
+Temperature is the limiting axis. Along one line through the SKY130 PMOS
+worst point (sf, VSG 0.68 V, L 0.6 um), the gm error is zero at -10 C and
+27 C and peaks at -4.4 % near 8 C, because gm there doubles over the cell.
+``make probe-tables`` measures the error where it is largest, at the centres
+of the temperature cells in 1/T (600 points a corner, seed 11). The table
+below is from that run, summed over the five corners. The margin to 5 % is
+thin on the PMOS of both kits, and more temperatures in the grid would be
+the remedy if a later probe finds a miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 44
+
+   * - Device
+     - Points
+     - Worst
+     - Points over 4 %
+   * - sky130_fd_pr__nfet_01v8_lvt
+     - 3000
+     - 2.37 %
+     - none
+   * - sky130_fd_pr__pfet_01v8_lvt
+     - 3000
+     - 4.83 %
+     - 26, none over 5 %
+   * - sg13_lv_nmos
+     - 3000
+     - 3.39 %
+     - none
+   * - sg13_lv_pmos
+     - 3000
+     - 4.54 %
+     - 2, none over 5 %
+
+The hand and second-simulation checks in the same test file gave the figures
+below at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Check
+     - Result
+   * - gm/ID 150 mV below VTH (L 1 um, 27 C, VDS 0.3 V) against 1/(n UT), n
+       from the slope of the table's ID
+     - 27.58 against 27.58 /V (SKY130 NMOS, n 1.40), 20.94 against 20.94 /V
+       (SKY130 PMOS, n 1.85), 31.33 against 31.33 /V (SG13G2 NMOS, n 1.23),
+       31.52 against 31.52 /V (SG13G2 PMOS, n 1.23), held within 3 %
+   * - Cgg, Cgs, Cgd and Cdd against the currents of an AC run at 1 MHz
+       (VGS 0.405 V, VDS 0.305 V, VSB 0.05 V, shortest L, 30 C)
+     - within 0.8 % on all four devices, held within 5 %
+
+1.6 Speed
+=========
+
+``make bench-tables`` sweeps the SKY130 NMOS at tt three ways in one run:
+the sweeper, its own deck run by ngspice alone, and a per-point loader that
+starts one ngspice process for each L, VSB and temperature (200 processes,
+in a pool of 8). CPU seconds count this process and its children. The sweeper
+and the plain deck ran three times each, in turns, and the table gives the
+fastest run of each (the slowest took 25.8 s and 27.1 s). The figures are from
+one run of ``make bench-tables`` on an 8-core machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Method
+     - Wall
+     - CPU
+     - Points per CPU second
+   * - sweeper
+     - 22.3 s
+     - 22.3 s
+     - 57,280
+   * - plain deck
+     - 21.8 s
+     - 21.8 s
+     - 58,734
+   * - per-point loader
+     - 210.2 s
+     - 1643.6 s
+     - 778
+
+The sweeper took 1.025 times the plain deck's CPU time, inside the goal of
+1.2, and the per-point loader 73.7 times the sweeper's, nearly all of it model
+loading. A vectorised lookup of 200,000 points ran at 35,025 points per CPU
+second. Building every table of both kits with ``make tables`` took 3 min 11 s
+on 8 cores (16.2 CPU minutes).

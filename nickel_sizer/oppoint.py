@@ -48,7 +48,8 @@ def measure(kit, device, corner, points, folder):
     points holds arrays vgs, vds, vsb (magnitudes on a PMOS), l in um and temp in C."""
     points = {key: numpy.atleast_1d(numpy.asarray(points[key], dtype=float))
               for key in ("vgs", "vds", "vsb", "l", "temp")}
-    spice.run(kit, folder, deck(kit, device, corner, points))
+    output = spice.run(kit, folder, deck(kit, device, corner, points))
+    spice.check_temperatures(output, temperatures(points), folder)
     out = {quantity: numpy.full(len(points["vgs"]), numpy.nan) for quantity in QUANTITIES}
     for index, temp in enumerate(temperatures(points)):
         path = Path(folder) / f"op{index}.raw"

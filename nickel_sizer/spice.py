@@ -11,6 +11,7 @@ from . import files
 from .errors import SizerError
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|^\s*ERROR\b", re.IGNORECASE)
+TEMPERATURE_LINE = re.compile(r"^Doing analysis at TEMP = (\S+)", re.MULTILINE)
 
 
 def library_line(kit, corner):
@@ -70,3 +71,12 @@ def run(kit, folder, deck):
         raise SizerError(f"ngspice failed in {folder} (exit {result.returncode}): "
                          + "; ".join(lines[:5]))
     return output
+
+
+def check_temperatures(output, expected, folder):
+    """Each analysis must have run at its temperature, or a table would be mislabelled."""
+    found = [float(value) for value in TEMPERATURE_LINE.findall(output)]
+    if len(found) != len(expected) or any(abs(a - b) > 1e-6 for a, b in zip(found, expected)):
+        raise SizerError(f"ngspice in {folder} ran {len(found)} analyses at "
+                         f"{', '.join(f'{value:g}' for value in dict.fromkeys(found)) or 'no temperature'} C, "
+                         f"not the {len(expected)} the deck asks for")

@@ -191,12 +191,15 @@ def build(kit, device, corner, root=TABLE_ROOT):
     target.unlink(missing_ok=True)
     folder = target.with_name(f"run-{corner}")
     shutil.rmtree(folder, ignore_errors=True)
-    spice.run(kit, folder, deck(kit, device, corner))
+    output = spice.run(kit, folder, deck(kit, device, corner))
+    grid = kit.grid_of(device)
+    per_temperature = len(grid.vsb) * len(grid.vds_ranges) * len(grid.vgs_ranges)
+    spice.check_temperatures(output, [temp for temp in grid.temp_c for _ in range(per_temperature)],
+                             folder)
     tables = {name: values.astype(numpy.float32)
               for name, values in collect(kit, device, corner, folder).items()}
     check_tables(kit, device, corner, tables)
 
-    grid = kit.grid_of(device)
     temporary = target.with_name(target.name + ".tmp")
     try:
         with open(temporary, "wb") as handle:

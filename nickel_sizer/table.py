@@ -8,16 +8,15 @@ import numpy
 
 from .errors import SizerError
 from .kits import QUANTITIES, load_kit
-from .sweep import TABLE_ROOT, table_path
+from .sweep import LOG_QUANTITIES, TABLE_ROOT, check_tables, table_path
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
 KELVIN = 273.15
 CHUNK = 4096
 LENGTH_TOLERANCE_UM = 1e-6
 
-# Quantities taken through a logarithm, and those among them divided by
-# 1 - exp(-VDS/UT) first, which takes out their fall to zero at VDS = 0.
-LOG = ("id", "gm", "gds", "gmb")
+# Quantities divided by 1 - exp(-VDS/UT) before their logarithm is taken,
+# which takes out their fall to zero at VDS = 0.
 DRAIN_FACTOR = ("id", "gm", "gmb")
 
 
@@ -81,6 +80,7 @@ class CornerTable:
         for quantity in QUANTITIES:
             if quantity not in arrays or arrays[quantity].shape != shape:
                 raise SizerError(f"{path}: table lacks {quantity} on the full grid")
+        check_tables(kit, device, corner, arrays)
 
         self.path = Path(path)
         self.finger_w_um = float(arrays["finger_w_um"])
@@ -93,9 +93,7 @@ class CornerTable:
         layers = []
         for quantity in QUANTITIES:
             values = arrays[quantity]
-            if quantity in LOG:
-                if not numpy.all(numpy.isfinite(values)) or numpy.any(values <= 0):
-                    raise SizerError(f"{path}: {quantity} holds a non-positive or non-finite value")
+            if quantity in LOG_QUANTITIES:
                 if quantity in DRAIN_FACTOR:
                     values = values / factor[None, :, None, :, :]
                 values = numpy.log(values)
@@ -157,7 +155,7 @@ class Table:
         factor = drain_factor(vds, temp)
         for column, quantity in enumerate(QUANTITIES):
             values = result[:, column]
-            if quantity in LOG:
+            if quantity in LOG_QUANTITIES:
                 values = numpy.exp(values)
                 if quantity in DRAIN_FACTOR:
                     values = values * factor

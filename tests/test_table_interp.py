@@ -239,7 +239,7 @@ def test_table_build_refuses_a_bad_value(quantity, value, what):
 def test_table_load_refuses_a_non_positive_current(tmp_path):
     kit = small_kit()
     write_table(tmp_path, kit, change=poke("id", 0.0))
-    with pytest.raises(SizerError, match="id holds a non-positive"):
+    with pytest.raises(SizerError, match="non-positive id .* the table is refused"):
         table.Table(kit, "nmos", root=tmp_path).corner(CORNER)
 
 

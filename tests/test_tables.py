@@ -331,3 +331,12 @@ def test_lookup_command_refuses_a_point_off_the_grid():
     result = lookup_command("sky130", 0.405, 0.001, 0, 0.35, 27)
     assert result.returncode == 2
     assert "VDS = 0.001 V is outside the table's grid, 0.002 V to 0.7 V" in result.stderr
+
+
+def test_analysis_at_another_temperature_is_refused(tmp_path):
+    output = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n" * 2
+    spice.check_temperatures(output, [27.0, 27.0], tmp_path)
+    with pytest.raises(Exception, match="ran 2 analyses at 27 C, not the 2 the deck asks for"):
+        spice.check_temperatures(output, [-40.0, 27.0], tmp_path)
+    with pytest.raises(Exception, match="ran 0 analyses at no temperature C"):
+        spice.check_temperatures("", [27.0], tmp_path)

@@ -38,8 +38,12 @@ Each figure names the command that made it.
      - 1.71
      - the two runs above
    * - model loading, combined SKY130 library
-     - 0.5 s
-     - ``ngspice -b`` on the same model lines with a one-resistor circuit
+     - 7.0 s (7.0 s to 9.9 s over three runs)
+     - ``ngspice -b`` on the ``.lib`` line of the tt corner with a one-resistor
+       circuit and an op, timed with GNU time on an idle machine
+   * - lookup tables of both kits (20 sweeps)
+     - 3 min 11 s wall, 16.2 CPU minutes
+     - ``make tables`` from an empty build/tables on 8 cores
    * - MOS instances in the merged extraction
      - 51 (from 247 fingers, 8 shorted dummies dropped)
      - ``make extract``
@@ -57,9 +61,12 @@ Each figure names the command that made it.
      - ``bash .ci/run`` in a fresh clone with an empty HOME, at commit
        e54990a, before the tail_missized fault was planted
 
-The model loading figure is far below the 8 s of finding R11, which was
-measured with the library of the kit's ngspice folder. The combined library is
-the one signoff loads.
+The model loading figure is close to the 7.5 s to 9.5 s of finding R11. An
+earlier version of this table gave 0.5 s, which a new run did not reproduce.
+The plan gives the tables 10 CPU minutes for both kits. They take 16.2, of
+which SKY130 model loading is about 1.2 (ten loads of 7 s). The rest is the
+grid itself, 1.28 million points a SKY130 table and up to 1.74 million on
+SG13G2.
 
 1.2 Budget table
 ================

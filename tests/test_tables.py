@@ -71,6 +71,17 @@ def test_failed_sweep_leaves_no_table(tmp_path):
     assert not list(target.parent.glob("*.npz*"))
 
 
+def test_crashing_ngspice_fails_and_leaves_no_table(tmp_path, monkeypatch):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\necho 'simulation started'\nkill -SEGV $$\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{tmp_path}")
+    with pytest.raises(Exception, match=r"ngspice failed in .* \(exit -11\): simulation started"):
+        sweep.build(load_kit("sky130"), "nmos", "tt", root=tmp_path / "tables")
+    assert not list((tmp_path / "tables").rglob("*.npz*"))
+
+
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(Exception, match="ngspice is not installed"):

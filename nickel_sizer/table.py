@@ -50,6 +50,10 @@ def inverse_temperature_stencil(temps, temp):
     return cell, numpy.stack([1.0 - upper, upper], axis=1)
 
 
+def axis_names(polarity):
+    return ("VGS", "VDS", "VSB") if polarity == "n" else ("VSG", "VSD", "VBS")
+
+
 class CornerTable:
     """One device at one corner, with its values ready for interpolation."""
 
@@ -129,8 +133,9 @@ class Table:
         shape = arrays[0].shape
         vgs, vds, vsb, l, temp = (array.ravel() for array in arrays)
 
-        for name, unit, values, axis in (("VGS", "V", vgs, data.vgs), ("VDS", "V", vds, data.vds),
-                                         ("VSB", "V", vsb, data.vsb),
+        gate, drain, bulk = axis_names(self.kit.polarity(self.device))
+        for name, unit, values, axis in ((gate, "V", vgs, data.vgs), (drain, "V", vds, data.vds),
+                                         (bulk, "V", vsb, data.vsb),
                                          ("temperature", "C", temp, data.temp_c)):
             outside = ~numpy.isfinite(values) | (values < axis[0]) | (values > axis[-1])
             if outside.any():
@@ -189,8 +194,7 @@ def command(args):
     table = Table(args.kit, args.device, root=args.tables)
     values = table.lookup(args.vgs, args.vds, args.vsb, args.l, args.temp, args.corner)
     data = table.corner(args.corner)
-    polarity = table.kit.polarity(table.device)
-    names = ("VGS", "VDS", "VSB") if polarity == "n" else ("VSG", "VSD", "VBS")
+    names = axis_names(table.kit.polarity(table.device))
     print(f"{table.device}  kit {table.kit.name}  corner {args.corner}  "
           f"one finger W {data.finger_w_um:g} um  L {args.l:g} um  {args.temp:g} C")
     print(f"{names[0]} {args.vgs:g} V  {names[1]} {args.vds:g} V  {names[2]} {args.vsb:g} V")

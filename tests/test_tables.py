@@ -245,6 +245,8 @@ def test_just_past_each_edge_is_refused(device_table, axis, key, side):
     span = {"vgs": grid.vgs, "vds": grid.vds, "vsb": grid.vsb, "temp": grid.temp_c}[key]
     inside = dict(vgs=grid.vgs[len(grid.vgs) // 2], vds=0.1, vsb=0.1, l=grid.l_um[0], temp=27.0)
     value = span[0] - 1e-6 if side == "below" else span[-1] + 1e-6
+    if device_table.kit.polarity(device_table.device) == "p":
+        axis = {"VGS": "VSG", "VDS": "VSD", "VSB": "VBS"}.get(axis, axis)
     with pytest.raises(Exception, match=rf"{axis} = {value:g} .* outside the table's grid"):
         device_table.lookup(**dict(inside, **{key: value}), corner="tt")
     edge = span[0] if side == "below" else span[-1]

@@ -56,6 +56,10 @@ Each figure names the command that made it.
      - 777 s (spec 533 s, the tail_missized fault 113 s)
      - ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty HOME, at
        commit 521b554, while other runs used the remaining cores
+   * - whole CI run with the tables built inside it, clean clone, 2 cores
+     - 1108 s (tables 482 s, tests 144 s, sign-off 453 s)
+     - ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty HOME, at
+       commit 53a8467, while other work used the remaining cores
    * - whole CI run, clean clone, 8 cores
      - 290 s (19.1 CPU minutes)
      - ``bash .ci/run`` in a fresh clone with an empty HOME, at commit

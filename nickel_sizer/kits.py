@@ -216,7 +216,7 @@ def load_kit(name, folder=KIT_FOLDER):
 
     if grid.vds[0] <= 0:
         refuse("grid.vds_v", "must start above 0 V, where the drain current changes sign")
-    for polarity, device_grid in [("", grid)] + device_grids:
+    for device_grid in [grid] + [override for _, override in device_grids]:
         if len(device_grid.vgs) < 4 or len(device_grid.vds) < 4 or len(device_grid.vsb) < 4:
             refuse("grid", "needs at least 4 points on vgs_v, vds_v and vsb_v for cubic interpolation")
     if len(grid.temp_c) < 2 or grid.temp_c[0] <= -273.15:

@@ -2,7 +2,6 @@
 # conftest.py  Shared paths and ngspice runner for the tests
 # ----------------------------------------------------------------------
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -31,20 +30,11 @@ def pytest_terminal_summary(terminalreporter):
 
 
 def run_ngspice(folder, deck):
-    """Run one deck in batch mode in folder and return its output."""
-    folder = Path(folder)
-    (folder / "run.sp").write_text(deck)
+    """Run one SKY130 deck in batch mode in folder and return its output.
 
-    # ngspice starts two solver threads by default, so pin it to one
-    # to keep the suite inside its core budget.
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                            text=True, stdin=subprocess.DEVNULL)
-    output = result.stdout + result.stderr
-    (folder / "run.out").write_text(output)
-    assert result.returncode == 0, f"ngspice failed in {folder}:\n{output[-3000:]}"
-    return output
+    An error line or a failed exit raises, as it does for the sweeper."""
+    from nickel_sizer import kits, spice
+    return spice.run(kits.load_kit("sky130"), folder, deck)
 
 
 @pytest.fixture(scope="session")

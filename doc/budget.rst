@@ -44,6 +44,9 @@ Each figure names the command that made it.
    * - lookup tables of both kits (20 sweeps)
      - 3 min 11 s wall, 16.2 CPU minutes
      - ``make tables`` from an empty build/tables on 8 cores
+   * - disk taken by the tables of both kits
+     - 994 MB
+     - ``du -sh build/tables`` after that build
    * - MOS instances in the merged extraction
      - 51 (from 247 fingers, 8 shorted dummies dropped)
      - ``make extract``

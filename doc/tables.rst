@@ -93,10 +93,12 @@ includes 0 V, where ID is leakage of either sign.
 
 The SG13G2 VGS axes start above 0 V because the PSP gm follows the drain
 terminal current, which carries the gate tunnelling current. Where the
-channel carries only femtoamperes, gm turns negative. A sweep from 0 V found
-negative gm at VGS up to 0.01 V on the NMOS (ss, -40 C, L of 0.13 and
+channel carries only femtoamperes, gm turns negative. ``make tables`` with
+the axes from 0 V refused both SG13G2 tables. A scan of the same decks at
+every corner, read back with the sweeper's collection but without its table
+check (a script outside the project), then found negative gm at VGS up to 0.01 V on the NMOS (ss, -40 C, L of 0.13 and
 0.16 um, ID at most 2 fA) and at VSG up to 0.11 V on the PMOS (every corner,
-ID at most 34 fA), and the table build refused both. A query below the start
+ID at most 34 fA). A query below the start
 is refused like any other point outside the grid.
 
 1.3 Sweep
@@ -169,10 +171,8 @@ No point misses 5 %, so tests/cases/op_agreement_misses.toml lists none. The
 same run printed gmb within 4.23 % and VTH within 2.49 mV at every point. The
 test also prints the worst point in each cell of each axis.
 
-Temperature is the limiting axis. Along one line through the SKY130 PMOS
-worst point (sf, VSG 0.68 V, L 0.6 um), the gm error is zero at -10 C and
-27 C and peaks at -4.4 % near 8 C, because gm there doubles over the cell.
-``make probe-tables`` measures the error where it is largest, at the centres
+Temperature is the limiting axis, because interpolation is exact at the
+grid temperatures and errs most between them. ``make probe-tables`` measures the error where it is largest, at the centres
 of the temperature cells in 1/T (600 points a corner, seed 11). The table
 below is from that run, summed over the five corners. The margin to 5 % is
 thin on the PMOS of both kits, and more temperatures in the grid would be

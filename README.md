@@ -28,8 +28,8 @@ On a fresh machine with the PDKs under $PDK_ROOT, two commands are needed.
 
 The package installs with `pip install -e ".[test]"` (Python 3.11, NumPy,
 pytest), which gives the console script `nickel-sizer`. SciPy is not used.
-The tables take about 16 CPU minutes and 1 GB under build/tables, and
-`make tables` builds them alone. `make bench-tables` times the sweeper
+The tables take about 16 CPU minutes (doc/budget.rst), and `make tables`
+builds them alone. `make bench-tables` times the sweeper
 and `make probe-tables` measures the table error at the temperature cell
 centres (doc/tables.rst).
 

@@ -1,10 +1,33 @@
 # ----------------------------------------------------------------------
 # Makefile  Tables, netlists, layout, extraction, tests and sign-off
 # ----------------------------------------------------------------------
-PYTHON   ?= python3
+SYSTEM_PYTHON ?= python3
+VENV          := build/venv
+PYTHON        := $(VENV)/bin/python
+VENV_STAMP    := $(VENV)/installed
+NEEDS_PYTHON  := $(shell sed -n 's/^requires-python *= *">= *\([0-9][0-9.]*\)".*/\1/p' pyproject.toml)
+NEEDS_KITS    := sky130A ihp-sg13g2
+
+# ---- Machine checks -----------------------------------------------------
+# Each missing part stops make at once with one line, before any step runs.
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
 ifndef PDK_ROOT
-$(error PDK_ROOT must name the folder that holds sky130A)
+$(error PDK_ROOT is not set; it must name the folder that holds the kits ($(NEEDS_KITS)))
 endif
+$(foreach kit,$(NEEDS_KITS),$(if $(wildcard $(PDK_ROOT)/$(kit)/.),,$(error PDK_ROOT=$(PDK_ROOT) holds no $(kit) kit)))
+$(foreach tool,ngspice magic,$(if $(shell command -v $(tool) 2>/dev/null),,$(error $(tool) is not installed or not on PATH)))
+ifeq ($(NEEDS_PYTHON),)
+$(error pyproject.toml names no requires-python of the form ">=3.N")
+endif
+PYTHON_FOUND := $(shell $(SYSTEM_PYTHON) -c 'import sys; print("%d.%d.%d" % sys.version_info[:3])' 2>/dev/null | grep -xE '[0-9]+\.[0-9]+\.[0-9]+')
+ifeq ($(PYTHON_FOUND),)
+$(error $(SYSTEM_PYTHON) is not installed or gave no version; Python $(NEEDS_PYTHON) or newer is needed)
+endif
+ifneq ($(firstword $(shell printf '%s\n' $(NEEDS_PYTHON) $(PYTHON_FOUND) | sort -V)),$(NEEDS_PYTHON))
+$(error $(SYSTEM_PYTHON) is Python $(PYTHON_FOUND), older than the $(NEEDS_PYTHON) that pyproject.toml names)
+endif
+endif
+
 KIT      ?= sky130
 DESIGN   := designs/qmixer.toml
 BUILD    := build/$(KIT)/qmixer
@@ -12,9 +35,21 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 SIZER    := $(PYTHON) -m nickel_sizer.cli
 
-.PHONY: all tables bench-tables probe-tables netlists layout extract test signoff clean
+.PHONY: all venv tables bench-tables probe-tables netlists layout extract test signoff clean
 
 all: netlists layout extract
+
+# ---- Python environment ---------------------------------------------------
+# Every Python step runs from build/venv, so the system Python needs neither
+# NumPy nor pytest. The venv is made again when pyproject.toml changes.
+venv: $(VENV_STAMP)
+
+$(VENV_STAMP): pyproject.toml
+	rm -f $@
+	$(SYSTEM_PYTHON) -m venv --clear $(VENV) \
+	    || { echo "make: $(SYSTEM_PYTHON) -m venv failed (on Debian the venv module is in python3-venv)" >&2; exit 1; }
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	touch $@
 
 # ---- Lookup tables ----------------------------------------------------------
 TABLE_KITS    := sky130 sg13g2
@@ -22,12 +57,12 @@ TABLE_SOURCES := $(addprefix nickel_sizer/,kits.py spice.py sweep.py rawfile.py)
 
 tables: $(foreach kit,$(TABLE_KITS),build/tables/$(kit)/swept)
 
-build/tables/%/swept: kits/%.toml $(TABLE_SOURCES)
+build/tables/%/swept: kits/%.toml $(TABLE_SOURCES) | $(VENV_STAMP)
 	rm -f $@
 	$(SIZER) sweep --kit $*
 	touch $@
 
-bench-tables:
+bench-tables: $(VENV_STAMP)
 	$(PYTHON) -m nickel_sizer.bench_tables --kit sky130 --device nmos --corner tt
 
 probe-tables: tables
@@ -36,13 +71,13 @@ probe-tables: tables
 # ---- Netlists -------------------------------------------------------------
 netlists: views/sky130/qmixer.spice
 
-views/sky130/qmixer.spice: $(DESIGN) kits/sky130.toml $(wildcard nickel_sizer/*.py)
+views/sky130/qmixer.spice: $(DESIGN) kits/sky130.toml $(wildcard nickel_sizer/*.py) | $(VENV_STAMP)
 	$(SIZER) netlist $(DESIGN) --kit sky130
 
 # ---- Layout ---------------------------------------------------------------
 layout: $(BUILD)/qmixer.gds
 
-$(BUILD)/sizes.tcl: $(DESIGN) kits/sky130.toml $(wildcard nickel_sizer/*.py)
+$(BUILD)/sizes.tcl: $(DESIGN) kits/sky130.toml $(wildcard nickel_sizer/*.py) | $(VENV_STAMP)
 	$(SIZER) layout $(DESIGN) --kit sky130 -o $@
 
 $(BUILD)/qmixer.gds: $(BUILD)/sizes.tcl $(filter-out layout/magic/extract.tcl,$(wildcard layout/magic/*.tcl))
@@ -56,15 +91,16 @@ $(BUILD)/qmixer_magic.spice: $(BUILD)/qmixer.gds layout/magic/extract.tcl
 	cd $(BUILD) && $(MAGIC) $(CURDIR)/layout/magic/extract.tcl < /dev/null
 	@test -s $@ || { echo "$@: Magic wrote no netlist" >&2; exit 1; }
 
-$(BUILD)/qmixer_pex.spice: $(BUILD)/qmixer_magic.spice views/sky130/qmixer.spice
+$(BUILD)/qmixer_pex.spice: $(BUILD)/qmixer_magic.spice views/sky130/qmixer.spice | $(VENV_STAMP)
 	$(SIZER) extract $< --kit sky130 --schematic views/sky130/qmixer.spice -o $@
 
 # ---- Tests and sign-off ---------------------------------------------------
-test: tables
+test: tables $(VENV_STAMP)
 	$(PYTHON) -m pytest -q tests
 
+# The benches' post scripts call python3, which must be the venv's.
 signoff: all
-	signoff run signoff/qmixer_sky130.toml
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/qmixer_sky130.toml
 
 clean:
 	rm -rf build

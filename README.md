@@ -19,25 +19,35 @@ SG13G2 build and the sensor are listed in signoff/pending until they exist.
 
 ## 1. Set-up
 
-On a fresh machine with the PDKs under $PDK_ROOT, two commands are needed.
+PDK_ROOT must name the folder that holds the kits (sky130A and ihp-sg13g2),
+and ngspice, Magic and Python 3.11 or newer must be on PATH. On such a
+machine, a fresh clone is set up and tested with exactly two commands.
 
 | Command     | Result |
 | ----------- | ------ |
-| `make`      | the default design, the SKY130 mixer: its sized netlist, layout (build/sky130/qmixer/qmixer.gds) and merged extraction |
+| `make`      | build/venv, then the default design, the SKY130 mixer: its sized netlist, layout (build/sky130/qmixer/qmixer.gds) and merged extraction |
 | `make test` | the lookup tables of both kits where they are missing or stale, then the tests (pytest) |
 
-The package installs with `pip install -e ".[test]"` (Python 3.11, NumPy,
-pytest), which gives the console script `nickel-sizer`. SciPy is not used.
+Both commands make build/venv when it is missing or older than
+pyproject.toml, install the package there with its test extras (NumPy and
+pytest, fetched from PyPI), and run every Python step from it. The system
+Python needs neither NumPy nor pytest, and HOME may be empty. A missing
+PDK_ROOT or kit, a missing ngspice or Magic, and a Python older than the one
+pyproject.toml names each stop make with one line that names what is
+missing. SciPy is not used.
+
 The tables take about 16 CPU minutes (doc/budget.rst), and `make tables`
 builds them alone. `make bench-tables` times the sweeper
 and `make probe-tables` measures the table error at the temperature cell
-centres (doc/tables.rst).
+centres (doc/tables.rst). The console script `nickel-sizer` is
+build/venv/bin/nickel-sizer.
 
 ## 2. Sign-off
 
 Sign-off is the machine's `signoff` command, which the project needs but
 does not contain. `make signoff` runs `signoff run signoff/qmixer_sky130.toml`
-on what was just built. Only its last line SIGNOFF PASS is signed off. SIGNOFF
+on what was just built, with build/venv/bin first on PATH because the benches'
+post scripts call python3. Only its last line SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in signoff/pending, the one list
 of unmet figures and unbuilt parts, which CI prints on every run.
 

@@ -68,17 +68,24 @@ bench-tables: $(VENV_STAMP)
 probe-tables: tables
 	$(PYTHON) -m nickel_sizer.probe_tables
 
-# ---- Netlists -------------------------------------------------------------
-netlists: views/sky130/qmixer.spice
+# ---- Sizing and netlists ----------------------------------------------------
+# The solver writes the sizes, the sized netlist and the prediction at once.
+SIZES      := $(BUILD)/sizes.json
+PREDICTION := $(BUILD)/qmixer_prediction.csv
 
-views/sky130/qmixer.spice: $(DESIGN) kits/sky130.toml $(wildcard nickel_sizer/*.py) | $(VENV_STAMP)
-	$(SIZER) netlist $(DESIGN) --kit sky130
+netlists: views/sky130/qmixer.spice views/sky130/qmixer_prediction.csv
+
+$(SIZES) views/sky130/qmixer.spice $(PREDICTION) &: $(DESIGN) kits/sky130.toml signoff/qmixer_sky130.limits.toml $(wildcard nickel_sizer/*.py) build/tables/sky130/swept | $(VENV_STAMP)
+	$(SIZER) size $(DESIGN) --kit sky130
+
+views/sky130/qmixer_prediction.csv: $(PREDICTION)
+	cp $< $@
 
 # ---- Layout ---------------------------------------------------------------
 layout: $(BUILD)/qmixer.gds
 
-$(BUILD)/sizes.tcl: $(DESIGN) kits/sky130.toml $(wildcard nickel_sizer/*.py) | $(VENV_STAMP)
-	$(SIZER) layout $(DESIGN) --kit sky130 -o $@
+$(BUILD)/sizes.tcl: $(SIZES) | $(VENV_STAMP)
+	$(SIZER) layout $(SIZES) --kit sky130 -o $@
 
 $(BUILD)/qmixer.gds: $(BUILD)/sizes.tcl $(filter-out layout/magic/extract.tcl,$(wildcard layout/magic/*.tcl))
 	cd $(BUILD) && $(MAGIC) $(CURDIR)/layout/magic/qmixer.tcl < /dev/null

@@ -4,6 +4,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -43,6 +44,56 @@ def conv_figures(path, frf, flo, fif, window):
         "iq_imbalance_db": gain_i - gain_q,
         "iq_phase_deg": phase,
     }
+
+
+CORE_LINE = re.compile(r"^core_current_ua = (\S+)\s*$", re.MULTILINE)
+
+
+def read_prediction(path, corner):
+    """The prediction view's row of one corner, as numbers by column."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise SizerError(f"{path}: cannot read the prediction: {error.strerror}") from None
+    rows = [line for line in lines if line.strip() and not line.startswith("#")]
+    if not rows:
+        raise SizerError(f"{path}: no header row")
+    header = rows[0].split(",")
+    if header[0] != "corner" or "core_current_ua" not in header:
+        raise SizerError(f"{path}: the header must start with corner and hold core_current_ua")
+    found = [row.split(",") for row in rows[1:] if row.split(",")[0] == corner]
+    if len(found) != 1:
+        raise SizerError(f"{path}: {len(found)} rows for corner '{corner}', not one")
+    if len(found[0]) != len(header):
+        raise SizerError(f"{path}: the row of {corner} has {len(found[0])} cells, not {len(header)}")
+    out = {}
+    for name, cell in zip(header[1:], found[0][1:]):
+        try:
+            out[name] = float(cell)
+        except ValueError:
+            raise SizerError(f"{path}: {name} of {corner} is '{cell}', not a number") from None
+    return out
+
+
+def current_match(log_path, prediction_path, corner):
+    """Core current that the deck printed, over the prediction of its corner."""
+    log_path = Path(log_path)
+    try:
+        text = log_path.read_text()
+    except OSError as error:
+        raise SizerError(f"{log_path}: cannot read the deck's output: {error.strerror}") from None
+    values = CORE_LINE.findall(text)
+    if len(values) != 1:
+        raise SizerError(f"{log_path}: {len(values)} lines of core_current_ua, not one")
+    try:
+        measured = float(values[0])
+    except ValueError:
+        raise SizerError(f"{log_path}: core_current_ua is '{values[0]}', not a number") from None
+    predicted = read_prediction(prediction_path, corner)["core_current_ua"]
+    if not predicted > 0 or not math.isfinite(measured):
+        raise SizerError(f"{prediction_path}: core current of {corner} is {predicted:g} uA")
+    return measured / predicted
 
 
 def settle_time(time, current, band=SETTLE_BAND, tail=0.5e-6):
@@ -87,6 +138,8 @@ def main(argv=None):
     parser.add_argument("--fif", type=float, default=4.3e6)
     parser.add_argument("--window", type=float, default=2 / 4.3e6)
     parser.add_argument("--wave")
+    parser.add_argument("--prediction", help="prediction view; conv then prints current_match")
+    parser.add_argument("--log", default="run.log", help="the deck's output, in SIGNOFF_DIR")
     args = parser.parse_args(argv)
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -94,6 +147,11 @@ def main(argv=None):
         if args.bench == "conv":
             figures = conv_figures(folder / (args.wave or "conv_wave.txt"),
                                    args.frf, args.flo, args.fif, args.window)
+            if args.prediction:
+                corner = os.environ.get("SIGNOFF_CORNER")
+                if not corner:
+                    raise SizerError("SIGNOFF_CORNER is not set, so the prediction's row is unknown")
+                figures["current_match"] = current_match(folder / args.log, args.prediction, corner)
         else:
             temp = os.environ.get("SIGNOFF_TEMP")
             if temp is None:

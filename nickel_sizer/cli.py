@@ -4,18 +4,20 @@
 import argparse
 import sys
 
-from .design import load_design
 from .errors import SizerError
 from .kits import load_kit
 
 
+def size_command(args):
+    from . import solver
+    solver.command(args)
+
+
 def netlist_command(args):
     from . import netlist
-    design = load_design(args.design)
     kit = load_kit(args.kit)
-    out = args.output or f"views/{kit.name}/{design.name}.spice"
-    netlist.write(design, kit, out)
-    print(f"wrote {out}")
+    netlist.write(args.sizes, kit, args.output)
+    print(f"wrote {args.output}")
 
 
 def layout_command(args):
@@ -42,16 +44,24 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="nickel-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    netlist = commands.add_parser("netlist", help="write the sized netlist of a design")
-    netlist.add_argument("design")
+    size = commands.add_parser("size", help="size a design from its targets and the tables")
+    size.add_argument("design")
+    size.add_argument("--kit", required=True)
+    size.add_argument("--tables", default="build/tables", help="table folder")
+    size.add_argument("--out", help="folder of sizes.json and the prediction (default build/KIT/NAME)")
+    size.add_argument("--netlist", help="sized netlist (default views/KIT/NAME.spice)")
+    size.set_defaults(run=size_command)
+
+    netlist = commands.add_parser("netlist", help="write the sized netlist from a sizes file")
+    netlist.add_argument("sizes", help="sizes.json written by nickel-sizer size")
     netlist.add_argument("--kit", required=True)
-    netlist.add_argument("-o", "--output")
+    netlist.add_argument("-o", "--output", required=True)
     netlist.set_defaults(run=netlist_command)
 
     layout = commands.add_parser("layout", help="write the sizes file that the layout script reads")
-    layout.add_argument("design")
+    layout.add_argument("sizes", help="sizes.json written by nickel-sizer size")
     layout.add_argument("--kit", required=True)
-    layout.add_argument("-o", "--output")
+    layout.add_argument("-o", "--output", required=True)
     layout.set_defaults(run=layout_command)
 
     extract = commands.add_parser("extract", help="merge the fingers of an extracted netlist")

@@ -21,6 +21,10 @@ ROLES = {
 }
 
 
+# Keys that the solver sets; the design file gives the others of each role.
+SOLVED = {"transconductor": "m", "load": "l", "ref_res": "l"}
+
+
 @dataclass(frozen=True)
 class Size:
     w: float
@@ -36,7 +40,9 @@ class Design:
     data: dict
     text: str
 
-    def sizes(self, kit):
+    def sizes(self, kit, solved=None):
+        """Every role's size: the design file's fixed sizes, with the solver's values
+        (solved, role to value) in the keys of SOLVED."""
         check_name(kit.name)
         table = self.data.get("sizes", {}).get(kit.name)
         if table is None:
@@ -48,6 +54,13 @@ class Design:
             line = tomlfile.key_line(self.text, role, table=f"sizes.{kit.name}")
             if not isinstance(entry, dict):
                 raise SizerError(f"{self.path}: line {line}: sizes.{kit.name}.{role} is missing")
+            entry = dict(entry)
+            if role in SOLVED:
+                key = SOLVED[role]
+                if key in entry:
+                    raise SizerError(f"{self.path}: line {line}: {role} {key} is set by the "
+                                     f"solver, so the design file must not give it")
+                entry[key] = 1 if solved is None else solved[role]
             if isinstance(entry.get("m"), bool):
                 raise SizerError(f"{self.path}: line {line}: {role} m must be a whole number of at least 1")
             numbers = [entry.get(key) for key in ("w", "l", "m")]

@@ -42,6 +42,8 @@ class Spice:
     diffusion_um: float
     corners: dict
     vectors: dict
+    corner_header: tuple = ()
+    rescap: dict = None
 
     def library_path(self):
         return expand(self.library)
@@ -85,6 +87,9 @@ class Kit:
             if name == polarity:
                 return grid
         return self.grid
+
+
+RESISTOR_LEVELS = ("nom", "high", "low")
 
 
 def expand(text):
@@ -195,6 +200,15 @@ def load_kit(name, folder=KIT_FOLDER):
         corners=sections,
         vectors=vectors,
     )
+    corner_table = data["spice"].get("corner")
+    if corner_table is not None:
+        header = need("spice.corner.header", list)
+        if not header or any(not isinstance(line, str) for line in header):
+            refuse("spice.corner.header", "must be a list of deck lines")
+        rescap = strings("spice.corner.rescap")
+        if set(rescap) != set(RESISTOR_LEVELS):
+            refuse("spice.corner.rescap", f"must name each of {', '.join(RESISTOR_LEVELS)}")
+        spice = replace(spice, corner_header=tuple(header), rescap=rescap)
 
     grid = Grid(
         finger_w_um=need("grid.finger_w_um", float),

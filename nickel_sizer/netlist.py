@@ -2,9 +2,11 @@
 # netlist.py  Sized SPICE netlist of the quadrature mixer
 # ----------------------------------------------------------------------
 from dataclasses import dataclass
+from pathlib import Path
 
 from . import files
 from .design import ROLES
+from .errors import SizerError
 
 CHANNELS = (("i", "lo_ip", "lo_in"), ("q", "lo_qp", "lo_qn"))
 TRIM_BITS = 4
@@ -100,17 +102,22 @@ def device_line(device, kit):
             f"w={device.w:g} l={device.l:g} m={device.m}{mult}")
 
 
-def render(design, kit):
-    sizes = design.sizes(kit)
+def render_sizes(name, ports, design_path, kit, sizes):
     lines = [
-        f"* {design.name}.spice  written by nickel-sizer netlist from {design.path.as_posix()}, kit {kit.name}",
-        f".subckt {design.name} {' '.join(design.ports)}",
+        f"* {name}.spice  written by nickel-sizer size from {Path(design_path).as_posix()}, kit {kit.name}",
+        f".subckt {name} {' '.join(ports)}",
     ]
     for device in devices(sizes):
         lines.append(device_line(device, kit))
-    lines.append(f".ends {design.name}")
+    lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
 
-def write(design, kit, path):
-    return files.write_text(path, render(design, kit))
+def write(sizes_path, kit, path):
+    """Netlist from the sizes file that nickel-sizer size wrote."""
+    from .solver import read_sizes
+    document, sizes = read_sizes(sizes_path)
+    if document["kit"] != kit.name:
+        raise SizerError(f"{sizes_path}: sizes are for kit {document['kit']}, not {kit.name}")
+    return files.write_text(path, render_sizes(document["name"], document["ports"],
+                                               document["design"], kit, sizes))

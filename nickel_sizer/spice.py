@@ -9,6 +9,7 @@ from pathlib import Path
 
 from . import files
 from .errors import SizerError
+from .kits import expand
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|^\s*ERROR\b", re.IGNORECASE)
 TEMPERATURE_LINE = re.compile(r"^Doing analysis at TEMP = (\S+)", re.MULTILINE)
@@ -19,6 +20,22 @@ def library_line(kit, corner):
         raise SizerError(f"kit {kit.name}: unknown corner '{corner}'; "
                          f"the corners are {', '.join(kit.corners)}")
     return f".lib {kit.spice.library_path()} {kit.spice.corners[corner]}"
+
+
+def corner_header(kit, process, res):
+    """Model lines of one process corner with its resistors and capacitors at res."""
+    if not kit.spice.corner_header:
+        raise SizerError(f"kit {kit.name}: the kit file has no spice.corner header, "
+                         f"so its corners cannot be run apart")
+    if process not in kit.corners:
+        raise SizerError(f"kit {kit.name}: unknown corner '{process}'; "
+                         f"the corners are {', '.join(kit.corners)}")
+    if res not in kit.spice.rescap:
+        raise SizerError(f"kit {kit.name}: unknown resistor level '{res}'; "
+                         f"the levels are {', '.join(kit.spice.rescap)}")
+    return [str(expand(line.format(process=kit.spice.corners[process], res=res,
+                                   rescap=kit.spice.rescap[res])))
+            for line in kit.spice.corner_header]
 
 
 def instance_line(kit, name, device, nets, l_um):

@@ -41,3 +41,19 @@ def run_ngspice(folder, deck):
 def sky130_lib():
     assert SKY130_LIB.is_file(), f"SKY130 model library not found at {SKY130_LIB}"
     return SKY130_LIB
+
+
+@pytest.fixture(scope="session")
+def solved(tmp_path_factory):
+    """One solver run of the shipped design on SKY130, shared by the tests."""
+    import subprocess
+    folder = tmp_path_factory.mktemp("solved")
+    netlist = folder / "qmixer.spice"
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    result = subprocess.run([sys.executable, "-m", "nickel_sizer.cli", "size",
+                             "designs/qmixer.toml", "--kit", "sky130", "--out", str(folder),
+                             "--netlist", str(netlist)],
+                            cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return {"folder": folder, "sizes": folder / "sizes.json", "netlist": netlist,
+            "prediction": folder / "qmixer_prediction.csv", "output": result.stdout}

@@ -9,8 +9,10 @@ import sys
 import pytest
 
 from conftest import CASES, ROOT
-from nickel_sizer import kits
+from nickel_sizer import kits, netlist
+from nickel_sizer.design import load_design
 from nickel_sizer.errors import SizerError
+from nickel_sizer.solver import read_sizes
 
 DESIGN = ROOT / "designs" / "qmixer.toml"
 PORTS = ("vdd vss rf_p rf_n lo_ip lo_in lo_qp lo_qn "
@@ -73,9 +75,9 @@ def parameters(fields):
 # ----------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def shipped(tmp_path_factory):
+def shipped(tmp_path_factory, solved):
     out = tmp_path_factory.mktemp("shipped") / "qmixer.spice"
-    result = sizer("netlist", DESIGN, "--kit", "sky130", "-o", out)
+    result = sizer("netlist", solved["sizes"], "--kit", "sky130", "-o", out)
     assert result.returncode == 0, result.stderr
     return out.read_text()
 
@@ -83,7 +85,15 @@ def shipped(tmp_path_factory):
 def test_first_line_names_generator(shipped):
     first = shipped.splitlines()[0]
     assert first.startswith("* qmixer.spice")
-    assert "nickel-sizer" in first
+    assert "nickel-sizer size from designs/qmixer.toml" in first
+
+
+def test_netlist_from_sizes_equals_solver_netlist(shipped, solved):
+    assert shipped == solved["netlist"].read_text()
+
+
+def test_committed_netlist_equals_solver_netlist(solved):
+    assert (ROOT / "views" / "sky130" / "qmixer.spice").read_text() == solved["netlist"].read_text()
 
 
 def test_port_order(shipped):
@@ -109,29 +119,54 @@ def test_only_allowed_models(shipped):
             assert float(parameters(fields)["l"]) >= 0.35, fields[0]
 
 
-def test_default_output_path(tmp_path):
-    result = sizer("netlist", DESIGN, "--kit", "sky130", cwd=tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert (tmp_path / "views" / "sky130" / "qmixer.spice").is_file()
+def test_output_is_required(tmp_path, solved):
+    result = sizer("netlist", solved["sizes"], "--kit", "sky130", cwd=tmp_path)
+    assert result.returncode == 2
+    assert "-o" in result.stderr
 
 
 # ----------------------------------------------------------------------
-# Kit names and kit files
+# Kit names, kit files and sizes files
 # ----------------------------------------------------------------------
 
-def test_unknown_kit_refused(tmp_path):
+def test_unknown_kit_refused(tmp_path, solved):
     out = tmp_path / "out" / "qmixer.spice"
-    message = refused(sizer("netlist", DESIGN, "--kit", "nokit", "-o", out), out)
+    message = refused(sizer("netlist", solved["sizes"], "--kit", "nokit", "-o", out), out)
     assert "nokit" in message
     assert "sky130" in message and "sg13g2" in message
     assert not out.parent.exists()
 
 
+def test_sizes_of_another_kit_refused(tmp_path, solved):
+    out = tmp_path / "qmixer.spice"
+    message = refused(sizer("netlist", solved["sizes"], "--kit", "sg13g2", "-o", out), out)
+    assert "sizes are for kit sky130, not sg13g2" in message
+
+
 def test_sg13g2_without_sizes_refused(tmp_path):
     out = tmp_path / "qmixer.spice"
-    message = refused(sizer("netlist", DESIGN, "--kit", "sg13g2", "-o", out), out)
+    message = refused(sizer("size", DESIGN, "--kit", "sg13g2", "--out", tmp_path,
+                            "--netlist", out), out)
     assert "sg13g2" in message and "no sizes" in message
-    assert str(DESIGN.relative_to(ROOT)) in message or str(DESIGN) in message
+
+
+def test_missing_sizes_file_refused(tmp_path):
+    out = tmp_path / "qmixer.spice"
+    message = refused(sizer("netlist", tmp_path / "absent.json", "--kit", "sky130", "-o", out), out)
+    assert "absent.json" in message and "cannot read" in message
+
+
+@pytest.mark.parametrize("damage, words", [
+    (lambda text: text[: len(text) // 2], "not a sizes file"),
+    (lambda text: text.replace('"switch"', '"switches"'), "role switch has no w, l and m"),
+    (lambda text: "[1, 2]", "not a sizes file"),
+])
+def test_garbled_sizes_file_refused(tmp_path, solved, damage, words):
+    garbled = tmp_path / "sizes.json"
+    garbled.write_text(damage(solved["sizes"].read_text()))
+    out = tmp_path / "qmixer.spice"
+    message = refused(sizer("netlist", garbled, "--kit", "sky130", "-o", out), out)
+    assert words in message
 
 
 def test_garbled_kit_file_refused(tmp_path):
@@ -154,59 +189,65 @@ def test_missing_kit_file_refused(tmp_path):
 
 
 # ----------------------------------------------------------------------
-# Size limits
+# Size limits of the design file
 # ----------------------------------------------------------------------
+
+SOLVED_VALUES = {"transconductor": 2, "load": 21.0, "ref_res": 8.0}
+
+
+def sizes_of(path, kit="sky130"):
+    return load_design(path).sizes(kits.load_kit(kit), SOLVED_VALUES)
+
 
 @pytest.mark.parametrize("new", [
     "{ w = 5.0,  l = 0.35, m = 8 }",
     "{ w = 0.42, l = 0.35, m = 8 }",
 ])
 def test_sizes_at_limit_accepted(tmp_path, new):
-    design, _ = variant(tmp_path, "transconductor", new)
-    out = tmp_path / "qmixer.spice"
-    result = sizer("netlist", design, "--kit", "sky130", "-o", out)
-    assert result.returncode == 0, result.stderr
-    assert out.is_file()
+    design, _ = variant(tmp_path, "switch", new)
+    assert sizes_of(design)["switch"].w == float(new.split("=")[1].split(",")[0])
 
 
-@pytest.mark.parametrize("new, words", [
-    ("{ w = 5.0,  l = 0.34, m = 8 }", "l = 0.34"),
-    ("{ w = 5.0,  l = 0.3,  m = 8 }", "l = 0.3"),
-    ("{ w = 0.41, l = 0.35, m = 8 }", "w = 0.41"),
-    ("{ w = 0.4,  l = 0.35, m = 8 }", "w = 0.4"),
-    ("{ w = 5.0,  l = 0.35, m = 0 }", "m must be"),
-    ("{ w = 5.0,  l = 0.35, m = 1.5 }", "m must be"),
-    ("{ w = 5.0,  l = 0.35 }", "needs numbers"),
-    ("{ w = \"wide\", l = 0.35, m = 8 }", "needs numbers"),
-    ("{ w = 5.0,  l = 0.35, m = true }", "m must be"),
+@pytest.mark.parametrize("role, new, words", [
+    ("switch", "{ w = 5.0,  l = 0.34, m = 8 }", "l = 0.34"),
+    ("switch", "{ w = 5.0,  l = 0.3,  m = 8 }", "l = 0.3"),
+    ("switch", "{ w = 0.41, l = 0.35, m = 8 }", "w = 0.41"),
+    ("switch", "{ w = 0.4,  l = 0.35, m = 8 }", "w = 0.4"),
+    ("switch", "{ w = 5.0,  l = 0.35, m = 0 }", "m must be"),
+    ("switch", "{ w = 5.0,  l = 0.35, m = 1.5 }", "m must be"),
+    ("switch", "{ w = 5.0,  l = 0.35 }", "needs numbers"),
+    ("switch", "{ w = \"wide\", l = 0.35, m = 8 }", "needs numbers"),
+    ("switch", "{ w = 5.0,  l = 0.35, m = true }", "m must be"),
+    ("transconductor", "{ w = 5.0,  l = 0.34 }", "l = 0.34"),
+    ("transconductor", "{ w = 5.0,  l = 0.35, m = 2 }", "m is set by the solver"),
+    ("load", "{ w = 0.69, l = 21.0, m = 2 }", "l is set by the solver"),
 ])
-def test_bad_size_refused_with_line(tmp_path, new, words):
-    design, text = variant(tmp_path, "transconductor", new)
-    out = tmp_path / "qmixer.spice"
-    message = refused(sizer("netlist", design, "--kit", "sky130", "-o", out), out)
-    assert f"{design}: line {line_of(text, 'transconductor')}:" in message
-    assert words in message
+def test_bad_size_refused_with_line(tmp_path, role, new, words):
+    design, text = variant(tmp_path, role, new)
+    with pytest.raises(SizerError) as error:
+        sizes_of(design)
+    assert f"{design}: line {line_of(text, role + ' ')}:" in str(error.value)
+    assert words in str(error.value)
 
 
 def test_resistor_without_width_refused(tmp_path):
-    design, text = variant(tmp_path, "load", "{ w = 0.0,  l = 21.0, m = 2 }")
-    out = tmp_path / "qmixer.spice"
-    message = refused(sizer("netlist", design, "--kit", "sky130", "-o", out), out)
-    assert f"{design}: line {line_of(text, 'load ')}:" in message
+    design, text = variant(tmp_path, "load", "{ w = 0.0,  m = 2 }")
+    with pytest.raises(SizerError, match=rf"line {line_of(text, 'load ')}:.*positive w and l"):
+        sizes_of(design)
 
 
 def test_missing_role_refused(tmp_path):
     design, _ = variant(tmp_path, "startup_kick")
-    out = tmp_path / "qmixer.spice"
-    message = refused(sizer("netlist", design, "--kit", "sky130", "-o", out), out)
-    assert "startup_kick is missing" in message
+    with pytest.raises(SizerError, match="startup_kick is missing"):
+        sizes_of(design)
 
 
 def test_error_leaves_existing_output_alone(tmp_path):
-    design, _ = variant(tmp_path, "transconductor", "{ w = 5.0,  l = 0.3,  m = 8 }")
+    design, _ = variant(tmp_path, "switch", "{ w = 5.0,  l = 0.3,  m = 8 }")
     out = tmp_path / "qmixer.spice"
     out.write_text("* previous netlist\n")
-    result = sizer("netlist", design, "--kit", "sky130", "-o", out)
+    result = sizer("size", design, "--kit", "sky130", "--out", tmp_path / "build",
+                   "--netlist", out)
     assert result.returncode == 2
     assert out.read_text() == "* previous netlist\n"
 
@@ -215,24 +256,27 @@ def test_error_leaves_existing_output_alone(tmp_path):
 # Missing and garbled design files
 # ----------------------------------------------------------------------
 
-def test_missing_design_refused(tmp_path):
+def size_refused(tmp_path, design):
     out = tmp_path / "qmixer.spice"
-    message = refused(sizer("netlist", tmp_path / "absent.toml", "--kit", "sky130", "-o", out), out)
+    return refused(sizer("size", design, "--kit", "sky130", "--out", tmp_path / "build",
+                         "--netlist", out), out)
+
+
+def test_missing_design_refused(tmp_path):
+    message = size_refused(tmp_path, tmp_path / "absent.toml")
     assert "absent.toml" in message and "cannot read" in message
 
 
 def test_garbled_design_refused_with_line(tmp_path):
     case = CASES / "netlist_garbled.toml"
-    out = tmp_path / "qmixer.spice"
-    message = refused(sizer("netlist", case, "--kit", "sky130", "-o", out), out)
+    message = size_refused(tmp_path, case)
     line = line_of(case.read_text(), "switch         = { w = 5.0,  l = 0.35, m = 8")
     assert f"{case}: line {line}:" in message
 
 
 def test_design_without_name_refused_with_line(tmp_path):
     case = CASES / "netlist_no_name.toml"
-    out = tmp_path / "qmixer.spice"
-    message = refused(sizer("netlist", case, "--kit", "sky130", "-o", out), out)
+    message = size_refused(tmp_path, case)
     assert "design.name is missing" in message
     assert f"{case}: line {line_of(case.read_text(), '[design]')}:" in message
 
@@ -242,23 +286,19 @@ def test_short_port_list_refused(tmp_path):
     assert ', "trim3"]' in text
     design = tmp_path / "design.toml"
     design.write_text(text.replace(', "trim3"]', "]", 1))
-    out = tmp_path / "qmixer.spice"
-    message = refused(sizer("netlist", design, "--kit", "sky130", "-o", out), out)
-    assert "trim3" in message
+    assert "trim3" in size_refused(tmp_path, design)
 
 
 # ----------------------------------------------------------------------
 # Design sized for both kits
 # ----------------------------------------------------------------------
 
-def test_mult_written_on_sky130_only(tmp_path):
-    design = tmp_path / "design.toml"
-    design.write_text(two_kits())
+def test_mult_written_on_sky130_only(solved):
+    document, sizes = read_sizes(solved["sizes"])
     for kit, has_mult in (("sky130", True), ("sg13g2", False)):
-        out = tmp_path / f"{kit}.spice"
-        result = sizer("netlist", design, "--kit", kit, "-o", out)
-        assert result.returncode == 0, result.stderr
-        rows = devices(out.read_text())
+        text = netlist.render_sizes(document["name"], document["ports"], document["design"],
+                                    kits.load_kit(kit), sizes)
+        rows = devices(text)
         assert rows
         assert all(("mult" in parameters(fields)) == has_mult for fields in rows)
 
@@ -266,13 +306,13 @@ def test_mult_written_on_sky130_only(tmp_path):
 def test_second_kit_error_names_its_own_line(tmp_path):
     text = two_kits()
     split = text.index("[sizes.sg13g2]")
-    short = re.sub(r"(?m)^transconductor\s*=.*$",
-                   "transconductor = { w = 5.0,  l = 0.12, m = 8 }", text[split:], count=1)
+    short = re.sub(r"(?m)^switch\s*=.*$",
+                   "switch         = { w = 5.0,  l = 0.12, m = 8 }", text[split:], count=1)
     text = text[:split] + short
     design = tmp_path / "design.toml"
     design.write_text(text)
-    out = tmp_path / "qmixer.spice"
-    message = refused(sizer("netlist", design, "--kit", "sg13g2", "-o", out), out)
-    assert "l = 0.12" in message
-    line = text[:split].count("\n") + line_of(text[split:], "transconductor")
-    assert f"{design}: line {line}:" in message
+    with pytest.raises(SizerError) as error:
+        sizes_of(design, "sg13g2")
+    assert "l = 0.12" in str(error.value)
+    line = text[:split].count("\n") + line_of(text[split:], "switch ")
+    assert f"{design}: line {line}:" in str(error.value)

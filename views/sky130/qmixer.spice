@@ -1,4 +1,4 @@
-* qmixer.spice  written by nickel-sizer netlist from designs/qmixer.toml, kit sky130
+* qmixer.spice  written by nickel-sizer size from designs/qmixer.toml, kit sky130
 .subckt qmixer vdd vss rf_p rf_n lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn trim0 trim1 trim2 trim3
 XMTI1 if_ip gp sia vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=2 mult=2
 XMTI2 if_in gn sia vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=2 mult=2
@@ -8,8 +8,8 @@ XMSIA sia gia vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=8 mult=8
 XMSIB sib gib vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=8 mult=8
 XMUIA vdd lo_in sia vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 m=2 mult=2
 XMUIB vdd lo_ip sib vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 m=2 mult=2
-XRLIP vdd if_ip vss sky130_fd_pr__res_xhigh_po w=0.69 l=21 m=2 mult=2
-XRLIN vdd if_in vss sky130_fd_pr__res_xhigh_po w=0.69 l=21 m=2 mult=2
+XRLIP vdd if_ip vss sky130_fd_pr__res_xhigh_po w=0.69 l=20.93 m=2 mult=2
+XRLIN vdd if_in vss sky130_fd_pr__res_xhigh_po w=0.69 l=20.93 m=2 mult=2
 XMKIA lo_ip gia lo_ip lo_ip sky130_fd_pr__pfet_01v8_lvt w=5 l=5 m=4 mult=4
 XMKIB lo_in gib lo_in lo_in sky130_fd_pr__pfet_01v8_lvt w=5 l=5 m=4 mult=4
 XRKIA vsw gia vss sky130_fd_pr__res_xhigh_po w=0.35 l=20 m=1 mult=1
@@ -22,8 +22,8 @@ XMSQA sqa gqa vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=8 mult=8
 XMSQB sqb gqb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=8 mult=8
 XMUQA vdd lo_qn sqa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 m=2 mult=2
 XMUQB vdd lo_qp sqb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 m=2 mult=2
-XRLQP vdd if_qp vss sky130_fd_pr__res_xhigh_po w=0.69 l=21 m=2 mult=2
-XRLQN vdd if_qn vss sky130_fd_pr__res_xhigh_po w=0.69 l=21 m=2 mult=2
+XRLQP vdd if_qp vss sky130_fd_pr__res_xhigh_po w=0.69 l=20.93 m=2 mult=2
+XRLQN vdd if_qn vss sky130_fd_pr__res_xhigh_po w=0.69 l=20.93 m=2 mult=2
 XMKQA lo_qp gqa lo_qp lo_qp sky130_fd_pr__pfet_01v8_lvt w=5 l=5 m=4 mult=4
 XMKQB lo_qn gqb lo_qn lo_qn sky130_fd_pr__pfet_01v8_lvt w=5 l=5 m=4 mult=4
 XRKQA vsw gqa vss sky130_fd_pr__res_xhigh_po w=0.35 l=20 m=1 mult=1
@@ -39,7 +39,7 @@ XMWB vsw vsw vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=4 mult=4
 XMWP vsw pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=8 mult=8
 XMN1 nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=4 mult=4
 XMN2 pb nb nr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=16 mult=16
-XRR nr vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 m=1 mult=1
+XRR nr vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=8.13 m=1 mult=1
 XMP1 nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=16 mult=16
 XMP2 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=16 mult=16
 XMSU1 su vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 m=1 mult=1

@@ -1,0 +1,727 @@
+# ----------------------------------------------------------------------
+# solver.py  Weak-inversion sizing and running-current prediction
+# ----------------------------------------------------------------------
+import json
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy
+
+from . import files, netlist, spice, tomlfile
+from .design import ROLES, SOLVED, load_design
+from .errors import SizerError
+from .kits import load_kit
+from .sweep import TABLE_ROOT
+from .table import Table, thermal_voltage
+
+LOG_RATIO = "ln"
+SOURCE_NODE_MAX_V = 0.3
+BISECTIONS = 48
+LEG_PASSES = 12
+REFERENCE_BAND = 0.10
+
+# Roles of the bias generator, the replica and the switch-gate bias
+BIAS_ROLES = ("ref_n1", "ref_n2", "ref_res", "ref_p", "startup_pull", "startup_kick",
+              "startup_sense", "trim_fixed", "trim_unit", "trim_switch", "inverter_n",
+              "inverter_p", "tail", "replica_switch", "bias_cap", "switch_bias",
+              "switch_bias_mirror")
+
+
+# ---- Design targets ---------------------------------------------------------
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str
+
+
+@dataclass(frozen=True)
+class Targets:
+    gm_id: float
+    device_current: float
+    if_load_ohm: float
+    if_cap: float
+    gate_margin: float
+    vds_floor_ut: float
+    f_lo: float
+    f_if: float
+    lo_steps: int
+
+
+@dataclass(frozen=True)
+class Stack:
+    load_v: float
+    transconductor_v: float
+    switch_v: float
+    tail_v: float
+
+
+@dataclass(frozen=True)
+class Plan:
+    targets: Targets
+    stack: Stack
+    corners: tuple
+    vdd: float
+    trim_code: int
+    core_current_max: float
+
+
+def read_plan(design, kit):
+    """Targets, stack shares, corners and the core-current limit of a design file."""
+    path, text, data = design.path, design.text, design.data
+
+    def fail(table, key, reason):
+        line = tomlfile.key_line(text, key, table=table)
+        raise SizerError(f"{path}: line {line}: {table}.{key} {reason}")
+
+    def number(table, key, low=None, whole=False):
+        section = data.get(table)
+        if not isinstance(section, dict):
+            raise SizerError(f"{path}: line ?: no [{table}] table")
+        value = section.get(key)
+        if value is None:
+            fail(table, key, "is missing")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            fail(table, key, "must be a number")
+        if whole and value != int(value):
+            fail(table, key, "must be a whole number")
+        if low is not None and value < low:
+            fail(table, key, f"must be at least {low:g}")
+        return int(value) if whole else float(value)
+
+    targets = Targets(
+        gm_id=number("targets", "gm_id", 1.0),
+        device_current=number("targets", "device_current_ua", 1e-6) * 1e-6,
+        if_load_ohm=number("targets", "if_load_ohm", 1.0),
+        if_cap=number("targets", "if_cap_pf", 0.0) * 1e-12,
+        gate_margin=number("targets", "gate_margin_v", 0.0),
+        vds_floor_ut=number("targets", "vds_floor_ut", 0.0),
+        f_lo=number("targets", "lo_mhz", 1e-3) * 1e6,
+        f_if=number("targets", "if_mhz", 1e-6) * 1e6,
+        lo_steps=number("targets", "lo_steps", 8, whole=True),
+    )
+    stack = Stack(*(number("stack", key, 0.0) for key in
+                    ("load_v", "transconductor_v", "switch_v", "tail_v")))
+
+    corners = []
+    entries = data.get("range", {}).get("corner")
+    if not isinstance(entries, list) or not entries:
+        raise SizerError(f"{path}: line ?: no [[range.corner]] entries")
+    for entry in entries:
+        keys = ("name", "process", "vdd_v", "temp_c", "res")
+        if not isinstance(entry, dict) or any(key not in entry for key in keys):
+            raise SizerError(f"{path}: line {tomlfile.key_line(text, 'range.corner')}: "
+                             f"each [[range.corner]] needs {', '.join(keys)}")
+        if entry["process"] not in kit.corners:
+            raise SizerError(f"{path}: corner {entry['name']}: process '{entry['process']}' "
+                             f"is not a corner of {kit.name} ({', '.join(kit.corners)})")
+        corners.append(Corner(str(entry["name"]), entry["process"], float(entry["vdd_v"]),
+                              float(entry["temp_c"]), str(entry["res"])))
+    names = [corner.name for corner in corners]
+    if len(set(names)) != len(names):
+        raise SizerError(f"{path}: corner names repeat: {', '.join(names)}")
+
+    limits_path = Path(str(data.get("range", {}).get("limits", "")).format(kit=kit.name))
+    limits, _ = tomlfile.load(limits_path)
+    rows = [row for row in limits.get("spec", []) if row.get("name") == "core_current"]
+    if len(rows) != 1 or "max" not in rows[0]:
+        raise SizerError(f"{limits_path}: no core_current row with a max")
+    return Plan(targets, stack, tuple(corners), number("range", "vdd_v", 0.1),
+                number("range", "trim_code", 0, whole=True), float(rows[0]["max"]) * 1e-6)
+
+
+# ---- Device currents from the tables ------------------------------------------
+class Devices:
+    """Table currents of sized devices, per corner, with two guarded edges.
+
+    Below the grid's first VDS the current follows 1 - exp(-VDS/UT) from
+    that point, and below its first VGS it falls by gm/ID from there."""
+
+    def __init__(self, kit, root):
+        self.kit = kit
+        self.tables = {"n": Table(kit, "nmos", root), "p": Table(kit, "pmos", root)}
+
+    def evaluate(self, size, polarity, corner, vgs, vds, vsb):
+        table = self.tables[polarity]
+        data = table.corner(corner.process)
+        vgs, vds, vsb = numpy.broadcast_arrays(*(numpy.asarray(value, dtype=float)
+                                                 for value in (vgs, vds, vsb)))
+        low_gate, low_drain = data.vgs[0], data.vds[0]
+        gate = numpy.maximum(vgs, low_gate)
+        drain = numpy.maximum(vds, low_drain)
+        values = table.lookup(gate, drain, vsb, size.l, corner.temp, corner.process)
+        ut = thermal_voltage(corner.temp)
+        scale = size.m * size.w / data.finger_w_um
+        shrink = (-numpy.expm1(-numpy.maximum(vds, 0.0) / ut)) / (-numpy.expm1(-drain / ut))
+        shrink = shrink * numpy.exp(numpy.minimum(vgs - gate, 0.0) * values["gm_id"])
+        return {"id": values["id"] * scale * shrink, "gm": values["gm"] * scale * shrink,
+                "gm_id": values["gm_id"], "cdd": values["cdd"] * scale,
+                "cgg": values["cgg"] * scale, "cgd": values["cgd"] * scale,
+                "cgs": values["cgs"] * scale}
+
+    def current(self, size, corner, vgs, vds, vsb):
+        return self.evaluate(size, "n", corner, vgs, vds, vsb)["id"]
+
+
+# ---- Sizing at the typical corner -----------------------------------------------
+def gate_for_gm_id(devices, size, corner, target, vds, vsb):
+    """VGS at which one finger of size reaches gm/ID = target."""
+    data = devices.tables["n"].corner(corner.process)
+    vgs = data.vgs
+    values = devices.tables["n"].lookup(vgs, vds, vsb, size.l, corner.temp, corner.process)
+    ratio = values["gm_id"]
+    inside = numpy.nonzero((ratio[:-1] - target) * (ratio[1:] - target) <= 0)[0]
+    if len(inside) == 0:
+        raise SizerError(f"transconductor: gm/ID = {target:g} /V lies outside the tables at "
+                         f"L = {size.l:g} um, {corner.name} ({ratio.min():.1f} to {ratio.max():.1f} /V)")
+    first = inside[-1]
+    share = (target - ratio[first]) / (ratio[first + 1] - ratio[first])
+    return float(vgs[first] + share * (vgs[first + 1] - vgs[first]))
+
+
+def resistor_deck(kit, corner, parts):
+    """Each resistor of parts with 1 V across it, at one corner."""
+    lines = [f"* resistors of the kit at {corner.name}"] + spice.corner_header(kit, corner.process, corner.res)
+    lines.append(f".temp {corner.temp:g}")
+    for index, (width, length, count) in enumerate(parts):
+        mult = f" mult={count}" if kit.mult_follows_m else ""
+        lines.append(f"v{index} r{index} 0 1")
+        lines.append(f"x{index} r{index} 0 0 {kit.resistor} w={width:g} l={length:g} m={count}{mult}")
+    lines += [".control", "op"]
+    lines += echo_lines({f"r{index}": f"-1/i(v{index})" for index in range(len(parts))})
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def echo_lines(expressions):
+    """Control lines that print each expression as 'name = value'."""
+    lines = []
+    for name, expression in expressions.items():
+        lines += [f"let {name}_out = {expression}", f'echo "{name} = $&{name}_out"']
+    return lines
+
+
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+
+
+def figures(output, folder):
+    found = {}
+    for name, value in FIGURE_LINE.findall(output):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise SizerError(f"ngspice in {folder} printed {name} = {value}, not a number") from None
+    return found
+
+
+def resistor_length(kit, corner, width, count, ohms, folder):
+    """Length of count parallel segments of width that gives ohms at corner."""
+    probes = ((width, 10.0, 1), (width, 30.0, 1))
+    output = spice.run(kit, folder, resistor_deck(kit, corner, probes))
+    values = figures(output, folder)
+    short, long = values.get("r0"), values.get("r1")
+    if short is None or long is None or not long > short > 0:
+        raise SizerError(f"ngspice in {folder} gave no resistances of {kit.resistor}")
+    per_um = (long - short) / 20.0
+    length = (ohms * count - (short - 10.0 * per_um)) / per_um
+    if length < 2 * width:
+        raise SizerError(f"{kit.resistor}: {ohms:.0f} ohm needs {length:.2f} um at w = {width:g} um "
+                         f"and {count} segments, shorter than two squares")
+    return round(length, 2)
+
+
+def reference_ratio(sizes, code):
+    """Trim mirror's output over the reference branch, and the pair's area ratio K."""
+    mirror = (sizes["trim_fixed"].m + code * sizes["trim_unit"].m) / sizes["ref_p"].m
+    area = sizes["ref_n2"].m / sizes["ref_n1"].m
+    return mirror, area
+
+
+@dataclass
+class Sizing:
+    sizes: dict
+    gate_tt: float
+    density: float
+    reference_current: float
+    notes: list = field(default_factory=list)
+
+
+def size_devices(design, kit, plan, devices, folder):
+    """Transconductor fingers and the two resistor lengths, at the typical corner."""
+    typical = plan.corners[0]
+    if typical.name != "tt":
+        raise SizerError(f"{design.path}: the first [[range.corner]] must be tt, not {typical.name}")
+    targets, stack = plan.targets, plan.stack
+    draft = design.sizes(kit)
+    unit = netlist_size(draft["transconductor"], 1)
+    vds = typical.vdd - stack.load_v - stack.switch_v - stack.tail_v
+    gate = gate_for_gm_id(devices, unit, typical, targets.gm_id, vds, stack.tail_v)
+    density = float(devices.current(unit, typical, gate, vds, stack.tail_v))
+    fingers = max(1, int(round(targets.device_current / density)))
+
+    mirror, area = reference_ratio(draft, plan.trim_code)
+    per_finger = targets.device_current / fingers
+    reference = per_finger * draft["tail"].m / mirror
+    ut = float(thermal_voltage(typical.temp))
+    reference_ohm = ut * math.log(area) / reference
+
+    ref_length = resistor_length(kit, typical, draft["ref_res"].w, draft["ref_res"].m,
+                                 reference_ohm, Path(folder) / "ref_res")
+    load_length = resistor_length(kit, typical, draft["load"].w, draft["load"].m,
+                                  targets.if_load_ohm, Path(folder) / "load")
+    sizes = design.sizes(kit, {"transconductor": fingers, "load": load_length,
+                               "ref_res": ref_length})
+    notes = [f"gm/ID {targets.gm_id:g} /V at tt needs VGS {gate:.3f} V and gives "
+             f"{density * 1e6:.3f} uA a finger, so {targets.device_current * 1e6:g} uA takes "
+             f"{fingers} finger(s)",
+             f"reference {reference * 1e6:.3f} uA = UT ln {area:g} / {reference_ohm / 1e3:.1f} kohm "
+             f"at tt, mirrored by {mirror:g} into the tail"]
+    return Sizing(sizes, gate, density, reference, notes)
+
+
+def netlist_size(size, fingers):
+    return type(size)(size.w, size.l, fingers)
+
+
+# ---- Operating points of the sized block ------------------------------------------
+def trim_bits(code):
+    return [(code >> bit) & 1 for bit in range(netlist.TRIM_BITS)]
+
+
+def corner_deck(kit, design, sizes, plan, corner, netlist_path):
+    """Bias, LO coupling and source-node capacitance of the sized block at one corner."""
+    vdd = corner.vdd
+    bias_devices = [device for device in netlist.devices(sizes) if device.role in BIAS_ROLES]
+    trims = " ".join(f"trim{bit}" for bit in range(netlist.TRIM_BITS))
+    lines = [f"* {design.name} operating points at {corner.name}, written by nickel-sizer size"]
+    lines += spice.corner_header(kit, corner.process, corner.res)
+    lines += [f".temp {corner.temp:g}", f".include {Path(netlist_path).resolve()}", "",
+              f".subckt {design.name}_bias vdd vss {trims}"]
+    lines += [netlist.device_line(device, kit) for device in bias_devices]
+    lines += [f".ends {design.name}_bias", ""]
+    lines += [f"vdd vdd 0 {vdd:g}", f"vddb vddb 0 {vdd:g}", f"vddc vddc 0 {vdd:g}"]
+    for bit, level in enumerate(trim_bits(plan.trim_code)):
+        lines.append(f"vt{bit} trim{bit} 0 {vdd * level:g}")
+    lines += ["vrfp rf_p 0 0.05", "vrfn rf_n 0 0.05"]
+    phases = {"lo_ip": 0, "lo_in": 180, "lo_qp": -90, "lo_qn": 90}
+    for pin, phase in phases.items():
+        lines.append(f"v{pin} {pin} 0 dc {vdd / 2:g} ac 1 {phase}")
+        lines.append(f"vc{pin} c{pin} 0 dc {vdd / 2:g}")
+    pins = "rf_p rf_n lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn " + trims
+    lines.append(f"xdut vdd 0 {pins} {design.name}")
+    cap_pins = pins.replace("lo_", "clo_").replace("if_", "cif_")
+    lines.append(f"xcap vddc 0 {cap_pins} {design.name}")
+    lines.append("icap 0 xcap.sia ac 1")
+    lines.append(f"xbias vddb 0 {trims} {design.name}_bias")
+    for name, role in (("rl", "load"), ("rr", "ref_res")):
+        size = sizes[role]
+        mult = f" mult={size.m}" if kit.mult_follows_m else ""
+        lines += [f"v{name} n{name} 0 1",
+                  f"x{name} n{name} 0 0 {kit.resistor} w={size.w:g} l={size.l:g} m={size.m}{mult}"]
+    prints = {"vb": "v(xdut.vb)", "vsw": "v(xdut.vsw)", "sr": "v(xdut.sr)",
+              "nr": "v(xbias.nr)", "bias_current": "-i(vddb)", "block_current": "-i(vdd)",
+              "rl": "-1/i(vrl)", "rr": "-1/i(vrr)", "supply": "v(vdd)"}
+    lines += [".control", "op"] + echo_lines(prints)
+    lines += [f"ac lin 1 {plan.targets.f_lo:.9g} {plan.targets.f_lo:.9g}"]
+    lines += echo_lines({"gate_ratio": "mag(v(xdut.gia))",
+                         "node_cap": f"imag(1/v(xcap.sia))/(2*pi*{plan.targets.f_lo:.9g})"})
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@dataclass
+class Bias:
+    vb: float
+    vsw: float
+    sr: float
+    nr: float
+    bias_current: float
+    block_current: float
+    rl: float
+    rr: float
+    gate_ratio: float
+    node_cap: float
+
+
+def corner_bias(kit, design, sizes, plan, corner, netlist_path, folder):
+    output = spice.run(kit, folder, corner_deck(kit, design, sizes, plan, corner, netlist_path))
+    values = figures(output, folder)
+    names = [name for name in Bias.__dataclass_fields__]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SizerError(f"ngspice in {folder} printed no {', '.join(missing)}")
+    if abs(values.get("supply", math.nan) - corner.vdd) > 1e-6:
+        raise SizerError(f"ngspice in {folder} ran at {values.get('supply')} V, not {corner.vdd:g} V")
+    return Bias(**{name: values[name] for name in names})
+
+
+# ---- Running current, stepped through one LO cycle ----------------------------------
+@dataclass
+class Prediction:
+    corner: str
+    core_current: float
+    bias_current: float
+    channel_current: float
+    charge_current: float
+    on_current: float
+    source_on: float
+    lift: float
+    leg_current: float
+    load_drop: float
+    gain_db: float
+    if_pole: float
+    on_drop: float
+    crest_drop: float
+    gate_needed: float
+    reference_ratio: float
+    replica_current: float
+    device_current: float
+
+
+NODE_GRID = numpy.linspace(0.0, SOURCE_NODE_MAX_V, 151)
+
+
+def node_tables(devices, sizes, corner, bias, switch_gate, pullup_gate):
+    """Switch and pull-up currents of one pair at each step (rows) and at each
+    source-node voltage of NODE_GRID (columns)."""
+    node = NODE_GRID[None, :]
+    lift = devices.evaluate(sizes["pullup"], "n", corner, pullup_gate[:, None] - node,
+                            corner.vdd - node, node)
+    sink = devices.evaluate(sizes["switch"], "n", corner, switch_gate[:, None], node, 0 * node)
+    return {"lift": lift["id"], "sink": sink["id"]}
+
+
+def pair_tables(devices, sizes, corner, bias, drain, steps):
+    """The two transconductors of a pair, with their drains at drain, on the same grid."""
+    node = NODE_GRID[None, :] + numpy.zeros((steps, 1))
+    pair = devices.evaluate(sizes["transconductor"], "n", corner, bias.vb - node, drain - node, node)
+    return {"pair": 2 * pair["id"], "pair_gm": pair["gm"]}
+
+
+def step_nodes(tables, node_cap, step, cycles):
+    """Source-node voltage at each step of the last of cycles LO cycles.
+
+    The node's charge is carried from step to step by backward Euler, with
+    the device currents over the step, so the lift of an opened node is set
+    by the pull-up's current and the node's capacitance. The LO's coupling
+    through the switch's gate-drain capacitance (the kick) is left out,
+    because it drives the node below ground, outside the tables' VSB axis."""
+    steps = tables["pair"].shape[0]
+    net = tables["pair"] + tables["lift"] - tables["sink"]
+    nodes = numpy.zeros(steps)
+    node = 0.0
+    for cycle in range(cycles):
+        for index in range(steps):
+            balance = node_cap * (NODE_GRID - node) - step * net[index]
+            if balance[-1] < 0:
+                raise SizerError(f"a source node rises above {SOURCE_NODE_MAX_V} V, "
+                                 f"the top of the tables' VSB axis")
+            upper = max(1, int(numpy.argmax(balance >= 0)))
+            fraction = -balance[upper - 1] / (balance[upper] - balance[upper - 1])
+            node = NODE_GRID[upper - 1] + fraction * (NODE_GRID[upper] - NODE_GRID[upper - 1])
+            if cycle == cycles - 1:
+                nodes[index] = node
+    return nodes
+
+
+def at_nodes(table, nodes):
+    """Values of a step-by-node table at each step's node voltage."""
+    return numpy.array([numpy.interp(node, NODE_GRID, row) for node, row in zip(nodes, table)])
+
+
+LO_CYCLES = 4
+
+
+def predict(devices, sizes, plan, corner, bias):
+    targets, stack = plan.targets, plan.stack
+    steps = targets.lo_steps
+    phase = 2 * math.pi * numpy.arange(steps) / steps
+    swing = numpy.sin(phase)
+    amplitude = bias.gate_ratio * corner.vdd / 2
+    gates = {"a": bias.vsw + amplitude * swing, "b": bias.vsw - amplitude * swing}
+    pullups = {"a": corner.vdd / 2 - corner.vdd / 2 * swing,
+               "b": corner.vdd / 2 + corner.vdd / 2 * swing}
+    step = 1 / (targets.f_lo * steps)
+
+    tc = sizes["transconductor"]
+
+    fixed = {side: node_tables(devices, sizes, corner, bias, gates[side], pullups[side])
+             for side in "ab"}
+
+    def run(leg):
+        drain = corner.vdd - bias.rl * leg
+        pairs = pair_tables(devices, sizes, corner, bias, drain, steps)
+        tables = {side: {**fixed[side], **pairs} for side in "ab"}
+        nodes = {side: step_nodes(tables[side], bias.node_cap, step, LO_CYCLES) for side in "ab"}
+        pair = {side: at_nodes(tables[side]["pair"], nodes[side]) for side in "ab"}
+        return float(numpy.mean(pair["a"] + pair["b"]) / 2), drain, tables, nodes, pair
+
+    # Each leg's mean current sets its drop, which lowers the current again,
+    # so the leg current is bisected between none and the current with no drop.
+    low, high = 0.0, run(0.0)[0]
+    for _ in range(LEG_PASSES):
+        middle = 0.5 * (low + high)
+        if run(middle)[0] > middle:
+            low = middle
+        else:
+            high = middle
+    leg, drain, tables, nodes, pair = run(0.5 * (low + high))
+    leg = float(numpy.mean(pair["a"] + pair["b"]) / 2)
+
+    lift = {side: at_nodes(tables[side]["lift"], nodes[side]) for side in "ab"}
+    channel = float(numpy.mean(pair["a"] + pair["b"] + lift["a"] + lift["b"]))
+    rise = float(nodes["a"].max() - nodes["a"].min())
+    charge = 4 * bias.node_cap * rise * targets.f_lo
+    core = 2 * channel + bias.bias_current
+
+    # The switch's drop is read at the crest of its gate, where the lift of
+    # the previous half cycle has run down.
+    on = swing > 0
+    on_current = float(numpy.mean(pair["a"][on]) / 2)
+    source_on = float(numpy.mean(nodes["a"][on]))
+    crest_drop = float(nodes["a"][steps // 4])
+
+    # Fundamental of gm_a - gm_b at the LO sets the IF over the RF.
+    gm = {side: at_nodes(tables[side]["pair_gm"], nodes[side]) for side in "ab"}
+    fundamental = 2 * abs(numpy.mean((gm["a"] - gm["b"]) * numpy.exp(-1j * phase)))
+    drains = 2 * devices.evaluate(tc, "n", corner, bias.vb - source_on, drain - source_on,
+                                  source_on)["cdd"]
+    pole = 1 / (2 * math.pi * bias.rl * (targets.if_cap + float(drains)))
+    gain = bias.rl * fundamental / 2 / math.sqrt(1 + (targets.f_if / pole) ** 2)
+
+    tail = sizes["tail"]
+    replica = float(devices.current(tail, corner, bias.vb - bias.sr, bias.vb - bias.sr, bias.sr))
+    device_current = replica * tc.m / tail.m
+    on_drop = stack.tail_v + crest_drop
+    needed = gate_needed(devices, tc, corner, device_current, drain - on_drop, on_drop)
+    ut = float(thermal_voltage(corner.temp))
+    _, area = reference_ratio(sizes, plan.trim_code)
+    return Prediction(
+        corner=corner.name, core_current=core, bias_current=bias.bias_current,
+        channel_current=channel, charge_current=charge, on_current=on_current,
+        source_on=source_on, lift=rise, leg_current=leg, load_drop=bias.rl * leg,
+        gain_db=20 * math.log10(gain) if gain > 0 else -math.inf, if_pole=pole,
+        on_drop=on_drop, crest_drop=crest_drop, gate_needed=needed,
+        reference_ratio=bias.nr / (ut * math.log(area)),
+        replica_current=replica, device_current=device_current)
+
+
+def gate_needed(devices, size, corner, current, vds, source):
+    """Gate voltage at which size carries current with its source at source."""
+    low, high = 0.0, devices.tables["n"].corner(corner.process).vgs[-1]
+    if devices.current(size, corner, high, vds, source) < current:
+        return math.inf
+    for _ in range(BISECTIONS):
+        middle = 0.5 * (low + high)
+        if devices.current(size, corner, middle, vds, source) < current:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high) + source
+
+
+# ---- Checks ---------------------------------------------------------------------
+@dataclass(frozen=True)
+class Check:
+    name: str
+    device: str
+    corner: str
+    value: float
+    limit: float
+    margin: float
+    unit: str
+    refuses: bool = True
+
+
+def corner_checks(plan, corner, bias, prediction):
+    """Every check of one corner; margin is how far the value lies inside its limit."""
+    targets, stack = plan.targets, plan.stack
+    ut = float(thermal_voltage(corner.temp))
+    top = corner.vdd - targets.gate_margin
+    floor = targets.vds_floor_ut * ut
+    transconductor_vds = corner.vdd - prediction.load_drop - prediction.on_drop
+    checks = [
+        Check("gate bias", "replica (vb)", corner.name, bias.vb, top, top - bias.vb, "V"),
+        Check("gate bias", "switch replica (vsw)", corner.name, bias.vsw, top, top - bias.vsw, "V"),
+        Check("gate drive", "transconductor", corner.name, prediction.gate_needed, top,
+              top - prediction.gate_needed, "V"),
+        Check("vds floor", "transconductor", corner.name, transconductor_vds, floor,
+              transconductor_vds - floor, "V"),
+        Check("load drop", "load", corner.name, prediction.load_drop, stack.load_v,
+              stack.load_v - prediction.load_drop, "V"),
+        Check("switch drop", "switch", corner.name, prediction.crest_drop, stack.switch_v,
+              stack.switch_v - prediction.crest_drop, "V"),
+        Check("if pole", "transconductor drains and load", corner.name, prediction.if_pole,
+              targets.f_if, prediction.if_pole - targets.f_if, "Hz"),
+        Check("core current", "block", corner.name, prediction.core_current,
+              plan.core_current_max, plan.core_current_max - prediction.core_current, "A"),
+        Check("reference regime", "ref_res", corner.name, prediction.reference_ratio,
+              1 - REFERENCE_BAND, REFERENCE_BAND - abs(prediction.reference_ratio - 1), "",
+              refuses=False),
+    ]
+    if stack.tail_v > 0:
+        checks.append(Check("vds floor", "tail", corner.name, stack.tail_v, floor,
+                            stack.tail_v - floor, "V"))
+    return checks
+
+
+def worst(checks):
+    """The least margin of each check and device, in order of first appearance.
+    A margin that is not a number counts as the least."""
+    def rank(check):
+        return check.margin if check.margin == check.margin else -math.inf
+
+    out = {}
+    for check in checks:
+        key = (check.name, check.device)
+        if key not in out or rank(check) < rank(out[key]):
+            out[key] = check
+    return list(out.values())
+
+
+def refusals(checks):
+    return [check for check in worst(checks) if check.refuses and not check.margin >= 0]
+
+
+# ---- Views ----------------------------------------------------------------------
+PREDICTION_COLUMNS = (
+    ("corner", None, "{}"),
+    ("core_current_ua", "core_current", "{:.4g}"),
+    ("bias_current_ua", "bias_current", "{:.4g}"),
+    ("on_current_ua", "on_current", "{:.4g}"),
+    ("source_on_mv", "source_on", "{:.4g}"),
+    ("charge_current_ua", "charge_current", "{:.4g}"),
+    ("gain_db", "gain_db", "{:.4g}"),
+)
+SCALES = {"core_current": 1e6, "bias_current": 1e6, "on_current": 1e6, "source_on": 1e3,
+          "charge_current": 1e6, "gain_db": 1.0}
+
+
+def prediction_text(design, kit, predictions):
+    lines = [f"# {design.name}_prediction.csv  written by nickel-sizer size from "
+             f"{design.path.as_posix()}, kit {kit.name}",
+             ",".join(name for name, _, _ in PREDICTION_COLUMNS)]
+    for prediction in predictions:
+        cells = []
+        for name, attribute, form in PREDICTION_COLUMNS:
+            if attribute is None:
+                cells.append(prediction.corner)
+            else:
+                cells.append(form.format(getattr(prediction, attribute) * SCALES[attribute]))
+        lines.append(",".join(cells))
+    return "\n".join(lines) + "\n"
+
+
+def sizes_document(design, kit, sizing, plan, biases, predictions, checks):
+    return {
+        "generator": f"nickel-sizer size {design.path.as_posix()} --kit {kit.name}",
+        "design": design.path.as_posix(),
+        "name": design.name,
+        "kit": kit.name,
+        "ports": list(design.ports),
+        "sizes": {role: {"w": size.w, "l": size.l, "m": size.m,
+                         "set_by": "solver" if role in SOLVED else "design file"}
+                  for role, size in sizing.sizes.items()},
+        "notes": sizing.notes,
+        "corners": [asdict(corner) for corner in plan.corners],
+        "bias": {corner.name: asdict(bias) for corner, bias in zip(plan.corners, biases)},
+        "prediction": [asdict(prediction) for prediction in predictions],
+        "checks": [asdict(check) for check in checks],
+    }
+
+
+def read_sizes(path):
+    """Sizes document written by size, with each role's Size."""
+    from .design import Size
+    text = files.read_text(path)
+    try:
+        document = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise SizerError(f"{path}: not a sizes file: {error.msg} at line {error.lineno}") from None
+    if not isinstance(document, dict) or not isinstance(document.get("sizes"), dict):
+        raise SizerError(f"{path}: not a sizes file; write it with nickel-sizer size")
+    sizes = {}
+    for role in ROLES:
+        entry = document["sizes"].get(role)
+        if not isinstance(entry, dict) or any(not isinstance(entry.get(key), (int, float))
+                                              for key in ("w", "l", "m")):
+            raise SizerError(f"{path}: role {role} has no w, l and m")
+        sizes[role] = Size(float(entry["w"]), float(entry["l"]), int(entry["m"]))
+    for key in ("name", "kit", "ports", "design"):
+        if key not in document:
+            raise SizerError(f"{path}: no {key}")
+    return document, sizes
+
+
+# ---- Command ----------------------------------------------------------------------
+def format_value(value, unit):
+    if unit == "A":
+        return f"{value * 1e6:.2f} uA"
+    if unit == "Hz":
+        return f"{value / 1e6:.2f} MHz"
+    if unit == "V":
+        return f"{value * 1e3:.1f} mV"
+    return f"{value:.3f}"
+
+
+def report_lines(checks):
+    lines = [f"{'check':<17} {'device':<31} {'corner':<8} {'value':>11} {'limit':>11} {'margin':>11}"]
+    for check in worst(checks):
+        note = "" if check.refuses else "  (reported, not refused)"
+        lines.append(f"{check.name:<17} {check.device:<31} {check.corner:<8} "
+                     f"{format_value(check.value, check.unit):>11} "
+                     f"{format_value(check.limit, check.unit):>11} "
+                     f"{format_value(check.margin, check.unit):>11}{note}")
+    return lines
+
+
+def solve(design, kit, tables=TABLE_ROOT, folder=None, netlist_path=None, jobs=None):
+    """Size the design on kit and predict it at every corner; return the document."""
+    plan = read_plan(design, kit)
+    folder = Path(folder or f"build/{kit.name}/{design.name}/size")
+    devices = Devices(kit, tables)
+    sizing = size_devices(design, kit, plan, devices, folder)
+    netlist_path = Path(netlist_path or f"views/{kit.name}/{design.name}.spice")
+    draft = folder / f"{design.name}.spice"
+    files.write_text(draft, netlist.render_sizes(design.name, design.ports, design.path,
+                                                 kit, sizing.sizes))
+
+    def run(corner):
+        return corner_bias(kit, design, sizing.sizes, plan, corner, draft, folder / corner.name)
+
+    with ThreadPoolExecutor(max_workers=jobs or len(plan.corners)) as pool:
+        biases = list(pool.map(run, plan.corners))
+    predictions = [predict(devices, sizing.sizes, plan, corner, bias)
+                   for corner, bias in zip(plan.corners, biases)]
+    checks = [check for corner, bias, prediction in zip(plan.corners, biases, predictions)
+              for check in corner_checks(plan, corner, bias, prediction)]
+    document = sizes_document(design, kit, sizing, plan, biases, predictions, checks)
+    return document, sizing, predictions, checks, draft
+
+
+def command(args):
+    design = load_design(args.design)
+    kit = load_kit(args.kit)
+    out = Path(args.out or f"build/{kit.name}/{design.name}")
+    netlist_path = Path(args.netlist or f"views/{kit.name}/{design.name}.spice")
+    document, sizing, predictions, checks, draft = solve(
+        design, kit, tables=args.tables, folder=out / "size", netlist_path=netlist_path)
+    for note in sizing.notes:
+        print(note)
+    for line in report_lines(checks):
+        print(line)
+    refused = refusals(checks)
+    if refused:
+        reasons = "; ".join(f"{check.name} of the {check.device} at {check.corner} "
+                            f"({format_value(check.value, check.unit)} against "
+                            f"{format_value(check.limit, check.unit)})" for check in refused)
+        raise SizerError(f"{design.path}: no margin: {reasons}")
+    files.write_text(out / "sizes.json", json.dumps(document, indent=1) + "\n")
+    files.write_text(out / f"{design.name}_prediction.csv", prediction_text(design, kit, predictions))
+    files.write_text(netlist_path, files.read_text(draft))
+    print(f"wrote {out / 'sizes.json'}, {out / f'{design.name}_prediction.csv'} and {netlist_path}")

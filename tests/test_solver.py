@@ -1,0 +1,320 @@
+# ----------------------------------------------------------------------
+# test_solver.py  Sizing solver, its checks and the prediction view
+# ----------------------------------------------------------------------
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import replace
+
+import numpy
+import pytest
+
+from conftest import FIGURES, ROOT
+from nickel_sizer import solver
+from nickel_sizer.design import load_design
+from nickel_sizer.errors import SizerError
+from nickel_sizer.kits import load_kit
+from nickel_sizer.solver import Bias, Check, Prediction, corner_checks, read_sizes, refusals, worst
+from nickel_sizer.table import thermal_voltage
+
+DESIGN = ROOT / "designs" / "qmixer.toml"
+TABLES = ROOT / "build" / "tables"
+VDS_STEP = 0.01
+
+
+# ---- Shared state -------------------------------------------------------------
+@pytest.fixture(scope="module")
+def context(solved):
+    design = load_design(DESIGN)
+    kit = load_kit("sky130")
+    plan = solver.read_plan(design, kit)
+    document, sizes = read_sizes(solved["sizes"])
+    biases = {name: Bias(**values) for name, values in document["bias"].items()}
+    corners = {corner.name: corner for corner in plan.corners}
+    return {"design": design, "kit": kit, "plan": plan, "document": document, "sizes": sizes,
+            "biases": biases, "corners": corners, "devices": solver.Devices(kit, TABLES)}
+
+
+def predict_at(context, name, plan=None, sizes=None, bias=None):
+    return solver.predict(context["devices"], sizes or context["sizes"], plan or context["plan"],
+                          context["corners"][name], bias or context["biases"][name])
+
+
+def refused_keys(checks):
+    return {(check.name, check.device, check.corner) for check in refusals(checks)}
+
+
+def sizer(*args):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    return subprocess.run([sys.executable, "-m", "nickel_sizer.cli", *map(str, args)],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+# ---- The shipped design ---------------------------------------------------------
+def test_shipped_design_has_margin_at_every_corner(context, solved):
+    checks = [Check(**values) for values in context["document"]["checks"]]
+    assert {check.corner for check in checks} == set(context["corners"])
+    assert refusals(checks) == []
+    for name in ("gate bias", "gate drive", "vds floor", "load drop", "switch drop",
+                 "if pole", "core current", "reference regime"):
+        assert re.search(rf"^{name}\s", solved["output"], re.M), name
+
+
+def test_sizes_marked_fixed_or_solved(context):
+    marks = {role: entry["set_by"] for role, entry in context["document"]["sizes"].items()}
+    assert {role for role, mark in marks.items() if mark == "solver"} == set(solver.SOLVED)
+    assert marks["coupling"] == marks["bias_cap"] == marks["lo_coupling"] == "design file"
+
+
+def test_prediction_view_rows(context, solved):
+    lines = solved["prediction"].read_text().splitlines()
+    assert lines[0].startswith("# qmixer_prediction.csv  written by nickel-sizer size from "
+                               "designs/qmixer.toml, kit sky130")
+    header = lines[1].split(",")
+    assert header[:2] == ["corner", "core_current_ua"]
+    rows = [line.split(",") for line in lines[2:]]
+    assert [row[0] for row in rows] == list(context["corners"])
+    for row, prediction in zip(rows, context["document"]["prediction"]):
+        assert float(row[1]) == pytest.approx(prediction["core_current"] * 1e6, rel=1e-3)
+
+
+def test_committed_prediction_equals_solver_run(solved):
+    committed = ROOT / "views" / "sky130" / "qmixer_prediction.csv"
+    assert committed.read_text() == solved["prediction"].read_text()
+
+
+# ---- Finding R2: the four-level stack ------------------------------------------------
+def test_four_level_shares_infeasible_at_ss_cold(context):
+    plan = context["plan"]
+    four_level = replace(plan, stack=replace(plan.stack, tail_v=0.12))
+    prediction = predict_at(context, "ss_cold", plan=four_level)
+    checks = corner_checks(four_level, context["corners"]["ss_cold"],
+                           context["biases"]["ss_cold"], prediction)
+    FIGURES.append(f"four-level stack at ss_cold: the transconductor needs its gate at "
+                   f"{prediction.gate_needed * 1e3:.0f} mV against "
+                   f"{(context['corners']['ss_cold'].vdd - 0.05) * 1e3:.0f} mV")
+    assert ("gate drive", "transconductor", "ss_cold") in refused_keys(checks)
+
+
+def test_present_stack_feasible_at_ss_cold(context):
+    prediction = predict_at(context, "ss_cold")
+    checks = corner_checks(context["plan"], context["corners"]["ss_cold"],
+                           context["biases"]["ss_cold"], prediction)
+    assert refused_keys(checks) == set()
+
+
+# ---- Finding R12: the pull-ups' charge inside 200 uA -------------------------------------
+def test_node_capacitance_past_budget_refused(context):
+    """Finding R12's case: 150 um transconductors, a wide switch and wide pull-ups,
+    with 0.34 pF on each source node."""
+    sizes = dict(context["sizes"])
+    sizes["transconductor"] = replace(sizes["transconductor"], m=30)
+    sizes["switch"] = replace(sizes["switch"], m=40)
+    sizes["pullup"] = replace(sizes["pullup"], w=5.0, m=32)
+    bias = replace(context["biases"]["ff_hot"], node_cap=0.34e-12)
+    prediction = predict_at(context, "ff_hot", sizes=sizes, bias=bias)
+    checks = corner_checks(context["plan"], context["corners"]["ff_hot"], bias, prediction)
+    FIGURES.append(f"R12 case at ff_hot: 0.34 pF source nodes give "
+                   f"{prediction.core_current * 1e6:.0f} uA, lift {prediction.lift * 1e3:.0f} mV, "
+                   f"4 C dV f_LO {prediction.charge_current * 1e6:.0f} uA")
+    assert prediction.charge_current > 200e-6 - prediction.bias_current
+    assert ("core current", "block", "ff_hot") in refused_keys(checks)
+
+
+def test_pullup_current_carries_the_charge_term(context):
+    """The stepped pull-up current against 4 C dV f_LO, a hand value."""
+    sizes = dict(context["sizes"])
+    sizes["pullup"] = replace(sizes["pullup"], w=5.0, m=8)
+    bias = replace(context["biases"]["ff_hot"], node_cap=0.6e-12)
+    prediction = predict_at(context, "ff_hot", sizes=sizes, bias=bias)
+    pullups = 2 * prediction.channel_current - 4 * prediction.leg_current
+    assert pullups == pytest.approx(prediction.charge_current, rel=0.25)
+
+
+# ---- Each limit, just inside and just outside --------------------------------------------
+def baseline(context, name="tt"):
+    corner = context["corners"][name]
+    bias = replace(context["biases"][name], vb=0.40, vsw=0.35)
+    prediction = Prediction(
+        corner=name, core_current=50e-6, bias_current=3e-6, channel_current=20e-6,
+        charge_current=5e-6, on_current=2e-6, source_on=0.01, lift=0.05, leg_current=4e-6,
+        load_drop=0.10, gain_db=5.0, if_pole=8e6, on_drop=0.01, crest_drop=0.01,
+        gate_needed=0.45, reference_ratio=1.0, replica_current=1e-6, device_current=2e-6)
+    return corner, bias, prediction
+
+
+def margin_of(context, name, device, corner, bias, prediction, plan=None):
+    checks = corner_checks(plan or context["plan"], corner, bias, prediction)
+    found = [check for check in checks if (check.name, check.device) == (name, device)]
+    assert len(found) == 1
+    return found[0], refused_keys(checks)
+
+
+@pytest.mark.parametrize("offset, refused", [(0.049, True), (0.051, False)])
+def test_gate_margin_limit(context, offset, refused):
+    corner, bias, prediction = baseline(context)
+    bias = replace(bias, vb=corner.vdd - offset)
+    check, keys = margin_of(context, "gate bias", "replica (vb)", corner, bias, prediction)
+    assert check.margin == pytest.approx(offset - 0.05, abs=1e-12)
+    assert (("gate bias", "replica (vb)", "tt") in keys) == refused
+
+
+@pytest.mark.parametrize("offset, refused", [(0.049, True), (0.051, False)])
+def test_gate_drive_limit(context, offset, refused):
+    corner, bias, prediction = baseline(context)
+    prediction = replace(prediction, gate_needed=corner.vdd - offset)
+    _, keys = margin_of(context, "gate drive", "transconductor", corner, bias, prediction)
+    assert (("gate drive", "transconductor", "tt") in keys) == refused
+
+
+@pytest.mark.parametrize("name", ["tt", "ss_cold", "ff_hot"])
+@pytest.mark.parametrize("steps, refused", [(-1, True), (1, False)])
+def test_vds_floor_one_grid_step(context, name, steps, refused):
+    corner, bias, prediction = baseline(context, name)
+    floor = 4 * float(thermal_voltage(corner.temp))
+    drop = corner.vdd - prediction.on_drop - (floor + steps * VDS_STEP)
+    prediction = replace(prediction, load_drop=drop)
+    plan = replace(context["plan"], stack=replace(context["plan"].stack, load_v=0.6))
+    check, keys = margin_of(context, "vds floor", "transconductor", corner, bias, prediction, plan)
+    assert check.limit == pytest.approx(floor)
+    assert (("vds floor", "transconductor", name) in keys) == refused
+
+
+@pytest.mark.parametrize("tail, refused", [(0.080 - VDS_STEP, True), (0.081 + VDS_STEP, False)])
+def test_tail_vds_floor_at_cold(context, tail, refused):
+    corner, bias, prediction = baseline(context, "ss_cold")
+    plan = replace(context["plan"], stack=replace(context["plan"].stack, tail_v=tail))
+    _, keys = margin_of(context, "vds floor", "tail", corner, bias, prediction, plan)
+    assert (("vds floor", "tail", "ss_cold") in keys) == refused
+
+
+@pytest.mark.parametrize("field, name, device, inside, outside", [
+    ("load_drop", "load drop", "load", 0.249, 0.251),
+    ("crest_drop", "switch drop", "switch", 0.029, 0.031),
+    ("if_pole", "if pole", "transconductor drains and load", 4.31e6, 4.29e6),
+    ("core_current", "core current", "block", 199e-6, 201e-6),
+])
+def test_limit_both_sides(context, field, name, device, inside, outside):
+    corner, bias, prediction = baseline(context)
+    for value, refused in ((inside, False), (outside, True)):
+        changed = replace(prediction, **{field: value})
+        _, keys = margin_of(context, name, device, corner, bias, changed)
+        assert ((name, device, "tt") in keys) == refused, value
+
+
+@pytest.mark.parametrize("ratio, margin_sign", [(0.89, -1), (0.91, 1), (1.11, -1), (1.09, 1)])
+def test_reference_regime_is_reported_not_refused(context, ratio, margin_sign):
+    corner, bias, prediction = baseline(context)
+    check, keys = margin_of(context, "reference regime", "ref_res", corner, bias,
+                            replace(prediction, reference_ratio=ratio))
+    assert math.copysign(1, check.margin) == margin_sign
+    assert not check.refuses and keys == set()
+
+
+# ---- Worst margin --------------------------------------------------------------------
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_margin_picked_in_either_order(order):
+    checks = [Check("load drop", "load", "tt", 0.20, 0.25, 0.05, "V"),
+              Check("load drop", "load", "ff_hot", 0.23, 0.25, 0.02, "V")]
+    picked = worst([checks[index] for index in order])
+    assert len(picked) == 1 and picked[0].corner == "ff_hot"
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_refusal_names_the_worst_corner(order):
+    checks = [Check("gate drive", "transconductor", "tt", 0.56, 0.55, -0.01, "V"),
+              Check("gate drive", "transconductor", "ss_cold", 0.58, 0.52, -0.06, "V")]
+    refused = refusals([checks[index] for index in order])
+    assert [check.corner for check in refused] == ["ss_cold"]
+
+
+def test_nan_margin_is_refused():
+    check = Check("if pole", "transconductor drains and load", "tt", math.nan, 4.3e6, math.nan, "Hz")
+    assert refusals([check]) == [check]
+
+
+# ---- Hand calculations -------------------------------------------------------------------
+def test_transconductor_current_follows_weak_inversion_law(context):
+    """Tables' current 60 mV above the target point against exp(dV / n UT), with n
+    from the tables' gm/ID at that point."""
+    devices, plan = context["devices"], context["plan"]
+    corner = context["corners"]["tt"]
+    size = context["sizes"]["transconductor"]
+    vds = corner.vdd - plan.stack.load_v - plan.stack.switch_v
+    gate = solver.gate_for_gm_id(devices, replace(size, m=1), corner, plan.targets.gm_id, vds, 0.0)
+    anchor = devices.evaluate(size, "n", corner, gate, vds, 0.0)
+    predicted = float(devices.current(size, corner, gate + 0.06, vds, 0.0))
+    slope = 1 / (float(anchor["gm_id"]) * float(thermal_voltage(corner.temp)))
+    hand = float(anchor["id"]) * math.exp(0.06 / (slope * float(thermal_voltage(corner.temp))))
+    FIGURES.append(f"transconductor at tt, VGS {gate + 0.06:.3f} V: tables "
+                   f"{predicted * 1e6:.3f} uA, weak-inversion law {hand * 1e6:.3f} uA (n {slope:.2f})")
+    assert predicted / hand == pytest.approx(1.0, abs=0.2)
+
+
+def test_gm_id_target_met_at_tt(context):
+    devices, plan = context["devices"], context["plan"]
+    corner = context["corners"]["tt"]
+    size = replace(context["sizes"]["transconductor"], m=1)
+    vds = corner.vdd - plan.stack.load_v - plan.stack.switch_v
+    gate = solver.gate_for_gm_id(devices, size, corner, plan.targets.gm_id, vds, 0.0)
+    values = devices.evaluate(size, "n", corner, gate, vds, 0.0)
+    assert float(values["gm_id"]) == pytest.approx(plan.targets.gm_id, rel=0.01)
+
+
+# ---- Refused inputs -------------------------------------------------------------------------
+def variant(tmp_path, old, new):
+    text = DESIGN.read_text()
+    assert old in text, old
+    path = tmp_path / "design.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def size_refused(tmp_path, design):
+    out = tmp_path / "qmixer.spice"
+    result = sizer("size", design, "--kit", "sky130", "--out", tmp_path / "build", "--netlist", out)
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert "Traceback" not in result.stderr
+    assert not out.exists()
+    return result.stderr
+
+
+def test_gm_id_outside_tables_refused(tmp_path):
+    message = size_refused(tmp_path, variant(tmp_path, "gm_id             = 24.0",
+                                             "gm_id             = 40.0"))
+    assert "gm/ID = 40 /V lies outside the tables" in message
+
+
+def test_corner_temperature_outside_tables_refused(tmp_path):
+    message = size_refused(tmp_path, variant(tmp_path, "temp_c  = 85\nres     = \"low\"",
+                                             "temp_c  = 125\nres     = \"low\""))
+    assert "temperature = 125 C is outside the table's grid" in message
+
+
+def test_missing_target_refused_with_line(tmp_path):
+    design = variant(tmp_path, "gm_id             = 24.0\n", "")
+    message = size_refused(tmp_path, design)
+    assert "targets.gm_id is missing" in message
+
+
+def test_garbled_target_refused_with_line(tmp_path):
+    design = variant(tmp_path, "if_load_ohm       = 33000.0", "if_load_ohm       = \"33k\"")
+    message = size_refused(tmp_path, design)
+    line = next(number for number, text in enumerate(design.read_text().splitlines(), 1)
+                if text.startswith("if_load_ohm"))
+    assert f"line {line}: targets.if_load_ohm must be a number" in message
+
+
+def test_unknown_corner_process_refused(tmp_path):
+    message = size_refused(tmp_path, variant(tmp_path, 'process = "ss"', 'process = "nokit_ss"'))
+    assert "nokit_ss" in message and "is not a corner of sky130" in message
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_nan_margin_is_worst_in_either_order(order):
+    checks = [Check("if pole", "transconductor drains and load", "tt", math.nan, 4.3e6, math.nan, "Hz"),
+              Check("if pole", "transconductor drains and load", "ss_cold", 3e6, 4.3e6, -1.3e6, "Hz")]
+    refused = refusals([checks[index] for index in order])
+    assert [check.corner for check in refused] == ["tt"]

@@ -35,7 +35,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 SIZER    := $(PYTHON) -m nickel_sizer.cli
 
-.PHONY: all venv tables bench-tables probe-tables netlists layout extract test signoff clean
+.PHONY: all venv views sizing-bench tables bench-tables probe-tables netlists layout extract test signoff clean
 
 all: netlists layout extract
 
@@ -70,16 +70,23 @@ probe-tables: tables
 
 # ---- Sizing and netlists ----------------------------------------------------
 # The solver writes the sizes, the sized netlist and the prediction at once.
+# The committed prediction is renewed only by make views, so that a build
+# of a changed block is measured against the prediction that was committed.
 SIZES      := $(BUILD)/sizes.json
 PREDICTION := $(BUILD)/qmixer_prediction.csv
 
-netlists: views/sky130/qmixer.spice views/sky130/qmixer_prediction.csv
+netlists: views/sky130/qmixer.spice
+
+views: views/sky130/qmixer_prediction.csv
 
 $(SIZES) views/sky130/qmixer.spice $(PREDICTION) &: $(DESIGN) kits/sky130.toml signoff/qmixer_sky130.limits.toml $(wildcard nickel_sizer/*.py) build/tables/sky130/swept | $(VENV_STAMP)
 	$(SIZER) size $(DESIGN) --kit sky130
 
 views/sky130/qmixer_prediction.csv: $(PREDICTION)
-	cp $< $@
+	cp $(PREDICTION) $@
+
+sizing-bench: $(SIZES)
+	$(PYTHON) -m nickel_sizer.sizing_bench $(SIZES) --corner tt
 
 # ---- Layout ---------------------------------------------------------------
 layout: $(BUILD)/qmixer.gds
@@ -103,7 +110,7 @@ $(BUILD)/qmixer_pex.spice: $(BUILD)/qmixer_magic.spice views/sky130/qmixer.spice
 
 # ---- Tests and sign-off ---------------------------------------------------
 test: tables $(VENV_STAMP)
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 # The benches' post scripts call python3, which must be the venv's.
 signoff: all

@@ -162,7 +162,7 @@ class Devices:
         return {"id": values["id"] * scale * shrink, "gm": values["gm"] * scale * shrink,
                 "gm_id": values["gm_id"], "cdd": values["cdd"] * scale,
                 "cgg": values["cgg"] * scale, "cgd": values["cgd"] * scale,
-                "cgs": values["cgs"] * scale}
+                "cgs": values["cgs"] * scale, "gds": values["gds"] * scale * shrink}
 
     def current(self, size, corner, vgs, vds, vsb):
         return self.evaluate(size, "n", corner, vgs, vds, vsb)["id"]
@@ -437,8 +437,22 @@ def at_nodes(table, nodes):
 LO_CYCLES = 4
 
 
-def predict(devices, sizes, plan, corner, bias):
-    targets, stack = plan.targets, plan.stack
+@dataclass
+class RunningState:
+    phase: numpy.ndarray
+    gates: dict
+    pullups: dict
+    nodes: dict
+    drain: float
+    leg: float
+    tables: dict
+    pair: dict
+
+
+def running_state(devices, sizes, plan, corner, bias):
+    """Switch gates, pull-up gates and source nodes of one channel over one LO
+    cycle, with the leg current that the loads carry."""
+    targets = plan.targets
     steps = targets.lo_steps
     phase = 2 * math.pi * numpy.arange(steps) / steps
     swing = numpy.sin(phase)
@@ -447,9 +461,6 @@ def predict(devices, sizes, plan, corner, bias):
     pullups = {"a": corner.vdd / 2 - corner.vdd / 2 * swing,
                "b": corner.vdd / 2 + corner.vdd / 2 * swing}
     step = 1 / (targets.f_lo * steps)
-
-    tc = sizes["transconductor"]
-
     fixed = {side: node_tables(devices, sizes, corner, bias, gates[side], pullups[side])
              for side in "ab"}
 
@@ -471,7 +482,17 @@ def predict(devices, sizes, plan, corner, bias):
         else:
             high = middle
     leg, drain, tables, nodes, pair = run(0.5 * (low + high))
-    leg = float(numpy.mean(pair["a"] + pair["b"]) / 2)
+    return RunningState(phase, gates, pullups, nodes, drain, leg, tables, pair)
+
+
+def predict(devices, sizes, plan, corner, bias):
+    targets, stack = plan.targets, plan.stack
+    steps = targets.lo_steps
+    state = running_state(devices, sizes, plan, corner, bias)
+    phase, nodes, drain, tables, pair = state.phase, state.nodes, state.drain, state.tables, state.pair
+    swing = numpy.sin(phase)
+    leg = state.leg
+    tc = sizes["transconductor"]
 
     lift = {side: at_nodes(tables[side]["lift"], nodes[side]) for side in "ab"}
     channel = float(numpy.mean(pair["a"] + pair["b"] + lift["a"] + lift["b"]))

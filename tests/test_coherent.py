@@ -437,3 +437,81 @@ def test_q_leads_i_by_90(conv_run):
                    f"fourier {fourier_phase:.2f}")
     assert figures["iq_phase_deg"] == pytest.approx(90.0, abs=15.0)
     assert fourier_phase == pytest.approx(90.0, abs=15.0)
+
+
+@pytest.mark.spice
+@pytest.mark.xfail(strict=False, reason=(
+    "listed miss: the prediction leaves out the LO kick through the switches' "
+    "gate-drain capacitance, which commutates the pairs and sets the running "
+    "current, so the predicted gain at tt reads about -9 dB against about 12 dB "
+    "from the schematic conv bench"))
+def test_predicted_gain_matches_schematic_conv(conv_run):
+    _, figures = conv_run
+    predicted = bench_post.read_prediction(ROOT / "views" / "sky130" / "qmixer_prediction.csv",
+                                           "tt")["gain_db"]
+    FIGURES.append(f"conv tt gain: prediction {predicted:.2f} dB, schematic DFT "
+                   f"{figures['gain_db']:.2f} dB")
+    assert figures["gain_db"] == pytest.approx(predicted, abs=6.0)
+
+
+# ----------------------------------------------------------------------
+# current_match from the prediction view
+# ----------------------------------------------------------------------
+
+PREDICTION_TEXT = ("# qmixer_prediction.csv  test view\n"
+                   "corner,core_current_ua,gain_db\n"
+                   "tt,20.0,1.0\n"
+                   "ss_cold,8.0,-2.0\n")
+
+
+def prediction_folder(tmp_path, log="core_current_ua = 24.5\n", prediction=PREDICTION_TEXT):
+    (tmp_path / "run.log").write_text(log)
+    path = tmp_path / "prediction.csv"
+    path.write_text(prediction)
+    return path
+
+
+@pytest.mark.parametrize("corner, expected", [("tt", 24.5 / 20.0), ("ss_cold", 24.5 / 8.0)])
+def test_current_match_is_measured_over_predicted(tmp_path, corner, expected):
+    path = prediction_folder(tmp_path)
+    assert bench_post.current_match(tmp_path / "run.log", path, corner) == pytest.approx(expected)
+
+
+def test_current_match_printed_by_conv_post(tmp_path, standard_wave, monkeypatch, main_in):
+    path = prediction_folder(tmp_path)
+    (tmp_path / "conv_wave.txt").write_text(standard_wave.read_text())
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    code, out, err = main_in(tmp_path, "--prediction", str(path))
+    assert code == 0, err
+    assert f"current_match = {24.5 / 20.0:.6g}" in out.splitlines()
+
+
+@pytest.mark.parametrize("log, prediction, corner, words", [
+    ("core_current_ua = 24.5\n", PREDICTION_TEXT, "ff_hot", "0 rows for corner 'ff_hot'"),
+    ("", PREDICTION_TEXT, "tt", "0 lines of core_current_ua"),
+    ("core_current_ua = 24.5\ncore_current_ua = 25\n", PREDICTION_TEXT, "tt", "2 lines"),
+    ("core_current_ua = 24.5\n", PREDICTION_TEXT.replace("20.0", "twenty"), "tt", "not a number"),
+    ("core_current_ua = 24.5\n", PREDICTION_TEXT.replace("20.0,1.0", "20.0"), "tt", "cells"),
+    ("core_current_ua = 24.5\n", PREDICTION_TEXT.replace("corner,", "row,"), "tt", "header"),
+    ("core_current_ua = 24.5\n", PREDICTION_TEXT.replace("20.0", "0"), "tt", "core current of tt"),
+])
+def test_current_match_refuses_bad_input(tmp_path, log, prediction, corner, words):
+    path = prediction_folder(tmp_path, log, prediction)
+    with pytest.raises(SizerError, match=words):
+        bench_post.current_match(tmp_path / "run.log", path, corner)
+
+
+def test_current_match_without_corner_fails(tmp_path, standard_wave, monkeypatch, main_in):
+    path = prediction_folder(tmp_path)
+    (tmp_path / "conv_wave.txt").write_text(standard_wave.read_text())
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    code, _, err = main_in(tmp_path, "--prediction", str(path))
+    assert code == 1 and "SIGNOFF_CORNER" in err
+
+
+def test_current_match_without_prediction_file_fails(tmp_path, standard_wave, monkeypatch, main_in):
+    prediction_folder(tmp_path)
+    (tmp_path / "conv_wave.txt").write_text(standard_wave.read_text())
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    code, _, err = main_in(tmp_path, "--prediction", str(tmp_path / "absent.csv"))
+    assert code == 1 and "absent.csv" in err

@@ -44,6 +44,11 @@ Each figure names the command that made it.
    * - lookup tables of both kits (20 sweeps)
      - 3 min 11 s wall, 16.2 CPU minutes
      - ``make tables`` from an empty build/tables on 8 cores
+   * - one solver run of the SKY130 mixer (two resistor fits, five corner
+       operating points, the stepped prediction at five corners)
+     - 16 s wall, 22 s CPU
+     - ``make netlists`` after touching designs/qmixer.toml, timed with GNU
+       time on 8 cores at the commit that added this row
    * - disk taken by the tables of both kits
      - 994 MB
      - ``du -sh build/tables`` after that build
@@ -63,6 +68,10 @@ Each figure names the command that made it.
      - 1108 s (tables 482 s, tests 144 s, sign-off 453 s)
      - ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty HOME, at
        commit 53a8467, while other work used the remaining cores
+   * - whole CI run, clean clone, 2 cores, with build/venv made by make
+     - 996 s (tables 411 s, tests 153 s, sign-off 428 s)
+     - ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty HOME, at
+       commit c54fc92, while other work used the remaining cores
    * - whole CI run, clean clone, 8 cores
      - 290 s (19.1 CPU minutes)
      - ``bash .ci/run`` in a fresh clone with an empty HOME, at commit

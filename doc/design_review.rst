@@ -44,8 +44,9 @@ The table below lists every finding, its severity and its cover.
      - No current source below the switches. The stack is load, transconductor
        and switch, and a replica sets the gate bias.
      - The ss_cold schematic run of conv is recorded in doc/qmixer_sizing.rst.
-       The solver test that reports the old shares infeasible comes with the
-       solver (step 3).
+       tests/test_solver.py reports the old shares (a tail of 0.12 V below
+       the switches) infeasible at ss_cold, where the transconductor needs
+       its gate at 642 mV against 520 mV, and the present stack feasible.
    * - R3
      - With every LO pin at VDD/2 the switches starve, so a tail at twice its
        width moved the block current from 9.5 uA to 9.8 uA only.
@@ -177,8 +178,9 @@ corner each.
 After the move to AC-coupled switch gates and LO-clocked pull-ups, one
 reviewer who had no part in the change worked cases through the rewritten
 plan with ngspice operating points and DC sweeps on SKY130. Its five findings
-are listed below. None is covered yet, and each stays open in
-signoff/pending.
+are listed below. R12 and R14 are covered by the solver and its sizing bench.
+R13, R15 and R16 are covered only in part and stay open in signoff/pending,
+each for the reason given with it.
 
 .. list-table::
    :header-rows: 1
@@ -197,32 +199,48 @@ signoff/pending.
      - The prediction adds the pull-up charge term with the node's whole
        capacitance, and the solver sizes node capacitance and lift inside
        200 uA.
-     - current_match at three corners, and a solver test that refuses a node
-       capacitance breaking 200 uA (step 3).
+     - tests/test_solver.py refuses the review's case at ff_hot (0.34 pF a
+       node, 302 uA predicted) and holds the stepped pull-up current to
+       4 C dV f_LO within 25 %. The solver carries each node's charge from
+       step to step, so the pull-ups' charge is inside the stepped current.
+       current_match is measured by conv at three corners and missed (2.1 to
+       6.6, doc/qmixer_sizing.rst, section 1.5).
    * - R13
      - 1 UT on the source node moves a weak-inversion current by 2.2 times,
        while current_match allows 0.27 UT.
      - serious
      - Each on-phase transconductor's mean current is held within 10 % of its
        table value.
-     - conv prints that ratio at three corners (step 3).
+     - Open: conv does not print that ratio yet. The prediction view holds
+       each on-phase transconductor's mean table current (on_current_ua).
    * - R14
      - On current times the duty cycle over-predicts the running current by
        9 % to 20 %.
      - moderate
      - The prediction steps the switch gates through the LO swing and solves
        both pairs at each step.
-     - The sizing bench's stepped points against the solver's at tt (step 3).
+     - tests/test_sizing_bench.py holds the solver's ID, gm and gds at eight
+       of the 64 steps at tt to ngspice operating points with the switch
+       gates, LO pins, source nodes and IF pins held. Transconductors and
+       switches agree within 0.1 %. The 1 um pull-ups read 1.4 to 1.5 times
+       high against the 5 um table finger, a listed miss
+       (doc/qmixer_sizing.rst, section 1.6).
    * - R15
      - The startup band of 5 % is tighter than a table prediction of a PTAT
        reference can be.
      - moderate
      - The predicted bias current is an ngspice operating point of the sized
        generator, checked against UT ln K / R.
-     - startup at three corners with that band (step 3).
+     - In part: the solver's bias current is an ngspice operating point of
+       the generator alone at each corner, and v(nr) against UT ln K is
+       reported (0.637 at ss_cold, 1.343 at ff_hot). The startup band around
+       that prediction and the test of a waveform ending at 1.77 of it are
+       not in place.
    * - R16
      - With AC-coupled gates a frozen LO leaves both pairs half on, a state
        that nothing predicts.
      - minor
      - Static figures and the noise bench hold the switch gates themselves.
-     - The sizing bench (step 3) and the noise bench (step 4).
+     - In part: the sizing bench holds the switch gates (tests/test_sizing_bench.py).
+       The noise bench does not exist yet, and conv's static_current_ua still
+       reads the frozen-LO state.

@@ -380,7 +380,7 @@ def test_dft_gain_matches_fourier(conv_run):
     "listed miss: the LO drives the source nodes below ground through the "
     "switches' gate-drain capacitance, so the running current is several times "
     "the forced-phase one; with two transconductor fingers the forced-phase "
-    "hand value reads -0.8 dB against 12.0 dB from the DFT"))
+    "hand value reads -0.9 dB against 11.9 dB from the DFT"))
 def test_dft_gain_matches_hand_value(conv_run, switch_on_run):
     output, figures = conv_run
     coupling_db = 20 * math.log10(rf_coupling(output))
@@ -417,8 +417,8 @@ def test_dft_gain_matches_running_hand_value(conv_run, switch_on_run):
 @pytest.mark.spice
 @pytest.mark.xfail(strict=False, reason=(
     "listed miss: the bench's frozen-LO op leaves the AC-coupled switch gates at "
-    "the replica bias, so with two transconductor fingers gm is 6.4 uS and the "
-    "hand value reads -17.4 dB against 12.0 dB from the DFT"))
+    "the replica bias, so with two transconductor fingers gm is 6.3 uS and the "
+    "hand value reads -17.6 dB against 11.9 dB from the DFT"))
 def test_hand_value_from_frozen_lo_op(conv_run):
     output, figures = conv_run
     frozen_db, gm, load = hand_db(output)

@@ -116,15 +116,18 @@ def test_node_capacitance_past_budget_refused(context):
     bias = replace(context["biases"]["ff_hot"], node_cap=0.34e-12)
     prediction = predict_at(context, "ff_hot", sizes=sizes, bias=bias)
     checks = corner_checks(context["plan"], context["corners"]["ff_hot"], bias, prediction)
+    pullups = 2 * prediction.channel_current - 4 * prediction.leg_current
     FIGURES.append(f"R12 case at ff_hot: 0.34 pF source nodes give "
                    f"{prediction.core_current * 1e6:.0f} uA, lift {prediction.lift * 1e3:.0f} mV, "
-                   f"4 C dV f_LO {prediction.charge_current * 1e6:.0f} uA")
+                   f"pull-ups {pullups * 1e6:.0f} uA, 4 C dV f_LO {prediction.charge_current * 1e6:.0f} uA")
     assert prediction.charge_current > 200e-6 - prediction.bias_current
     assert ("core current", "block", "ff_hot") in refused_keys(checks)
+    assert pullups == pytest.approx(prediction.charge_current, rel=0.25)
 
 
 def test_pullup_current_carries_the_charge_term(context):
-    """The stepped pull-up current against 4 C dV f_LO, a hand value."""
+    """The stepped pull-up current against 4 C dV f_LO, a hand value, with
+    narrower pull-ups and a larger node than finding R12's case."""
     sizes = dict(context["sizes"])
     sizes["pullup"] = replace(sizes["pullup"], w=5.0, m=8)
     bias = replace(context["biases"]["ff_hot"], node_cap=0.6e-12)

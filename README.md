@@ -14,8 +14,9 @@ GPS front end (An Ultra Low Voltage Micropower GPS Receiver RF Front-End for
 Wildlife Tracking, Chapter 5), built from one design file on both kits, and on
 its neighbour, a process and temperature sensor that sets the mixer's bias
 trim. Today the lookup tables are swept on both kits, and the SKY130 mixer is
-hand-sized and taken through layout, extraction and sign-off. The solver, the
-SG13G2 build and the sensor are listed in signoff/pending until they exist.
+sized by the solver and taken through layout, extraction and sign-off. The
+SG13G2 build, the bench writer and the sensor are listed in signoff/pending
+until they exist.
 
 ## 1. Set-up
 
@@ -25,7 +26,7 @@ machine, a fresh clone is set up and tested with exactly two commands.
 
 | Command     | Result |
 | ----------- | ------ |
-| `make`      | build/venv, then the default design, the SKY130 mixer: its sized netlist, layout (build/sky130/qmixer/qmixer.gds) and merged extraction |
+| `make`      | build/venv and the SKY130 tables, then the default design, the SKY130 mixer: its sizes (build/sky130/qmixer/sizes.json), sized netlist, layout (build/sky130/qmixer/qmixer.gds) and merged extraction |
 | `make test` | the lookup tables of both kits where they are missing or stale, then the tests (pytest) |
 
 Both commands make build/venv when it is missing or older than
@@ -37,7 +38,10 @@ pyproject.toml names each stop make with one line that names what is
 missing. SciPy is not used.
 
 The tables take about 16 CPU minutes (doc/budget.rst), and `make tables`
-builds them alone. `make bench-tables` times the sweeper
+builds them alone. `make views` copies the solver's prediction into
+views/sky130/qmixer_prediction.csv, the committed view that the conv bench
+measures current_match against, and `make sizing-bench` sets the solver's
+stepped operating points beside ngspice at tt (doc/qmixer_sizing.rst). `make bench-tables` times the sweeper
 and `make probe-tables` measures the table error at the temperature cell
 centres (doc/tables.rst). The console script `nickel-sizer` is
 build/venv/bin/nickel-sizer.
@@ -59,8 +63,9 @@ The command line has one verb per step.
 | ------- | ------ |
 | `nickel-sizer sweep --kit KIT` | build/tables/KIT/DEVICE/CORNER.npz for both devices and every corner |
 | `nickel-sizer lookup --kit KIT --device DEV --vgs V --vds V --vsb V --l L --temp T --corner C` | ID, gm, gds, gm/ID and the capacitances of one finger, on standard output |
-| `nickel-sizer netlist designs/qmixer.toml --kit sky130` | views/sky130/qmixer.spice |
-| `nickel-sizer layout designs/qmixer.toml --kit sky130 -o FILE` | the sizes file that layout/magic/qmixer.tcl reads |
+| `nickel-sizer size designs/qmixer.toml --kit sky130` | build/sky130/qmixer/sizes.json, build/sky130/qmixer/qmixer_prediction.csv and views/sky130/qmixer.spice, after checking every device at each corner of the design file |
+| `nickel-sizer netlist SIZES --kit sky130 -o FILE` | the sized netlist from a sizes.json |
+| `nickel-sizer layout SIZES --kit sky130 -o FILE` | the sizes file that layout/magic/qmixer.tcl reads |
 | `nickel-sizer extract MAGIC.spice --kit sky130 --schematic SCH -o OUT` | the finger-merged extraction that sign-off simulates |
 
 ## 4. Layout of the repository
@@ -72,7 +77,7 @@ The command line has one verb per step.
 | designs/ | design files |
 | benches/sky130/ | testbenches that signoff runs |
 | layout/magic/ | the Magic layout and extraction scripts |
-| views/sky130/ | sized netlists |
+| views/sky130/ | the sized netlist and the solver's prediction, one row a corner |
 | signoff/ | sign-off configuration, the locked limits and pending |
 | doc/ | sizing notes, design review table, budget |
 | tests/ | pytest; tests/cases/ holds inputs written here |

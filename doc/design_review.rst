@@ -244,3 +244,73 @@ each for the reason given with it.
      - In part: the sizing bench holds the switch gates (tests/test_sizing_bench.py).
        The noise bench does not exist yet, and conv's static_current_ua still
        reads the frozen-LO state.
+
+1.4 Findings of the review of the solver's flow
+===============================================
+
+The solver, its make flow and its stepped prediction were written into a copy
+of the plan, and one reviewer who had no part in them worked cases through it
+with hand calculations and ngspice DC points of a single SKY130 finger. The
+review ran after the solver was built. Its five findings and what was done
+with each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The prediction leaves out the LO kick and holds each source node at
+       or above 0 V, but on the first block the node swung down to -99 mV
+       at tt, which raises a finger's current 13 times (18 times at
+       ss_cold), so no such prediction can follow this block.
+     - serious
+     - Open. The review proposes sweeping VSB to -0.15 V, taking the switch
+       with its terminals swapped below ground and adding Cgd times each
+       gate step to the node's charge. It is left to the re-sizing of the
+       block, which may instead choose a route without the kick.
+     - current_match is missed at every corner (doc/qmixer_sizing.rst,
+       section 1.5), and the gain cross-check against the schematic conv
+       bench in tests/test_coherent.py is a listed miss.
+   * - S2
+     - The plan text both carried the pull-ups' charge inside the stepped
+       current and added 4 C dV f_LO on top, which would count it twice
+       (28 uA for 100 fF and a 45 mV lift).
+     - serious
+     - The solver sums only the stepped currents from vdd and the bias
+       branches, and prints 4 C dV f_LO beside them.
+     - tests/test_solver.py holds the stepped pull-up current to 4 C dV
+       f_LO within 25 % at two points, and the core current is their sum
+       without the term.
+   * - S3
+     - A tail fault patched into the design file is absorbed by the solver,
+       which halves the reference resistor, and a solver that wrote the
+       committed prediction would measure a patched copy against itself.
+     - serious
+     - As built: the fault patches the netlist writer, the solver writes
+       its prediction under build/, and only ``make views`` renews the
+       committed view.
+     - The fault's build log in a sign-off run shows the reference at
+       59.8 kohm, as designed, and vb at ss_cold moved from 502.9 mV to
+       484.7 mV. No test holds the resistor length in a patched copy.
+   * - S4
+     - Source nodes solved from 0 V ask the tables for switch VDS below
+       their 2 mV floor.
+     - moderate
+     - As built: below 2 mV the current follows 1 - exp(-VDS/UT) from its
+       2 mV value, and is zero at 0 V.
+     - tests/test_solver.py holds the extended switch current at 0.5, 1 and
+       1.5 mV to fresh ngspice points within 5 %.
+   * - S5
+     - The switch drop and the transconductor's source were read at the
+       crest of the switch gate, the point of least drop, which passes a
+       switch whose drop is above 43 mV for half of its on phase.
+     - moderate
+     - Both are now the on phase's mean source voltage weighted by the
+       pair's current.
+     - The limit tests of tests/test_solver.py; the worst margins of
+       doc/qmixer_sizing.rst, section 1.4.

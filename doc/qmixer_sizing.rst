@@ -15,7 +15,8 @@ transconductor finger and one switch, fed from a self-biased reference, sets
 the gate bias. The sizes below come from ``nickel-sizer size
 designs/qmixer.toml --kit sky130``, which ``make`` runs, and every figure of
 sections 1.3 to 1.5 was printed by that command or written to
-build/sky130/qmixer/sizes.json at commit fa12564 and after.
+build/sky130/qmixer/sizes.json by ``make netlists`` at the commit that added
+this sentence, except where a section names another run.
 
 1.1 Ports
 =========
@@ -161,8 +162,10 @@ The solver checks every device at the five corners of designs/qmixer.toml
 margin in any check but the last. The bias voltages, the reference current,
 the LO swing at the switch gates and the source node's capacitance come from
 one ngspice operating point and AC run of the sized block at each corner; the
-currents come from the tables. The worst margin of each check is listed
-below.
+currents come from the tables. The switch's drop, which also sets the
+transconductor's source in the gate-drive check, is the on phase's mean
+source-node voltage weighted by the pair's current. The worst margin of each
+check is listed below.
 
 .. list-table::
    :header-rows: 1
@@ -188,14 +191,20 @@ below.
    * - gate drive, source at the switch's drop
      - transconductor
      - ss_cold
-     - 498.0 mV
+     - 500.8 mV
      - 520.0 mV
-     - 22.0 mV
+     - 19.2 mV
    * - VDS floor, 4 UT
      - transconductor
      - ss_hot
-     - 465.0 mV
+     - 461.6 mV
      - 123.5 mV
+     - 338.2 mV
+   * - VDS share, at least 0.12 V
+     - transconductor
+     - ss_hot
+     - 461.6 mV
+     - 120.0 mV
      - 341.6 mV
    * - load drop, at most 0.25 V
      - load
@@ -203,12 +212,12 @@ below.
      - 123.7 mV
      - 250.0 mV
      - 126.3 mV
-   * - switch drop at its gate's crest, at most 30 mV
+   * - switch drop, at most 30 mV
      - switch
-     - ss_hot
-     - 11.4 mV
+     - ff_hot
+     - 16.4 mV
      - 30.0 mV
-     - 18.6 mV
+     - 13.6 mV
    * - IF pole, drains and 0.5 pF, above 4.3 MHz
      - transconductor drains and load
      - ss_hot

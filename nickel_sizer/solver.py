@@ -5,7 +5,7 @@ import json
 import math
 import re
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, dataclass, field, replace
 from pathlib import Path
 
 import numpy
@@ -17,7 +17,6 @@ from .kits import load_kit
 from .sweep import TABLE_ROOT
 from .table import Table, thermal_voltage
 
-LOG_RATIO = "ln"
 SOURCE_NODE_MAX_V = 0.3
 BISECTIONS = 48
 LEG_PASSES = 12
@@ -117,6 +116,9 @@ def read_plan(design, kit):
         if not isinstance(entry, dict) or any(key not in entry for key in keys):
             raise SizerError(f"{path}: line {tomlfile.key_line(text, 'range.corner')}: "
                              f"each [[range.corner]] needs {', '.join(keys)}")
+        numbers = [entry[key] for key in ("vdd_v", "temp_c")]
+        if any(isinstance(value, bool) or not isinstance(value, (int, float)) for value in numbers):
+            raise SizerError(f"{path}: corner {entry['name']}: vdd_v and temp_c must be numbers")
         if entry["process"] not in kit.corners:
             raise SizerError(f"{path}: corner {entry['name']}: process '{entry['process']}' "
                              f"is not a corner of {kit.name} ({', '.join(kit.corners)})")
@@ -258,7 +260,7 @@ def size_devices(design, kit, plan, devices, folder):
         raise SizerError(f"{design.path}: the first [[range.corner]] must be tt, not {typical.name}")
     targets, stack = plan.targets, plan.stack
     draft = design.sizes(kit)
-    unit = netlist_size(draft["transconductor"], 1)
+    unit = replace(draft["transconductor"], m=1)
     vds = typical.vdd - stack.load_v - stack.switch_v - stack.tail_v
     gate = gate_for_gm_id(devices, unit, typical, targets.gm_id, vds, stack.tail_v)
     density = float(devices.current(unit, typical, gate, vds, stack.tail_v))
@@ -282,10 +284,6 @@ def size_devices(design, kit, plan, devices, folder):
              f"reference {reference * 1e6:.3f} uA = UT ln {area:g} / {reference_ohm / 1e3:.1f} kohm "
              f"at tt, mirrored by {mirror:g} into the tail"]
     return Sizing(sizes, gate, density, reference, notes)
-
-
-def netlist_size(size, fingers):
-    return type(size)(size.w, size.l, fingers)
 
 
 # ---- Operating points of the sized block ------------------------------------------
@@ -357,7 +355,22 @@ def corner_bias(kit, design, sizes, plan, corner, netlist_path, folder):
         raise SizerError(f"ngspice in {folder} printed no {', '.join(missing)}")
     if abs(values.get("supply", math.nan) - corner.vdd) > 1e-6:
         raise SizerError(f"ngspice in {folder} ran at {values.get('supply')} V, not {corner.vdd:g} V")
-    return Bias(**{name: values[name] for name in names})
+    bias = Bias(**{name: values[name] for name in names})
+    check_generator(corner, bias, reference_ratio(sizes, plan.trim_code)[1], folder)
+    return bias
+
+
+GENERATOR_GUARD = (0.5, 2.0)
+
+
+def check_generator(corner, bias, area, folder):
+    """A generator found outside its normal state gives no prediction at all."""
+    ratio = bias.nr / (float(thermal_voltage(corner.temp)) * math.log(area))
+    if not GENERATOR_GUARD[0] <= ratio <= GENERATOR_GUARD[1]:
+        raise SizerError(f"{corner.name}: the generator's operating point in {folder} puts "
+                         f"{ratio:.3g} of UT ln K across the reference resistor, outside "
+                         f"{GENERATOR_GUARD[0]} to {GENERATOR_GUARD[1]}, so it is not in "
+                         f"its normal state")
 
 
 # ---- Running current, stepped through one LO cycle ----------------------------------
@@ -376,7 +389,7 @@ class Prediction:
     gain_db: float
     if_pole: float
     on_drop: float
-    crest_drop: float
+    switch_drop: float
     gate_needed: float
     reference_ratio: float
     replica_current: float
@@ -500,12 +513,12 @@ def predict(devices, sizes, plan, corner, bias):
     charge = 4 * bias.node_cap * rise * targets.f_lo
     core = 2 * channel + bias.bias_current
 
-    # The switch's drop is read at the crest of its gate, where the lift of
-    # the previous half cycle has run down.
+    # The switch's drop is the on phase's mean source voltage weighted by the
+    # pair's current, so the run-down of the lift counts where it costs current.
     on = swing > 0
     on_current = float(numpy.mean(pair["a"][on]) / 2)
     source_on = float(numpy.mean(nodes["a"][on]))
-    crest_drop = float(nodes["a"][steps // 4])
+    switch_drop = float(numpy.sum(nodes["a"][on] * pair["a"][on]) / numpy.sum(pair["a"][on]))
 
     # Fundamental of gm_a - gm_b at the LO sets the IF over the RF.
     gm = {side: at_nodes(tables[side]["pair_gm"], nodes[side]) for side in "ab"}
@@ -518,7 +531,7 @@ def predict(devices, sizes, plan, corner, bias):
     tail = sizes["tail"]
     replica = float(devices.current(tail, corner, bias.vb - bias.sr, bias.vb - bias.sr, bias.sr))
     device_current = replica * tc.m / tail.m
-    on_drop = stack.tail_v + crest_drop
+    on_drop = stack.tail_v + switch_drop
     needed = gate_needed(devices, tc, corner, device_current, drain - on_drop, on_drop)
     ut = float(thermal_voltage(corner.temp))
     _, area = reference_ratio(sizes, plan.trim_code)
@@ -527,7 +540,7 @@ def predict(devices, sizes, plan, corner, bias):
         channel_current=channel, charge_current=charge, on_current=on_current,
         source_on=source_on, lift=rise, leg_current=leg, load_drop=bias.rl * leg,
         gain_db=20 * math.log10(gain) if gain > 0 else -math.inf, if_pole=pole,
-        on_drop=on_drop, crest_drop=crest_drop, gate_needed=needed,
+        on_drop=on_drop, switch_drop=switch_drop, gate_needed=needed,
         reference_ratio=bias.nr / (ut * math.log(area)),
         replica_current=replica, device_current=device_current)
 
@@ -573,10 +586,12 @@ def corner_checks(plan, corner, bias, prediction):
               top - prediction.gate_needed, "V"),
         Check("vds floor", "transconductor", corner.name, transconductor_vds, floor,
               transconductor_vds - floor, "V"),
+        Check("vds share", "transconductor", corner.name, transconductor_vds,
+              stack.transconductor_v, transconductor_vds - stack.transconductor_v, "V"),
         Check("load drop", "load", corner.name, prediction.load_drop, stack.load_v,
               stack.load_v - prediction.load_drop, "V"),
-        Check("switch drop", "switch", corner.name, prediction.crest_drop, stack.switch_v,
-              stack.switch_v - prediction.crest_drop, "V"),
+        Check("switch drop", "switch", corner.name, prediction.switch_drop, stack.switch_v,
+              stack.switch_v - prediction.switch_drop, "V"),
         Check("if pole", "transconductor drains and load", corner.name, prediction.if_pole,
               targets.f_if, prediction.if_pole - targets.f_if, "Hz"),
         Check("core current", "block", corner.name, prediction.core_current,

@@ -143,7 +143,7 @@ def baseline(context, name="tt"):
     prediction = Prediction(
         corner=name, core_current=50e-6, bias_current=3e-6, channel_current=20e-6,
         charge_current=5e-6, on_current=2e-6, source_on=0.01, lift=0.05, leg_current=4e-6,
-        load_drop=0.10, gain_db=5.0, if_pole=8e6, on_drop=0.01, crest_drop=0.01,
+        load_drop=0.10, gain_db=5.0, if_pole=8e6, on_drop=0.01, switch_drop=0.01,
         gate_needed=0.45, reference_ratio=1.0, replica_current=1e-6, device_current=2e-6)
     return corner, bias, prediction
 
@@ -195,7 +195,7 @@ def test_tail_vds_floor_at_cold(context, tail, refused):
 
 @pytest.mark.parametrize("field, name, device, inside, outside", [
     ("load_drop", "load drop", "load", 0.249, 0.251),
-    ("crest_drop", "switch drop", "switch", 0.029, 0.031),
+    ("switch_drop", "switch drop", "switch", 0.029, 0.031),
     ("if_pole", "if pole", "transconductor drains and load", 4.31e6, 4.29e6),
     ("core_current", "core current", "block", 199e-6, 201e-6),
 ])
@@ -321,3 +321,52 @@ def test_nan_margin_is_worst_in_either_order(order):
               Check("if pole", "transconductor drains and load", "ss_cold", 3e6, 4.3e6, -1.3e6, "Hz")]
     refused = refusals([checks[index] for index in order])
     assert [check.corner for check in refused] == ["tt"]
+
+
+# ---- The generator's own state ---------------------------------------------------
+@pytest.mark.parametrize("ratio, refused", [(0.49, True), (0.51, False), (1.99, False),
+                                             (2.01, True), (0.0, True)])
+def test_generator_outside_normal_state_refused(context, tmp_path, ratio, refused):
+    corner = context["corners"]["tt"]
+    target = float(thermal_voltage(corner.temp)) * math.log(4)
+    bias = replace(context["biases"]["tt"], nr=ratio * target)
+    if refused:
+        with pytest.raises(SizerError, match="not in its normal state"):
+            solver.check_generator(corner, bias, 4, tmp_path)
+    else:
+        solver.check_generator(corner, bias, 4, tmp_path)
+
+
+@pytest.mark.parametrize("vds, refused", [(0.119, True), (0.121, False)])
+def test_transconductor_vds_share(context, vds, refused):
+    corner, bias, prediction = baseline(context)
+    prediction = replace(prediction, load_drop=corner.vdd - prediction.on_drop - vds)
+    _, keys = margin_of(context, "vds share", "transconductor", corner, bias, prediction)
+    assert (("vds share", "transconductor", "tt") in keys) == refused
+
+
+def test_corner_with_text_voltage_refused(tmp_path):
+    message = size_refused(tmp_path, variant(tmp_path, "vdd_v   = 0.57", 'vdd_v   = "low"'))
+    assert "vdd_v and temp_c must be numbers" in message
+
+
+# ---- Below the tables' first VDS ---------------------------------------------------
+@pytest.mark.spice
+@pytest.mark.parametrize("vds", [0.0005, 0.001, 0.0015])
+def test_switch_below_first_vds_against_ngspice(context, tmp_path, vds):
+    """The switch in deep triode under the 2 mV grid floor, against an operating point."""
+    from nickel_sizer import oppoint
+    corner = context["corners"]["tt"]
+    size = replace(context["sizes"]["switch"], m=1)
+    extended = float(context["devices"].current(size, corner, 0.55, vds, 0.0))
+    fresh = oppoint.measure(context["kit"], "nmos", "tt",
+                            {"vgs": 0.55, "vds": vds, "vsb": 0.0, "l": size.l, "temp": corner.temp},
+                            tmp_path)["id"][0]
+    FIGURES.append(f"switch finger at VGS 0.55 V, VDS {vds * 1e3:.1f} mV, tt: extended table "
+                   f"{extended * 1e6:.3f} uA, ngspice {fresh * 1e6:.3f} uA")
+    assert extended / fresh == pytest.approx(1.0, abs=0.05)
+
+
+def test_no_current_at_zero_vds(context):
+    corner = context["corners"]["tt"]
+    assert float(context["devices"].current(context["sizes"]["switch"], corner, 0.55, 0.0, 0.0)) == 0.0

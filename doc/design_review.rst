@@ -233,7 +233,8 @@ each for the reason given with it.
        generator, checked against UT ln K / R.
      - In part: the solver's bias current is an ngspice operating point of
        the generator alone at each corner, and v(nr) against UT ln K is
-       reported (0.637 at ss_cold, 1.343 at ff_hot). The startup band around
+       reported (0.637 at ss_cold and 1.343 at ff_hot, printed by
+       ``nickel-sizer size``, doc/qmixer_sizing.rst, section 1.4). The startup band around
        that prediction and the test of a waveform ending at 1.77 of it are
        not in place.
    * - R16
@@ -294,9 +295,10 @@ with each are listed below.
      - As built: the fault patches the netlist writer, the solver writes
        its prediction under build/, and only ``make views`` renews the
        committed view.
-     - The fault's build log in a sign-off run shows the reference at
-       59.8 kohm, as designed, and vb at ss_cold moved from 502.9 mV to
-       484.7 mV. No test holds the resistor length in a patched copy.
+     - The fault's build log in ``signoff run signoff/qmixer_sky130.toml
+       --only faults`` at commit 92a4205 shows the reference at 59.8 kohm,
+       as designed, and vb at ss_cold moved from 502.9 mV to 484.7 mV. No
+       test holds the resistor length in a patched copy.
    * - S4
      - Source nodes solved from 0 V ask the tables for switch VDS below
        their 2 mV floor.

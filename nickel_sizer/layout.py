@@ -13,12 +13,13 @@ def number(value):
     return f"{value:g}"
 
 
-def render(document, sizes, kit):
+def check_kit(kit):
     if kit.name != "sky130":
         raise SizerError(f"kit {kit.name}: SG13G2 layout is not built yet, "
                          f"only sky130 has a layout script")
-    if document["kit"] != kit.name:
-        raise SizerError(f"the sizes are for kit {document['kit']}, not {kit.name}")
+
+
+def render(document, sizes, kit):
     parts = devices(sizes)
     role_width = max(len(role) for role in ROLES)
     name_width = max(len(part.name) for part in parts)
@@ -51,7 +52,8 @@ def render(document, sizes, kit):
 
 
 def write(sizes_path, kit, path):
-    document, sizes = read_sizes(sizes_path)
+    check_kit(kit)
+    document, sizes = read_sizes(sizes_path, kit)
     return files.write_text(path, render(document, sizes, kit))
 
 

@@ -6,13 +6,12 @@ import math
 import sys
 from pathlib import Path
 
-import numpy
-
 from . import netlist, spice
 from .design import load_design
 from .errors import SizerError
 from .kits import load_kit
-from .solver import Bias, Devices, echo_lines, figures, read_plan, read_sizes, running_state, trim_bits
+from .solver import (Bias, Devices, echo_lines, figures, read_plan, read_sizes, running_state,
+                     terminals, trim_bits)
 
 # Devices of the I channel that the bench reads, with the role, the pair side
 # and the terminals (drain, gate, source) as the solver sees them.
@@ -86,13 +85,9 @@ def compare(kit, design, sizes, plan, corner, bias, netlist_path, folder, tables
             raise SizerError(f"ngspice in {folder}: vb at step {index} is {measured_vb}, "
                              f"not the solver's {bias.vb:.4f} V")
         for name, role, side in PROBES:
-            node = state.nodes[side][index]
-            if role == "transconductor":
-                point = (bias.vb - node, state.drain - node, node)
-            elif role == "switch":
-                point = (state.gates[side][index], node, 0.0)
-            else:
-                point = (state.pullups[side][index] - node, corner.vdd - node, node)
+            point = terminals(role, corner, bias, state.nodes[side][index],
+                              switch_gate=state.gates[side][index],
+                              pullup_gate=state.pullups[side][index], drain=state.drain)
             table = devices.evaluate(sizes[role], "n", corner, *point)
             for quantity in QUANTITIES:
                 key = f"s{index}_{name}_{quantity}"

@@ -363,9 +363,14 @@ def corner_bias(kit, design, sizes, plan, corner, netlist_path, folder):
 GENERATOR_GUARD = (0.5, 2.0)
 
 
+def reference_regime(corner, bias, area):
+    """Voltage across the reference resistor over UT ln K."""
+    return bias.nr / (float(thermal_voltage(corner.temp)) * math.log(area))
+
+
 def check_generator(corner, bias, area, folder):
     """A generator found outside its normal state gives no prediction at all."""
-    ratio = bias.nr / (float(thermal_voltage(corner.temp)) * math.log(area))
+    ratio = reference_regime(corner, bias, area)
     if not GENERATOR_GUARD[0] <= ratio <= GENERATOR_GUARD[1]:
         raise SizerError(f"{corner.name}: the generator's operating point in {folder} puts "
                          f"{ratio:.3g} of UT ln K across the reference resistor, outside "
@@ -399,20 +404,33 @@ class Prediction:
 NODE_GRID = numpy.linspace(0.0, SOURCE_NODE_MAX_V, 151)
 
 
+def terminals(role, corner, bias, node, switch_gate=0.0, pullup_gate=0.0, drain=0.0):
+    """VGS, VDS and VSB of a pair's device with the pair's source node at node."""
+    if role == "transconductor":
+        return bias.vb - node, drain - node, node
+    if role == "switch":
+        return switch_gate + 0 * node, node, 0 * node
+    if role == "pullup":
+        return pullup_gate - node, corner.vdd - node, node
+    raise SizerError(f"no terminals for role {role}")
+
+
 def node_tables(devices, sizes, corner, bias, switch_gate, pullup_gate):
     """Switch and pull-up currents of one pair at each step (rows) and at each
     source-node voltage of NODE_GRID (columns)."""
     node = NODE_GRID[None, :]
-    lift = devices.evaluate(sizes["pullup"], "n", corner, pullup_gate[:, None] - node,
-                            corner.vdd - node, node)
-    sink = devices.evaluate(sizes["switch"], "n", corner, switch_gate[:, None], node, 0 * node)
+    lift = devices.evaluate(sizes["pullup"], "n", corner,
+                            *terminals("pullup", corner, bias, node, pullup_gate=pullup_gate[:, None]))
+    sink = devices.evaluate(sizes["switch"], "n", corner,
+                            *terminals("switch", corner, bias, node, switch_gate=switch_gate[:, None]))
     return {"lift": lift["id"], "sink": sink["id"]}
 
 
 def pair_tables(devices, sizes, corner, bias, drain, steps):
     """The two transconductors of a pair, with their drains at drain, on the same grid."""
     node = NODE_GRID[None, :] + numpy.zeros((steps, 1))
-    pair = devices.evaluate(sizes["transconductor"], "n", corner, bias.vb - node, drain - node, node)
+    pair = devices.evaluate(sizes["transconductor"], "n", corner,
+                            *terminals("transconductor", corner, bias, node, drain=drain))
     return {"pair": 2 * pair["id"], "pair_gm": pair["gm"]}
 
 
@@ -500,7 +518,6 @@ def running_state(devices, sizes, plan, corner, bias):
 
 def predict(devices, sizes, plan, corner, bias):
     targets, stack = plan.targets, plan.stack
-    steps = targets.lo_steps
     state = running_state(devices, sizes, plan, corner, bias)
     phase, nodes, drain, tables, pair = state.phase, state.nodes, state.drain, state.tables, state.pair
     swing = numpy.sin(phase)
@@ -533,7 +550,6 @@ def predict(devices, sizes, plan, corner, bias):
     device_current = replica * tc.m / tail.m
     on_drop = stack.tail_v + switch_drop
     needed = gate_needed(devices, tc, corner, device_current, drain - on_drop, on_drop)
-    ut = float(thermal_voltage(corner.temp))
     _, area = reference_ratio(sizes, plan.trim_code)
     return Prediction(
         corner=corner.name, core_current=core, bias_current=bias.bias_current,
@@ -541,7 +557,7 @@ def predict(devices, sizes, plan, corner, bias):
         source_on=source_on, lift=rise, leg_current=leg, load_drop=bias.rl * leg,
         gain_db=20 * math.log10(gain) if gain > 0 else -math.inf, if_pole=pole,
         on_drop=on_drop, switch_drop=switch_drop, gate_needed=needed,
-        reference_ratio=bias.nr / (ut * math.log(area)),
+        reference_ratio=reference_regime(corner, bias, area),
         replica_current=replica, device_current=device_current)
 
 
@@ -671,8 +687,9 @@ def sizes_document(design, kit, sizing, plan, biases, predictions, checks):
     }
 
 
-def read_sizes(path):
-    """Sizes document written by size, with each role's Size."""
+def read_sizes(path, kit=None):
+    """Sizes document written by size, with each role's Size; with kit, the
+    sizes must be that kit's."""
     from .design import Size
     text = files.read_text(path)
     try:
@@ -691,6 +708,8 @@ def read_sizes(path):
     for key in ("name", "kit", "ports", "design"):
         if key not in document:
             raise SizerError(f"{path}: no {key}")
+    if kit is not None and document["kit"] != kit.name:
+        raise SizerError(f"{path}: sizes are for kit {document['kit']}, not {kit.name}")
     return document, sizes
 
 

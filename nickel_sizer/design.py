@@ -9,7 +9,7 @@ from .errors import SizerError
 from .kits import check_name
 
 ROLES = {
-    "transconductor": "nmos", "switch": "nmos", "pullup": "nmos",
+    "transconductor": "nmos", "switch": "nmos", "lift": "nmos",
     "load": "res", "coupling": "pmos", "bias_res": "res",
     "lo_coupling": "pmos", "lo_bias_res": "res",
     "switch_bias": "nmos", "switch_bias_mirror": "pmos",
@@ -22,7 +22,7 @@ ROLES = {
 
 
 # Keys that the solver sets; the design file gives the others of each role.
-SOLVED = {"transconductor": "m", "load": "l", "ref_res": "l"}
+SOLVED = {"transconductor": "m", "lift": "m", "load": "l", "ref_res": "l"}
 
 
 @dataclass(frozen=True)

@@ -41,8 +41,8 @@ def devices(sizes):
         add(f"mt{channel}4", "transconductor", (if_p, "gn", src_b, "vss"))
         add(f"ms{channel}a", "switch", (src_a, f"g{channel}a", "vss", "vss"))
         add(f"ms{channel}b", "switch", (src_b, f"g{channel}b", "vss", "vss"))
-        add(f"mu{channel}a", "pullup", ("vdd", lo_n, src_a, "vss"))
-        add(f"mu{channel}b", "pullup", ("vdd", lo_p, src_b, "vss"))
+        add(f"ml{channel}a", "lift", (src_a, f"g{channel}b", src_a, "vss"))
+        add(f"ml{channel}b", "lift", (src_b, f"g{channel}a", src_b, "vss"))
         add(f"rl{channel}p", "load", ("vdd", if_p, "vss"))
         add(f"rl{channel}n", "load", ("vdd", if_n, "vss"))
         add(f"mk{channel}a", "lo_coupling", (lo_p, f"g{channel}a", lo_p, lo_p))
@@ -90,6 +90,20 @@ def devices(sizes):
     return out
 
 
+def diffusion(device, kit):
+    """Drain and source area and perimeter of one finger, as the layout draws them.
+
+    Fingers share their inner diffusions, so m fingers have m + 1 strips of the
+    kit's contacted width between them."""
+    strip = kit.spice.diffusion_um
+    if not strip:
+        return ""
+    depth = strip * (device.m + 1) / (2 * device.m)
+    area = device.w * depth
+    perimeter = 2 * (device.w + depth)
+    return f" ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}"
+
+
 def device_line(device, kit):
     name = device.name.upper()
     mult = f" mult={device.m}" if kit.mult_follows_m else ""
@@ -98,7 +112,7 @@ def device_line(device, kit):
                 f"w={device.w:g} l={device.l:g} m={device.m}{mult}")
     model = kit.nmos if device.kind == "nmos" else kit.pmos
     return (f"X{name} {' '.join(device.nets)} {model} "
-            f"w={device.w:g} l={device.l:g} m={device.m}{mult}")
+            f"w={device.w:g} l={device.l:g} m={device.m}{mult}{diffusion(device, kit)}")
 
 
 def render_sizes(name, ports, design_path, kit, sizes):

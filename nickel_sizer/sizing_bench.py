@@ -20,15 +20,24 @@ PROBES = (
     ("mti3", "transconductor", "b"),
     ("msia", "switch", "a"),
     ("msib", "switch", "b"),
-    ("muia", "pullup", "a"),
-    ("muib", "pullup", "b"),
+    ("mlia", "lift", "a"),
+    ("mlib", "lift", "b"),
 )
-QUANTITIES = ("id", "gm", "gds")
+# The lift device has no drain current to speak of, so its gate capacitance,
+# overlaps included, is compared in place of its currents.
+QUANTITIES = {"transconductor": ("id", "gm", "gds"), "switch": ("id", "gm", "gds"),
+              "lift": ("cgg",)}
 BENCH_STEPS = 8
 
 
-def probe(kit, name, vector):
-    return f"@m.xdut.x{name}.m{kit.nmos}[{vector}]"
+def probe(kit, name, quantity):
+    """ngspice expression of one table quantity of a block device: the sum of
+    the kit's vectors for it, a leading minus negating one."""
+    terms = []
+    for vector in kit.spice.vectors[quantity]:
+        sign, vector = ("-", vector[1:]) if vector.startswith("-") else ("+", vector)
+        terms.append(f"{sign}@m.xdut.x{name}.m{kit.nmos}[{vector}]")
+    return " ".join(terms).lstrip("+")
 
 
 def bench_deck(kit, design, sizes, plan, corner, state, netlist_path, steps):
@@ -45,12 +54,12 @@ def bench_deck(kit, design, sizes, plan, corner, state, netlist_path, steps):
     first = steps[0]
     held = {
         "vga": ("xdut.gia", state.gates["a"]), "vgb": ("xdut.gib", state.gates["b"]),
-        "vpa": ("lo_in", state.pullups["a"]), "vpb": ("lo_ip", state.pullups["b"]),
         "vsa": ("xdut.sia", state.nodes["a"]), "vsb": ("xdut.sib", state.nodes["b"]),
     }
     for source, (node, values) in held.items():
         lines.append(f"{source} {node} 0 {values[first]:.6g}")
-    lines += ["vrfp rf_p 0 0.05", "vrfn rf_n 0 0.05", f"vlqp lo_qp 0 {vdd / 2:g}",
+    lines += ["vrfp rf_p 0 0.05", "vrfn rf_n 0 0.05", f"vlip lo_ip 0 {vdd / 2:g}",
+              f"vlin lo_in 0 {vdd / 2:g}", f"vlqp lo_qp 0 {vdd / 2:g}",
               f"vlqn lo_qn 0 {vdd / 2:g}", f"vip if_ip 0 {state.drain:.6g}",
               f"vin if_in 0 {state.drain:.6g}"]
     lines.append(f"xdut vdd 0 rf_p rf_n lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn {trims} "
@@ -61,8 +70,8 @@ def bench_deck(kit, design, sizes, plan, corner, state, netlist_path, steps):
             lines.append(f"alter {source} dc = {values[index]:.6g}")
         lines.append("op")
         prints = {f"s{index}_vb": "v(xdut.vb)"}
-        for name, _, _ in PROBES:
-            for quantity in QUANTITIES:
+        for name, role, _ in PROBES:
+            for quantity in QUANTITIES[role]:
                 prints[f"s{index}_{name}_{quantity}"] = probe(kit, name, quantity)
         lines += echo_lines(prints)
     lines += [".endc", ".end"]
@@ -85,11 +94,12 @@ def compare(kit, design, sizes, plan, corner, bias, netlist_path, folder, tables
             raise SizerError(f"ngspice in {folder}: vb at step {index} is {measured_vb}, "
                              f"not the solver's {bias.vb:.4f} V")
         for name, role, side in PROBES:
-            point = terminals(role, corner, bias, state.nodes[side][index],
+            other = "b" if side == "a" else "a"
+            point = terminals(role, corner, bias, max(state.nodes[side][index], 0.0),
                               switch_gate=state.gates[side][index],
-                              pullup_gate=state.pullups[side][index], drain=state.drain)
+                              lift_gate=state.gates[other][index], drain=state.drain)
             table = devices.evaluate(sizes[role], "n", corner, *point)
-            for quantity in QUANTITIES:
+            for quantity in QUANTITIES[role]:
                 key = f"s{index}_{name}_{quantity}"
                 if key not in values:
                     raise SizerError(f"ngspice in {folder} printed no {name} {quantity} at step {index}")

@@ -50,6 +50,7 @@ class Targets:
     f_lo: float
     f_if: float
     lo_steps: int
+    lift_ut: float
 
 
 @dataclass(frozen=True)
@@ -103,7 +104,11 @@ def read_plan(design, kit):
         f_lo=number("targets", "lo_mhz", 1e-3) * 1e6,
         f_if=number("targets", "if_mhz", 1e-6) * 1e6,
         lo_steps=number("targets", "lo_steps", 8, whole=True),
+        lift_ut=number("targets", "lift_ut", 0.0),
     )
+    if targets.lo_steps % 4:
+        fail("targets", "lo_steps", "must be a multiple of 4, so that both pairs and both "
+             "channels fall on steps")
     stack = Stack(*(number("stack", key, 0.0) for key in
                     ("load_v", "transconductor_v", "switch_v", "tail_v")))
 
@@ -276,7 +281,8 @@ def size_devices(design, kit, plan, devices, folder):
                                  reference_ohm, Path(folder) / "ref_res")
     load_length = resistor_length(kit, typical, draft["load"].w, draft["load"].m,
                                   targets.if_load_ohm, Path(folder) / "load")
-    sizes = design.sizes(kit, {"transconductor": fingers, "load": load_length,
+    lift = LIFT_START * draft["switch"].m
+    sizes = design.sizes(kit, {"transconductor": fingers, "lift": lift, "load": load_length,
                                "ref_res": ref_length})
     notes = [f"gm/ID {targets.gm_id:g} /V at tt needs VGS {gate:.3f} V and gives "
              f"{density * 1e6:.3f} uA a finger, so {targets.device_current * 1e6:g} uA takes "
@@ -302,19 +308,15 @@ def corner_deck(kit, design, sizes, plan, corner, netlist_path):
               f".subckt {design.name}_bias vdd vss {trims}"]
     lines += [netlist.device_line(device, kit) for device in bias_devices]
     lines += [f".ends {design.name}_bias", ""]
-    lines += [f"vdd vdd 0 {vdd:g}", f"vddb vddb 0 {vdd:g}", f"vddc vddc 0 {vdd:g}"]
+    lines += [f"vdd vdd 0 {vdd:g}", f"vddb vddb 0 {vdd:g}"]
     for bit, level in enumerate(trim_bits(plan.trim_code)):
         lines.append(f"vt{bit} trim{bit} 0 {vdd * level:g}")
     lines += ["vrfp rf_p 0 0.05", "vrfn rf_n 0 0.05"]
     phases = {"lo_ip": 0, "lo_in": 180, "lo_qp": -90, "lo_qn": 90}
     for pin, phase in phases.items():
         lines.append(f"v{pin} {pin} 0 dc {vdd / 2:g} ac 1 {phase}")
-        lines.append(f"vc{pin} c{pin} 0 dc {vdd / 2:g}")
     pins = "rf_p rf_n lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn " + trims
     lines.append(f"xdut vdd 0 {pins} {design.name}")
-    cap_pins = pins.replace("lo_", "clo_").replace("if_", "cif_")
-    lines.append(f"xcap vddc 0 {cap_pins} {design.name}")
-    lines.append("icap 0 xcap.sia ac 1")
     lines.append(f"xbias vddb 0 {trims} {design.name}_bias")
     for name, role in (("rl", "load"), ("rr", "ref_res")):
         size = sizes[role]
@@ -326,8 +328,7 @@ def corner_deck(kit, design, sizes, plan, corner, netlist_path):
               "rl": "-1/i(vrl)", "rr": "-1/i(vrr)", "supply": "v(vdd)"}
     lines += [".control", "op"] + echo_lines(prints)
     lines += [f"ac lin 1 {plan.targets.f_lo:.9g} {plan.targets.f_lo:.9g}"]
-    lines += echo_lines({"gate_ratio": "mag(v(xdut.gia))",
-                         "node_cap": f"imag(1/v(xcap.sia))/(2*pi*{plan.targets.f_lo:.9g})"})
+    lines += echo_lines({"gate_ratio": "mag(v(xdut.gia))"})
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -343,7 +344,6 @@ class Bias:
     rl: float
     rr: float
     gate_ratio: float
-    node_cap: float
 
 
 def corner_bias(kit, design, sizes, plan, corner, netlist_path, folder):
@@ -385,7 +385,7 @@ class Prediction:
     core_current: float
     bias_current: float
     channel_current: float
-    charge_current: float
+    transconductor_current: float
     on_current: float
     source_on: float
     lift: float
@@ -396,62 +396,119 @@ class Prediction:
     on_drop: float
     switch_drop: float
     gate_needed: float
+    reference_voltage: float
     reference_ratio: float
     replica_current: float
     device_current: float
 
 
-NODE_GRID = numpy.linspace(0.0, SOURCE_NODE_MAX_V, 151)
+# The node dips a few mV below ground where the lift device hands its charge
+# back, so the grid starts below zero. There the switch conducts the other
+# way, and the devices' VSB is taken as zero, the start of the tables' axis.
+NODE_GRID = numpy.linspace(-0.05, SOURCE_NODE_MAX_V, 176)
 
 
-def terminals(role, corner, bias, node, switch_gate=0.0, pullup_gate=0.0, drain=0.0):
-    """VGS, VDS and VSB of a pair's device with the pair's source node at node."""
+def terminals(role, corner, bias, node, switch_gate=0.0, lift_gate=0.0, drain=0.0):
+    """VGS, VDS and VSB of a source node's device with the node at node (at or
+    above ground)."""
     if role == "transconductor":
         return bias.vb - node, drain - node, node
     if role == "switch":
         return switch_gate + 0 * node, node, 0 * node
-    if role == "pullup":
-        return pullup_gate - node, corner.vdd - node, node
+    if role == "lift":
+        return lift_gate - node, LIFT_VDS + 0 * node, node
     raise SizerError(f"no terminals for role {role}")
 
 
-def node_tables(devices, sizes, corner, bias, switch_gate, pullup_gate):
-    """Switch and pull-up currents of one pair at each step (rows) and at each
-    source-node voltage of NODE_GRID (columns)."""
+# The lift device has its drain and source on one net. The tables start at
+# 2 mV of VDS, which stands for zero.
+LIFT_VDS = 0.002
+
+
+def top_gate(devices, corner, vgs):
+    """VGS held inside the tables' grid; beyond it the device is fully on."""
+    return numpy.minimum(vgs, devices.tables["n"].corner(corner.process).vgs[-1])
+
+
+def junction(devices, size, corner, node):
+    """A diffusion's junction and overlap capacitance to the device's bulk and
+    gate with the device off: cdd less cgd at VGS = 0, reverse-biased by node."""
+    off = devices.evaluate(size, "n", corner, 0 * node, node + LIFT_VDS, 0 * node)
+    return off["cdd"] - off["cgd"]
+
+
+def node_tables(devices, sizes, corner, bias, switch_gate, lift_gate):
+    """Switch and lift device at one source node, at each step (rows) and at
+    each node voltage of NODE_GRID (columns).
+
+    own is their part of the node's capacitance, switch and lift the
+    couplings to the switch's gate and to the lift device's gate (the
+    opposite switch gate)."""
     node = NODE_GRID[None, :]
-    lift = devices.evaluate(sizes["pullup"], "n", corner,
-                            *terminals("pullup", corner, bias, node, pullup_gate=pullup_gate[:, None]))
-    sink = devices.evaluate(sizes["switch"], "n", corner,
-                            *terminals("switch", corner, bias, node, switch_gate=switch_gate[:, None]))
-    return {"lift": lift["id"], "sink": sink["id"]}
+    above = node >= 0
+    level = numpy.maximum(node, 0.0)
+    gate = switch_gate[:, None]
+    forward = devices.evaluate(sizes["switch"], "n", corner, top_gate(devices, corner, gate + 0 * node),
+                               level, 0 * node)
+    reverse = devices.evaluate(sizes["switch"], "n", corner, top_gate(devices, corner, gate - node),
+                               numpy.maximum(-node, 0.0), 0 * node)
+    lift = devices.evaluate(sizes["lift"], "n", corner,
+                            top_gate(devices, corner, lift_gate[:, None] - node),
+                            LIFT_VDS + 0 * node, level)
+
+    # Both of the lift device's diffusions move with the node, so its own
+    # part is its gate-to-channel capacitance and two junctions.
+    coupling = lift["cgs"] + lift["cgd"]
+    return {"sink": numpy.where(above, forward["id"], -reverse["id"]),
+            "switch_own": numpy.where(above, forward["cdd"], reverse["cdd"]),
+            "switch": numpy.where(above, forward["cgd"], reverse["cgs"]),
+            "lift_own": coupling + 2 * junction(devices, sizes["lift"], corner, level),
+            "lift": coupling}
 
 
-def pair_tables(devices, sizes, corner, bias, drain, steps):
-    """The two transconductors of a pair, with their drains at drain, on the same grid."""
-    node = NODE_GRID[None, :] + numpy.zeros((steps, 1))
-    pair = devices.evaluate(sizes["transconductor"], "n", corner,
-                            *terminals("transconductor", corner, bias, node, drain=drain))
-    return {"pair": 2 * pair["id"], "pair_gm": pair["gm"]}
+def lift_scaled(fixed, factor):
+    """Node tables with the lift device's fingers multiplied by factor; its
+    capacitances scale with its fingers."""
+    return dict(fixed, lift_own=fixed["lift_own"] * factor, lift=fixed["lift"] * factor)
 
 
-def step_nodes(tables, node_cap, step, cycles):
+def pair_tables(devices, sizes, corner, bias, drain):
+    """The pair's two transconductors with their drains at drain, on NODE_GRID."""
+    node = NODE_GRID
+    level = numpy.maximum(node, 0.0)
+    size = sizes["transconductor"]
+    device = devices.evaluate(size, "n", corner, bias.vb - node, drain - node, level)
+    own = 2 * (device["cgs"] + junction(devices, size, corner, level))
+    return {"pair": 2 * device["id"], "pair_gm": device["gm"], "device": device["id"],
+            "pair_own": own}
+
+
+def step_nodes(tables, gates, lift_gates, step, cycles):
     """Source-node voltage at each step of the last of cycles LO cycles.
 
-    The node's charge is carried from step to step by backward Euler, with
-    the device currents over the step, so the lift of an opened node is set
-    by the pull-up's current and the node's capacitance. The LO's coupling
-    through the switch's gate-drain capacitance (the kick) is left out,
-    because it drives the node below ground, outside the tables' VSB axis."""
-    steps = tables["pair"].shape[0]
-    net = tables["pair"] + tables["lift"] - tables["sink"]
+    The node's charge is carried from step to step by backward Euler: its own
+    capacitance times its change equals the switch's gate-drain capacitance
+    times the switch gate's step, plus the lift device's gate-to-channel
+    capacitance times the opposite gate's step, plus the pair's current less
+    the switch's over the step. The first step must be the lift gate's lowest
+    point, where the node starts at ground."""
+    steps = len(gates)
     nodes = numpy.zeros(steps)
     node = 0.0
     for cycle in range(cycles):
         for index in range(steps):
-            balance = node_cap * (NODE_GRID - node) - step * net[index]
+            before = index - 1 if index else steps - 1
+            own = tables["switch_own"][index] + tables["lift_own"][index] + tables["pair_own"]
+            balance = (own * (NODE_GRID - node)
+                       - tables["switch"][index] * (gates[index] - gates[before])
+                       - tables["lift"][index] * (lift_gates[index] - lift_gates[before])
+                       - step * (tables["pair"] - tables["sink"][index]))
             if balance[-1] < 0:
                 raise SizerError(f"a source node rises above {SOURCE_NODE_MAX_V} V, "
                                  f"the top of the tables' VSB axis")
+            if balance[0] > 0:
+                raise SizerError(f"a source node falls below {NODE_GRID[0] * 1e3:.0f} mV, "
+                                 f"where the tables no longer hold the switch")
             upper = max(1, int(numpy.argmax(balance >= 0)))
             fraction = -balance[upper - 1] / (balance[upper] - balance[upper - 1])
             node = NODE_GRID[upper - 1] + fraction * (NODE_GRID[upper] - NODE_GRID[upper - 1])
@@ -461,103 +518,129 @@ def step_nodes(tables, node_cap, step, cycles):
 
 
 def at_nodes(table, nodes):
-    """Values of a step-by-node table at each step's node voltage."""
+    """Values of a node table (one row, or one row a step) at each step's node voltage."""
+    if numpy.ndim(table) == 1:
+        return numpy.interp(nodes, NODE_GRID, table)
     return numpy.array([numpy.interp(node, NODE_GRID, row) for node, row in zip(nodes, table)])
 
 
-LO_CYCLES = 4
+LO_CYCLES = 6
 
 
 @dataclass
 class RunningState:
     phase: numpy.ndarray
     gates: dict
-    pullups: dict
     nodes: dict
     drain: float
     leg: float
     tables: dict
     pair: dict
+    device: numpy.ndarray
+
+
+def lo_steps(plan, corner, bias):
+    """LO phase of each step and the two switch gates; side a's switch gate
+    is at its top in the first step, so its lift gate is at its lowest."""
+    steps = plan.targets.lo_steps
+    phase = 2 * math.pi * numpy.arange(steps) / steps + math.pi / 2
+    swing = numpy.sin(phase)
+    amplitude = bias.gate_ratio * corner.vdd / 2
+    return phase, {"a": bias.vsw + amplitude * swing, "b": bias.vsw - amplitude * swing}
+
+
+def side_a(devices, sizes, plan, corner, bias, drain, fixed=None):
+    """Tables and node of side a's source node at one drain level; fixed holds
+    the switch and lift tables of an earlier call, which the drain does not move."""
+    phase, gates = lo_steps(plan, corner, bias)
+    step = 1 / (plan.targets.f_lo * len(phase))
+    if fixed is None:
+        fixed = node_tables(devices, sizes, corner, bias, gates["a"], gates["b"])
+    tables = {**fixed, **pair_tables(devices, sizes, corner, bias, drain)}
+    nodes = step_nodes(tables, gates["a"], gates["b"], step, LO_CYCLES)
+    return tables, nodes
+
+
+LEG_TOLERANCE = 1e-4
 
 
 def running_state(devices, sizes, plan, corner, bias):
-    """Switch gates, pull-up gates and source nodes of one channel over one LO
-    cycle, with the leg current that the loads carry."""
-    targets = plan.targets
-    steps = targets.lo_steps
-    phase = 2 * math.pi * numpy.arange(steps) / steps
-    swing = numpy.sin(phase)
-    amplitude = bias.gate_ratio * corner.vdd / 2
-    gates = {"a": bias.vsw + amplitude * swing, "b": bias.vsw - amplitude * swing}
-    pullups = {"a": corner.vdd / 2 - corner.vdd / 2 * swing,
-               "b": corner.vdd / 2 + corner.vdd / 2 * swing}
-    step = 1 / (targets.f_lo * steps)
-    fixed = {side: node_tables(devices, sizes, corner, bias, gates[side], pullups[side])
-             for side in "ab"}
+    """Switch gates and source nodes of one channel over one LO cycle, with
+    the leg current that the loads carry. Side b is side a half a cycle on."""
+    phase, gates = lo_steps(plan, corner, bias)
+    half = len(phase) // 2
+    fixed = node_tables(devices, sizes, corner, bias, gates["a"], gates["b"])
 
     def run(leg):
         drain = corner.vdd - bias.rl * leg
-        pairs = pair_tables(devices, sizes, corner, bias, drain, steps)
-        tables = {side: {**fixed[side], **pairs} for side in "ab"}
-        nodes = {side: step_nodes(tables[side], bias.node_cap, step, LO_CYCLES) for side in "ab"}
-        pair = {side: at_nodes(tables[side]["pair"], nodes[side]) for side in "ab"}
-        return float(numpy.mean(pair["a"] + pair["b"]) / 2), drain, tables, nodes, pair
+        tables, nodes = side_a(devices, sizes, plan, corner, bias, drain, fixed)
+        device = at_nodes(tables["device"], nodes)
+        return 2 * float(numpy.mean(device)), drain, tables, nodes, device
 
-    # Each leg's mean current sets its drop, which lowers the current again,
-    # so the leg current is bisected between none and the current with no drop.
-    low, high = 0.0, run(0.0)[0]
+    # Each leg carries one device of each pair. Its drop lowers the drain,
+    # which moves the current only through the drain's weak pull, so the leg
+    # current is iterated to a fixed point.
+    leg = run(0.0)[0]
     for _ in range(LEG_PASSES):
-        middle = 0.5 * (low + high)
-        if run(middle)[0] > middle:
-            low = middle
-        else:
-            high = middle
-    leg, drain, tables, nodes, pair = run(0.5 * (low + high))
-    return RunningState(phase, gates, pullups, nodes, drain, leg, tables, pair)
+        following = run(leg)[0]
+        if abs(following - leg) <= LEG_TOLERANCE * leg:
+            leg = following
+            break
+        leg = following
+    else:
+        raise SizerError(f"{corner.name}: the leg current did not settle in {LEG_PASSES} passes")
+    leg, drain, tables, node_a, device = run(leg)
+    nodes = {"a": node_a, "b": numpy.roll(node_a, -half)}
+    pair_a = at_nodes(tables["pair"], node_a)
+    pair = {"a": pair_a, "b": numpy.roll(pair_a, -half)}
+    return RunningState(phase, gates, nodes, drain, leg, tables, pair, device)
 
 
 def predict(devices, sizes, plan, corner, bias):
     targets, stack = plan.targets, plan.stack
     state = running_state(devices, sizes, plan, corner, bias)
     phase, nodes, drain, tables, pair = state.phase, state.nodes, state.drain, state.tables, state.pair
+    half = len(phase) // 2
     swing = numpy.sin(phase)
     leg = state.leg
     tc = sizes["transconductor"]
 
-    lift = {side: at_nodes(tables[side]["lift"], nodes[side]) for side in "ab"}
-    channel = float(numpy.mean(pair["a"] + pair["b"] + lift["a"] + lift["b"]))
-    rise = float(nodes["a"].max() - nodes["a"].min())
-    charge = 4 * bias.node_cap * rise * targets.f_lo
+    # Every transconductor follows the same waveform, a quarter or half a
+    # cycle apart, so one device's mean stands for all eight.
+    transconductor = float(numpy.mean(state.device))
+    channel = 4 * transconductor
     core = 2 * channel + bias.bias_current
+    lift = float(nodes["a"].max() - nodes["a"].min())
 
     # The switch's drop is the on phase's mean source voltage weighted by the
-    # pair's current, so the run-down of the lift counts where it costs current.
+    # pair's current, so the lift's run-down counts where it costs current.
     on = swing > 0
     on_current = float(numpy.mean(pair["a"][on]) / 2)
     source_on = float(numpy.mean(nodes["a"][on]))
     switch_drop = float(numpy.sum(nodes["a"][on] * pair["a"][on]) / numpy.sum(pair["a"][on]))
 
     # Fundamental of gm_a - gm_b at the LO sets the IF over the RF.
-    gm = {side: at_nodes(tables[side]["pair_gm"], nodes[side]) for side in "ab"}
+    gm_a = at_nodes(tables["pair_gm"], nodes["a"])
+    gm = {"a": gm_a, "b": numpy.roll(gm_a, -half)}
     fundamental = 2 * abs(numpy.mean((gm["a"] - gm["b"]) * numpy.exp(-1j * phase)))
-    drains = 2 * devices.evaluate(tc, "n", corner, bias.vb - source_on, drain - source_on,
-                                  source_on)["cdd"]
+    drains = 2 * devices.evaluate(tc, "n", corner, bias.vb - max(source_on, 0.0),
+                                  drain - max(source_on, 0.0), max(source_on, 0.0))["cdd"]
     pole = 1 / (2 * math.pi * bias.rl * (targets.if_cap + float(drains)))
     gain = bias.rl * fundamental / 2 / math.sqrt(1 + (targets.f_if / pole) ** 2)
 
     tail = sizes["tail"]
     replica = float(devices.current(tail, corner, bias.vb - bias.sr, bias.vb - bias.sr, bias.sr))
     device_current = replica * tc.m / tail.m
-    on_drop = stack.tail_v + switch_drop
+    on_drop = stack.tail_v + max(switch_drop, 0.0)
     needed = gate_needed(devices, tc, corner, device_current, drain - on_drop, on_drop)
     _, area = reference_ratio(sizes, plan.trim_code)
     return Prediction(
         corner=corner.name, core_current=core, bias_current=bias.bias_current,
-        channel_current=channel, charge_current=charge, on_current=on_current,
-        source_on=source_on, lift=rise, leg_current=leg, load_drop=bias.rl * leg,
+        channel_current=channel, transconductor_current=transconductor, on_current=on_current,
+        source_on=source_on, lift=lift, leg_current=leg, load_drop=bias.rl * leg,
         gain_db=20 * math.log10(gain) if gain > 0 else -math.inf, if_pole=pole,
         on_drop=on_drop, switch_drop=switch_drop, gate_needed=needed,
-        reference_ratio=reference_regime(corner, bias, area),
+        reference_voltage=bias.nr, reference_ratio=reference_regime(corner, bias, area),
         replica_current=replica, device_current=device_current)
 
 
@@ -608,6 +691,8 @@ def corner_checks(plan, corner, bias, prediction):
               stack.load_v - prediction.load_drop, "V"),
         Check("switch drop", "switch", corner.name, prediction.switch_drop, stack.switch_v,
               stack.switch_v - prediction.switch_drop, "V"),
+        Check("lift", "lift", corner.name, prediction.lift, targets.lift_ut * ut,
+              prediction.lift - targets.lift_ut * ut, "V"),
         Check("if pole", "transconductor drains and load", corner.name, prediction.if_pole,
               targets.f_if, prediction.if_pole - targets.f_if, "Hz"),
         Check("core current", "block", corner.name, prediction.core_current,
@@ -645,13 +730,14 @@ PREDICTION_COLUMNS = (
     ("corner", None, "{}"),
     ("core_current_ua", "core_current", "{:.4g}"),
     ("bias_current_ua", "bias_current", "{:.4g}"),
-    ("on_current_ua", "on_current", "{:.4g}"),
+    ("transconductor_ua", "transconductor_current", "{:.4g}"),
+    ("reference_mv", "reference_voltage", "{:.4g}"),
+    ("lift_mv", "lift", "{:.4g}"),
     ("source_on_mv", "source_on", "{:.4g}"),
-    ("charge_current_ua", "charge_current", "{:.4g}"),
     ("gain_db", "gain_db", "{:.4g}"),
 )
-SCALES = {"core_current": 1e6, "bias_current": 1e6, "on_current": 1e6, "source_on": 1e3,
-          "charge_current": 1e6, "gain_db": 1.0}
+SCALES = {"core_current": 1e6, "bias_current": 1e6, "transconductor_current": 1e6,
+          "reference_voltage": 1e3, "lift": 1e3, "source_on": 1e3, "gain_db": 1.0}
 
 
 def prediction_text(design, kit, predictions):
@@ -735,6 +821,58 @@ def report_lines(checks):
     return lines
 
 
+# ---- Lift device ----------------------------------------------------------------
+# The search starts at twice the switch, steps by whole pairs of fingers and
+# ends at 16 times the switch.
+LIFT_START = 2
+LIFT_STEP = 4
+LIFT_LIMIT = 16
+LIFT_PASSES = 6
+
+
+def lift_tables(devices, sizes, plan, corners, biases):
+    """Each corner's node tables at the sizes in place, for lift_met."""
+    out = []
+    for corner, bias in zip(corners, biases):
+        _, gates = lo_steps(plan, corner, bias)
+        out.append(node_tables(devices, sizes, corner, bias, gates["a"], gates["b"]))
+    return out
+
+
+def lift_met(devices, sizes, plan, corners, biases, predictions, fingers, fixed=None):
+    """Whether fingers of the lift device meet lift_ut at every corner, at the
+    gate swing and drain level of the last operating points."""
+    fixed = fixed or lift_tables(devices, sizes, plan, corners, biases)
+    factor = fingers / sizes["lift"].m
+    for corner, bias, prediction, tables in zip(corners, biases, predictions, fixed):
+        _, nodes = side_a(devices, sizes, plan, corner, bias, corner.vdd - prediction.load_drop,
+                          lift_scaled(tables, factor))
+        if nodes.max() - nodes.min() < plan.targets.lift_ut * float(thermal_voltage(corner.temp)):
+            return False
+    return True
+
+
+def lift_needed(devices, sizes, plan, biases, predictions):
+    """Fewest lift fingers, a multiple of LIFT_STEP, that meet lift_ut at every corner."""
+    fixed = lift_tables(devices, sizes, plan, plan.corners, biases)
+
+    def met(count):
+        return lift_met(devices, sizes, plan, plan.corners, biases, predictions,
+                        count * LIFT_STEP, fixed)
+
+    low, high = 0, LIFT_LIMIT * sizes["switch"].m // LIFT_STEP
+    if not met(high):
+        raise SizerError(f"lift: {high * LIFT_STEP} fingers of the lift device do not lift an "
+                         f"opened source node by {plan.targets.lift_ut:g} UT at every corner")
+    while high - low > 1:
+        middle = (low + high) // 2
+        if met(middle):
+            high = middle
+        else:
+            low = middle
+    return high * LIFT_STEP
+
+
 def solve(design, kit, tables=TABLE_ROOT, folder=None, netlist_path=None, jobs=None):
     """Size the design on kit and predict it at every corner; return the document."""
     plan = read_plan(design, kit)
@@ -743,16 +881,28 @@ def solve(design, kit, tables=TABLE_ROOT, folder=None, netlist_path=None, jobs=N
     sizing = size_devices(design, kit, plan, devices, folder)
     netlist_path = Path(netlist_path or f"views/{kit.name}/{design.name}.spice")
     draft = folder / f"{design.name}.spice"
-    files.write_text(draft, netlist.render_sizes(design.name, design.ports, design.path,
-                                                 kit, sizing.sizes))
 
     def run(corner):
         return corner_bias(kit, design, sizing.sizes, plan, corner, draft, folder / corner.name)
 
-    with ThreadPoolExecutor(max_workers=jobs or len(plan.corners)) as pool:
-        biases = list(pool.map(run, plan.corners))
-    predictions = [predict(devices, sizing.sizes, plan, corner, bias)
-                   for corner, bias in zip(plan.corners, biases)]
+    # The lift device loads the switch gates, so its fingers and the gate
+    # swing are found together, from below: a pass ends when the fingers in
+    # place already lift every corner at their own swing.
+    for _ in range(LIFT_PASSES):
+        files.write_text(draft, netlist.render_sizes(design.name, design.ports, design.path,
+                                                     kit, sizing.sizes))
+        with ThreadPoolExecutor(max_workers=jobs or len(plan.corners)) as pool:
+            biases = list(pool.map(run, plan.corners))
+        predictions = [predict(devices, sizing.sizes, plan, corner, bias)
+                       for corner, bias in zip(plan.corners, biases)]
+        fingers = lift_needed(devices, sizing.sizes, plan, biases, predictions)
+        if fingers <= sizing.sizes["lift"].m:
+            break
+        sizing.sizes["lift"] = replace(sizing.sizes["lift"], m=fingers)
+    else:
+        raise SizerError(f"lift: the lift device's fingers did not settle in {LIFT_PASSES} passes")
+    sizing.notes.append(f"lift device {sizing.sizes['lift'].m} fingers: the fewest that lift an "
+                        f"opened source node by {plan.targets.lift_ut:g} UT at every corner")
     checks = [check for corner, bias, prediction in zip(plan.corners, biases, predictions)
               for check in corner_checks(plan, corner, bias, prediction)]
     document = sizes_document(design, kit, sizing, plan, biases, predictions, checks)

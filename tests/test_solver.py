@@ -57,7 +57,7 @@ def test_shipped_design_has_margin_at_every_corner(context, solved):
     checks = [Check(**values) for values in context["document"]["checks"]]
     assert {check.corner for check in checks} == set(context["corners"])
     assert refusals(checks) == []
-    for name in ("gate bias", "gate drive", "vds floor", "load drop", "switch drop",
+    for name in ("gate bias", "gate drive", "vds floor", "load drop", "switch drop", "lift",
                  "if pole", "core current", "reference regime"):
         assert re.search(rf"^{name}\s", solved["output"], re.M), name
 
@@ -105,35 +105,58 @@ def test_present_stack_feasible_at_ss_cold(context):
     assert refused_keys(checks) == set()
 
 
-# ---- Finding R12: the pull-ups' charge inside 200 uA -------------------------------------
-def test_node_capacitance_past_budget_refused(context):
-    """Finding R12's case: 150 um transconductors, a wide switch and wide pull-ups,
-    with 0.34 pF on each source node."""
+# ---- Finding R12: vdd carries the channels and the bias alone ------------------------------
+def test_core_current_is_channels_and_bias(context):
+    """The lift's charge comes from the LO and leaves through the switch, so the
+    predicted core current is the eight transconductors and the bias."""
+    prediction = predict_at(context, "ff_hot")
+    assert prediction.core_current == pytest.approx(
+        8 * prediction.transconductor_current + prediction.bias_current, rel=1e-9)
+    assert prediction.leg_current == pytest.approx(2 * prediction.transconductor_current, rel=1e-9)
+
+
+def test_channels_past_budget_refused(context):
+    """Ten times the transconductor's fingers carry more than 200 uA at ff_hot."""
     sizes = dict(context["sizes"])
-    sizes["transconductor"] = replace(sizes["transconductor"], m=30)
-    sizes["switch"] = replace(sizes["switch"], m=40)
-    sizes["pullup"] = replace(sizes["pullup"], w=5.0, m=32)
-    bias = replace(context["biases"]["ff_hot"], node_cap=0.34e-12)
-    prediction = predict_at(context, "ff_hot", sizes=sizes, bias=bias)
-    checks = corner_checks(context["plan"], context["corners"]["ff_hot"], bias, prediction)
-    pullups = 2 * prediction.channel_current - 4 * prediction.leg_current
-    FIGURES.append(f"R12 case at ff_hot: 0.34 pF source nodes give "
-                   f"{prediction.core_current * 1e6:.0f} uA, lift {prediction.lift * 1e3:.0f} mV, "
-                   f"pull-ups {pullups * 1e6:.0f} uA, 4 C dV f_LO {prediction.charge_current * 1e6:.0f} uA")
-    assert prediction.charge_current > 200e-6 - prediction.bias_current
+    sizes["transconductor"] = replace(sizes["transconductor"], m=10 * sizes["transconductor"].m)
+    prediction = predict_at(context, "ff_hot", sizes=sizes)
+    checks = corner_checks(context["plan"], context["corners"]["ff_hot"],
+                           context["biases"]["ff_hot"], prediction)
+    FIGURES.append(f"ten times the transconductor's fingers at ff_hot: "
+                   f"{prediction.core_current * 1e6:.0f} uA predicted")
     assert ("core current", "block", "ff_hot") in refused_keys(checks)
-    assert pullups == pytest.approx(prediction.charge_current, rel=0.25)
 
 
-def test_pullup_current_carries_the_charge_term(context):
-    """The stepped pull-up current against 4 C dV f_LO, a hand value, with
-    narrower pull-ups and a larger node than finding R12's case."""
+# ---- The lift device ---------------------------------------------------------------------
+def test_lift_sizing_is_the_fewest_fingers(context):
+    """The solver's lift fingers meet lift_ut at every corner and four fewer do not."""
+    sizes, plan = context["sizes"], context["plan"]
+    corners = plan.corners
+    biases = [context["biases"][corner.name] for corner in corners]
+    predictions = [predict_at(context, corner.name) for corner in corners]
+    fingers = sizes["lift"].m
+    assert solver.lift_met(context["devices"], sizes, plan, corners, biases, predictions, fingers)
+    assert not solver.lift_met(context["devices"], sizes, plan, corners, biases, predictions,
+                               fingers - solver.LIFT_STEP)
+
+
+@pytest.mark.parametrize("lift, refused", [(0.99, True), (1.01, False)])
+def test_lift_limit(context, lift, refused):
+    corner, bias, prediction = baseline(context)
+    floor = context["plan"].targets.lift_ut * float(thermal_voltage(corner.temp))
+    check, keys = margin_of(context, "lift", "lift", corner, bias,
+                            replace(prediction, lift=lift * floor))
+    assert check.limit == pytest.approx(floor)
+    assert (("lift", "lift", "tt") in keys) == refused
+
+
+def test_lift_removed_gives_no_commutation(context):
+    """With a single lift finger an opened node barely rises, far under the floor."""
     sizes = dict(context["sizes"])
-    sizes["pullup"] = replace(sizes["pullup"], w=5.0, m=8)
-    bias = replace(context["biases"]["ff_hot"], node_cap=0.6e-12)
-    prediction = predict_at(context, "ff_hot", sizes=sizes, bias=bias)
-    pullups = 2 * prediction.channel_current - 4 * prediction.leg_current
-    assert pullups == pytest.approx(prediction.charge_current, rel=0.25)
+    sizes["lift"] = replace(sizes["lift"], m=1)
+    prediction = predict_at(context, "tt", sizes=sizes)
+    floor = context["plan"].targets.lift_ut * float(thermal_voltage(27.0))
+    assert prediction.lift < 0.5 * floor
 
 
 # ---- Each limit, just inside and just outside --------------------------------------------
@@ -142,9 +165,10 @@ def baseline(context, name="tt"):
     bias = replace(context["biases"][name], vb=0.40, vsw=0.35)
     prediction = Prediction(
         corner=name, core_current=50e-6, bias_current=3e-6, channel_current=20e-6,
-        charge_current=5e-6, on_current=2e-6, source_on=0.01, lift=0.05, leg_current=4e-6,
-        load_drop=0.10, gain_db=5.0, if_pole=8e6, on_drop=0.01, switch_drop=0.01,
-        gate_needed=0.45, reference_ratio=1.0, replica_current=1e-6, device_current=2e-6)
+        transconductor_current=5e-6, on_current=2e-6, source_on=0.01, lift=0.2,
+        leg_current=4e-6, load_drop=0.10, gain_db=5.0, if_pole=8e6, on_drop=0.01,
+        switch_drop=0.01, gate_needed=0.45, reference_voltage=0.036, reference_ratio=1.0,
+        replica_current=1e-6, device_current=2e-6)
     return corner, bias, prediction
 
 

@@ -18,8 +18,10 @@ STARTUP_COLUMNS = ("supply", "nr")
 RF_FLOOR_V = 1e-6
 BOLTZMANN_OVER_Q = 8.617333e-5
 SETTLE_BAND = 0.05
+FINAL_TAIL_S = 0.5e-6
 BIAS_GUARD = (0.5, 2.0)
 NEVER_SETTLED_US = 1000.0
+TRANSCONDUCTORS = ("i1", "i2", "i3", "i4", "q1", "q2", "q3", "q4")
 
 
 def conv_figures(path, frf, flo, fif, window):
@@ -47,6 +49,7 @@ def conv_figures(path, frf, flo, fif, window):
 
 
 CORE_LINE = re.compile(r"^core_current_ua = (\S+)\s*$", re.MULTILINE)
+TRANSCONDUCTOR_LINE = re.compile(r"transconductor_ua_([iq][1-4]) = (\S+)")
 
 
 def read_prediction(path, corner):
@@ -76,13 +79,26 @@ def read_prediction(path, corner):
     return out
 
 
-def current_match(log_path, prediction_path, corner):
-    """Core current that the deck printed, over the prediction of its corner."""
-    log_path = Path(log_path)
+def prediction_value(prediction_path, corner, column):
+    """One positive value of the prediction view."""
+    row = read_prediction(prediction_path, corner)
+    if column not in row:
+        raise SizerError(f"{prediction_path}: no {column} column")
+    if not row[column] > 0:
+        raise SizerError(f"{prediction_path}: {column} of {corner} is {row[column]:g}, not positive")
+    return row[column]
+
+
+def read_log(log_path):
     try:
-        text = log_path.read_text()
+        return Path(log_path).read_text()
     except OSError as error:
         raise SizerError(f"{log_path}: cannot read the deck's output: {error.strerror}") from None
+
+
+def current_match(log_path, prediction_path, corner):
+    """Core current that the deck printed, over the prediction of its corner."""
+    text = read_log(log_path)
     values = CORE_LINE.findall(text)
     if len(values) != 1:
         raise SizerError(f"{log_path}: {len(values)} lines of core_current_ua, not one")
@@ -96,26 +112,85 @@ def current_match(log_path, prediction_path, corner):
     return measured / predicted
 
 
-def settle_time(time, current, band=SETTLE_BAND, tail=0.5e-6):
-    """Time after which the current stays within band of its final value."""
-    final = float(current[time >= time[-1] - tail].mean())
-    outside = numpy.abs(current - final) > band * abs(final)
+def transconductor_ratios(log_path, prediction_path, corner):
+    """Each copy's mean current over the table value, and the worst of them.
+
+    The worst is the ratio farthest from one in |ln r|, so 0.5 and 2 rank alike."""
+    lines = [line.strip() for line in read_log(log_path).splitlines()
+             if line.startswith("transconductor_ua")]
+    if len(lines) != len(TRANSCONDUCTORS):
+        raise SizerError(f"{log_path}: {len(lines)} lines of transconductor_ua, "
+                         f"not {len(TRANSCONDUCTORS)}")
+
+    measured = {}
+    for line in lines:
+        match = TRANSCONDUCTOR_LINE.fullmatch(line)
+        if not match:
+            raise SizerError(f"{log_path}: '{line}' is not a transconductor_ua line of i1 to q4")
+        name, cell = match.groups()
+        if name in measured:
+            raise SizerError(f"{log_path}: transconductor_ua_{name} printed twice")
+        try:
+            current = float(cell)
+        except ValueError:
+            raise SizerError(f"{log_path}: transconductor_ua_{name} is '{cell}', not a number") from None
+        if not (math.isfinite(current) and current > 0):
+            raise SizerError(f"{log_path}: transconductor_ua_{name} is {cell}, not a positive current")
+        measured[name] = current
+
+    table = prediction_value(prediction_path, corner, "transconductor_ua")
+    ratios = {f"transconductor_ratio_{name}": measured[name] / table for name in TRANSCONDUCTORS}
+    ratios["transconductor_ratio_worst"] = max(ratios.values(), key=lambda ratio: abs(math.log(ratio)))
+    return ratios
+
+
+def final_value(time, values, tail=FINAL_TAIL_S):
+    """Mean over the last tail of the run."""
+    return float(values[time >= time[-1] - tail].mean())
+
+
+def settle_time(time, values, target, band=SETTLE_BAND):
+    """Time after which the values stay within band of target, or None."""
+    outside = numpy.abs(values - target) > band * abs(target)
     if outside[-1]:
-        return None, final
+        return None
     if not outside.any():
-        return float(time[0]), final
+        return float(time[0])
     last = int(numpy.nonzero(outside)[0][-1])
-    return float(time[last + 1]), final
+    return float(time[last + 1])
 
 
-def startup_figures(path, ratio, temp_c):
+def read_startup(path):
     time, wave = coherent.read_wrdata(path, STARTUP_COLUMNS)
     if time[-1] < 2 * 10e-6:
         raise SizerError(f"{path}: run ends at {time[-1] * 1e6:.2f} us, before 20 us")
-    settled, final_current = settle_time(time, -wave["supply"])
+    return time, wave
+
+
+def startup_band_figures(path, reference_mv):
+    """Settling of v(nr) into the band around the predicted reference voltage."""
+    time, wave = read_startup(path)
+    target = reference_mv * 1e-3
+    settled = settle_time(time, wave["nr"], target)
+    bias_ratio = final_value(time, wave["nr"]) / target
+    if settled is None:
+        print(f"bench_post: v(nr) ends outside the {SETTLE_BAND:.0%} band around the predicted "
+              f"{reference_mv:g} mV (bias_ratio {bias_ratio:.3g}), so it never settled",
+              file=sys.stderr)
+    return {
+        "settle_us": NEVER_SETTLED_US if settled is None else settled * 1e6,
+        "final_current_ua": final_value(time, -wave["supply"]) * 1e6,
+        "bias_ratio": bias_ratio,
+    }
+
+
+def startup_figures(path, ratio, temp_c):
+    """Settling of the supply current to its own final value, with a guard on v(nr)."""
+    time, wave = read_startup(path)
+    final_current = final_value(time, -wave["supply"])
+    settled = settle_time(time, -wave["supply"], final_current)
     expected_nr = BOLTZMANN_OVER_Q * (temp_c + 273.15) * math.log(ratio)
-    _, final_nr = settle_time(time, wave["nr"])
-    bias_ratio = final_nr / expected_nr
+    bias_ratio = final_value(time, wave["nr"]) / expected_nr
 
     settle_us = NEVER_SETTLED_US if settled is None else settled * 1e6
     if not BIAS_GUARD[0] <= bias_ratio <= BIAS_GUARD[1]:
@@ -138,20 +213,27 @@ def main(argv=None):
     parser.add_argument("--fif", type=float, default=4.3e6)
     parser.add_argument("--window", type=float, default=2 / 4.3e6)
     parser.add_argument("--wave")
-    parser.add_argument("--prediction", help="prediction view; conv then prints current_match")
+    parser.add_argument("--prediction",
+                        help="prediction view; conv then prints current_match and the "
+                             "transconductor ratios, startup settles v(nr) to reference_mv")
     parser.add_argument("--log", default="run.log", help="the deck's output, in SIGNOFF_DIR")
     args = parser.parse_args(argv)
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
+        corner = os.environ.get("SIGNOFF_CORNER")
+        if args.prediction and not corner:
+            raise SizerError("SIGNOFF_CORNER is not set, so the prediction's row is unknown")
+
         if args.bench == "conv":
             figures = conv_figures(folder / (args.wave or "conv_wave.txt"),
                                    args.frf, args.flo, args.fif, args.window)
             if args.prediction:
-                corner = os.environ.get("SIGNOFF_CORNER")
-                if not corner:
-                    raise SizerError("SIGNOFF_CORNER is not set, so the prediction's row is unknown")
                 figures["current_match"] = current_match(folder / args.log, args.prediction, corner)
+                figures.update(transconductor_ratios(folder / args.log, args.prediction, corner))
+        elif args.prediction:
+            figures = startup_band_figures(folder / (args.wave or "startup_wave.txt"),
+                                           prediction_value(args.prediction, corner, "reference_mv"))
         else:
             temp = os.environ.get("SIGNOFF_TEMP")
             if temp is None:

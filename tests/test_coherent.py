@@ -10,7 +10,7 @@ import sys
 import numpy
 import pytest
 
-from conftest import FIGURES, ROOT, run_ngspice
+from conftest import CASES, FIGURES, ROOT, run_ngspice
 from nickel_sizer import bench_post, coherent
 from nickel_sizer.errors import SizerError
 
@@ -478,12 +478,12 @@ def test_current_match_is_measured_over_predicted(tmp_path, corner, expected):
 
 
 def test_current_match_printed_by_conv_post(tmp_path, standard_wave, monkeypatch, main_in):
-    path = prediction_folder(tmp_path)
+    (tmp_path / "run.log").write_text(transconductor_log())
     (tmp_path / "conv_wave.txt").write_text(standard_wave.read_text())
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    code, out, err = main_in(tmp_path, "--prediction", str(path))
+    code, out, err = main_in(tmp_path, "--prediction", str(TABLE_CASE))
     assert code == 0, err
-    assert f"current_match = {24.5 / 20.0:.6g}" in out.splitlines()
+    assert f"current_match = {44.0 / 40.0:.6g}" in out.splitlines()
 
 
 @pytest.mark.parametrize("log, prediction, corner, words", [
@@ -515,3 +515,109 @@ def test_current_match_without_prediction_file_fails(tmp_path, standard_wave, mo
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     code, _, err = main_in(tmp_path, "--prediction", str(tmp_path / "absent.csv"))
     assert code == 1 and "absent.csv" in err
+
+
+# ----------------------------------------------------------------------
+# Transconductor currents over the table value
+# ----------------------------------------------------------------------
+
+TABLE_CASE = CASES / "prediction_transconductor.csv"
+CORE_LINE  = "core_current_ua = 44.0\n"
+
+
+def transconductor_log(currents=None, extra=""):
+    currents = dict.fromkeys(bench_post.TRANSCONDUCTORS, 2.5) if currents is None else currents
+    lines = [f"transconductor_ua_{name} = {value}\n" for name, value in currents.items()]
+    return CORE_LINE + "".join(lines) + extra
+
+
+def ratios_of(tmp_path, log, corner="tt", prediction=TABLE_CASE):
+    (tmp_path / "run.log").write_text(log)
+    return bench_post.transconductor_ratios(tmp_path / "run.log", prediction, corner)
+
+
+def test_transconductor_ratio_by_hand(tmp_path):
+    currents = dict.fromkeys(bench_post.TRANSCONDUCTORS, 2.5)
+    currents["q3"] = 3.41
+    tt = ratios_of(tmp_path, transconductor_log(currents))
+    cold = ratios_of(tmp_path, transconductor_log(currents), corner="ss_cold")
+
+    # 3.41 uA over the table's 2.5 uA at tt and 0.8 uA at ss_cold
+    assert tt["transconductor_ratio_q3"] == pytest.approx(1.364, rel=1e-12)
+    assert cold["transconductor_ratio_q3"] == pytest.approx(4.2625, rel=1e-12)
+    assert tt["transconductor_ratio_i1"] == pytest.approx(1.0, rel=1e-12)
+    assert tt["transconductor_ratio_worst"] == tt["transconductor_ratio_q3"]
+
+
+@pytest.mark.parametrize("low, high, worst", [(1.25, 4.75, 0.5), (1.375, 4.75, 1.9)])
+@pytest.mark.parametrize("low_first", [True, False])
+def test_worst_ratio_is_farthest_in_log(tmp_path, low, high, worst, low_first):
+    """In |ln r|, 0.5 outranks 1.9 and 1.9 outranks 0.55, though 1.9 lies farther from one."""
+    currents = dict.fromkeys(bench_post.TRANSCONDUCTORS, 2.5)
+    currents["i1"], currents["q4"] = (low, high) if low_first else (high, low)
+    ratios = ratios_of(tmp_path, transconductor_log(currents))
+    assert ratios["transconductor_ratio_worst"] == pytest.approx(worst, rel=1e-12)
+
+
+def test_transconductor_ratios_printed_by_conv_post(tmp_path, standard_wave, monkeypatch, main_in):
+    currents = dict(zip(bench_post.TRANSCONDUCTORS, (2.5, 2.6, 2.4, 2.5, 2.0, 2.5, 3.0, 2.5)))
+    (tmp_path / "run.log").write_text(transconductor_log(currents))
+    (tmp_path / "conv_wave.txt").write_text(standard_wave.read_text())
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    code, out, err = main_in(tmp_path, "--prediction", str(TABLE_CASE))
+    assert code == 0, err
+
+    printed = dict(line.split(" = ") for line in out.splitlines())
+    names = [f"transconductor_ratio_{name}" for name in bench_post.TRANSCONDUCTORS]
+    assert list(printed)[-9:] == names + ["transconductor_ratio_worst"]
+    assert float(printed["transconductor_ratio_q1"]) == pytest.approx(0.8, rel=1e-5)
+    assert float(printed["transconductor_ratio_worst"]) == pytest.approx(0.8, rel=1e-5)
+
+
+def seven(text):
+    return "".join(line + "\n" for line in text.splitlines() if "_q4 " not in line)
+
+
+SHORT_ROW = TABLE_CASE.read_text().replace(",2.5,", ",")
+
+
+@pytest.mark.parametrize("log, prediction, words", [
+    (seven(transconductor_log()), None, "7 lines of transconductor_ua, not 8"),
+    (transconductor_log(extra="transconductor_ua_i1 = 2.5\n"), None, "9 lines"),
+    (CORE_LINE, None, "0 lines of transconductor_ua"),
+    (seven(transconductor_log()) + "transconductor_ua_i1 = 2.5\n", None, "i1 printed twice"),
+    (seven(transconductor_log()) + "transconductor_ua_q5 = 2.5\n", None, "not a transconductor_ua line"),
+    (seven(transconductor_log()) + "transconductor_ua_q4 2.5\n", None, "not a transconductor_ua line"),
+    (seven(transconductor_log()) + "transconductor_ua_q4 = 2.5 uA\n", None, "not a transconductor_ua line"),
+    (seven(transconductor_log()) + "transconductor_ua_q4 = 2.5x\n", None, "'2.5x', not a number"),
+    (seven(transconductor_log()) + "transconductor_ua_q4 = nan\n", None, "not a positive current"),
+    (seven(transconductor_log()) + "transconductor_ua_q4 = 0\n", None, "not a positive current"),
+    (seven(transconductor_log()) + "transconductor_ua_q4 = -2.5\n", None, "not a positive current"),
+    (transconductor_log(), PREDICTION_TEXT, "no transconductor_ua column"),
+    (transconductor_log(), TABLE_CASE.read_text().replace(",2.5,", ",0,"), "not positive"),
+    (transconductor_log(), TABLE_CASE.read_text().replace(",2.5,", ",-2.5,"), "not positive"),
+    (transconductor_log(), TABLE_CASE.read_text().replace(",2.5,", ",2.5 uA,"), "not a number"),
+    (transconductor_log(), SHORT_ROW, "cells"),
+])
+def test_transconductor_ratios_refuse_bad_input(tmp_path, standard_wave, monkeypatch, main_in,
+                                                log, prediction, words):
+    path = TABLE_CASE
+    if prediction is not None:
+        path = tmp_path / "prediction.csv"
+        path.write_text(prediction)
+    with pytest.raises(SizerError, match=words):
+        ratios_of(tmp_path, log, prediction=path)
+
+    (tmp_path / "conv_wave.txt").write_text(standard_wave.read_text())
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    code, out, err = main_in(tmp_path, "--prediction", str(path))
+    assert code == 1 and not out
+    assert "bench_post: error" in err and "Traceback" not in err
+
+
+def test_transconductor_ratios_without_log_fail(tmp_path, standard_wave, monkeypatch, main_in):
+    (tmp_path / "conv_wave.txt").write_text(standard_wave.read_text())
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    code, out, err = main_in(tmp_path, "--prediction", str(TABLE_CASE))
+    assert code == 1 and not out
+    assert "run.log" in err and "cannot read" in err

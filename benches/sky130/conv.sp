@@ -43,11 +43,46 @@ cqn   if_qn 0  0.5p
 xdut vdd vss rf_p rf_n lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn
 +    trim0 trim1 trim2 trim3 qmixer
 
+* ---- Transconductor copies -------------------------------------------------
+* The extraction renumbers the block's devices, so each transconductor is
+* copied here with the block's gate, drain and source voltages, and its
+* current is read in the source that drives the copy's drain. w, l and m
+* must follow the block's transconductor.
+egp   cgp   0  xdut.gp   0  1
+egn   cgn   0  xdut.gn   0  1
+esia  csia  0  xdut.sia  0  1
+esib  csib  0  xdut.sib  0  1
+esqa  csqa  0  xdut.sqa  0  1
+esqb  csqb  0  xdut.sqb  0  1
+edi1  cdi1  0  if_ip     0  1
+edi2  cdi2  0  if_in     0  1
+edi3  cdi3  0  if_in     0  1
+edi4  cdi4  0  if_ip     0  1
+edq1  cdq1  0  if_qp     0  1
+edq2  cdq2  0  if_qn     0  1
+edq3  cdq3  0  if_qn     0  1
+edq4  cdq4  0  if_qp     0  1
+xci1  cdi1  cgp  csia  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=12 mult=12 ad=0.7854 as=0.7854 pd=10.31 ps=10.31
+xci2  cdi2  cgn  csia  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=12 mult=12 ad=0.7854 as=0.7854 pd=10.31 ps=10.31
+xci3  cdi3  cgp  csib  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=12 mult=12 ad=0.7854 as=0.7854 pd=10.31 ps=10.31
+xci4  cdi4  cgn  csib  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=12 mult=12 ad=0.7854 as=0.7854 pd=10.31 ps=10.31
+xcq1  cdq1  cgp  csqa  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=12 mult=12 ad=0.7854 as=0.7854 pd=10.31 ps=10.31
+xcq2  cdq2  cgn  csqa  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=12 mult=12 ad=0.7854 as=0.7854 pd=10.31 ps=10.31
+xcq3  cdq3  cgp  csqb  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=12 mult=12 ad=0.7854 as=0.7854 pd=10.31 ps=10.31
+xcq4  cdq4  cgn  csqb  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=12 mult=12 ad=0.7854 as=0.7854 pd=10.31 ps=10.31
+
 .control
 tran 28.388p 615.1163n 150n
 meas tran supply_avg avg i(vdd) from=150n to=615.1163n
 let core_current_ua = -supply_avg*1e6
 echo "core_current_ua = $&core_current_ua"
+* The drain source carries the copy's drain current out of its + node, so
+* the mean is negated.
+foreach device i1 i2 i3 i4 q1 q2 q3 q4
+  meas tran drain_$device avg i(ed$device) from=150n to=615.1163n
+  let transconductor_ua = -drain_$device*1e6
+  echo "transconductor_ua_$device = $&transconductor_ua"
+end
 linearize v(if_ip) v(if_in) v(if_qp) v(if_qn) v(rf_p) v(rf_n)
 wrdata conv_wave.txt v(if_ip) v(if_in) v(if_qp) v(if_qn) v(rf_p) v(rf_n)
 * The LO pins are frozen in one phase for the static point. The switch gates

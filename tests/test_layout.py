@@ -65,6 +65,20 @@ def test_trim_units_carry_binary_weights(sizes_text):
     assert [unit[f"mpt{bit}"] for bit in range(4)] == [unit["mpt0"] * 2 ** bit for bit in range(4)]
 
 
+def test_lift_devices_sit_on_their_source_nodes(sizes_text):
+    lifts = {}
+    for line in sizes_text.splitlines():
+        match = DEVICE_LINE.match(line)
+        if match and match.group(2) == "lift":
+            lifts[match.group(1)] = tuple(match.group(7).split())
+    assert sorted(lifts) == ["mlia", "mlib", "mlqa", "mlqb"]
+    for name, (drain, gate, source, bulk) in lifts.items():
+        channel, side = name[2], name[3]
+        other = "b" if side == "a" else "a"
+        assert drain == source == f"s{channel}{side}"
+        assert gate == f"g{channel}{other}"
+
+
 def test_every_role_and_the_ports(sizes_text):
     design = load_design(DESIGN)
     roles = [match.group(1) for match in map(ROLE_LINE.match, sizes_text.splitlines()) if match]

@@ -183,21 +183,67 @@ proc quad_guard_ring {spec box} {
     draw::group_ring $spec [dict get $box x1] [dict get $box y1]
 }
 
-proc switch_group {channel} {
+# Lift devices in rows of two islands, one of each side, their order
+# swapped from row to row. Both diffusion sides of a lift sit on its
+# source node, and its gate is strapped to the other side's switch gate.
+# The straps swap sides with the islands, so the two sides see the same
+# tracks and the same strap lengths.
+proc lift_row_set {channel count} {
+    set a ml${channel}a
+    set b ml${channel}b
+    lassign [part $a nets] node_a gate_a
+    lassign [part $b nets] node_b gate_b
+    set m [part $a m]
+    set w [part $a w]
+    set l [part $a l]
+    set rows {}
+    for {set k 0} {$k < $count} {incr k} {
+        set fingers [expr {($m * ($k + 1)) / $count - ($m * $k) / $count}]
+        set islands {}
+        foreach node [list $node_a $node_b] gate [list $gate_a $gate_b] {
+            set nets [list $node]
+            for {set i 0} {$i < $fingers} {incr i} {
+                lappend nets $gate $node
+            }
+            lappend islands [draw::island $w $l $nets]
+        }
+        if {$k % 2} {
+            lappend rows [draw::mos_row n [lreverse $islands] [list $gate_b] [list $gate_a] \
+                [list $node_b $node_a]]
+        } else {
+            lappend rows [draw::mos_row n $islands [list $gate_a] [list $gate_b] \
+                [list $node_a $node_b]]
+        }
+    }
+    return $rows
+}
+
+# Fewest rows, in pairs, that fit the width
+proc lift_rows {channel width} {
+    set m [part ml${channel}a m]
+    require {$m == [part ml${channel}b m]} "lift $channel sides differ in fingers"
+    set count [expr {min(2, $m)}]
+    while {1} {
+        set rows [lift_row_set $channel $count]
+        set widest [tcl::mathfunc::max {*}[lmap row $rows {dict get [draw::mos_plan $row] width}]]
+        if {$widest <= $width || $count + 2 > $m} {
+            return $rows
+        }
+        incr count 2
+    }
+}
+
+proc switch_group {channel width} {
     set a ms${channel}a
     set b ms${channel}b
-    set up_a mu${channel}a
-    set up_b mu${channel}b
     set ground [lindex [part $a nets] 2]
-    set supply [lindex [part $up_a nets] 0]
     lassign [part $a nets] src_a gate_a
     lassign [part $b nets] src_b gate_b
-    set pullups [draw::mos_row n [shared_islands $supply [list $up_a $up_b]] \
-        [list [lindex [part $up_b nets] 1]] [list [lindex [part $up_a nets] 1]] \
-        [list $src_a $src_b $supply]]
     set switches [draw::mos_row n [shared_islands $ground [list $a $b]] \
         {} [list $gate_a $gate_b] [list $src_a $src_b $ground]]
-    return [dict create type n ring $ground rows [list $pullups $switches]]
+    set rows [lift_rows $channel $width]
+    lappend rows $switches
+    return [dict create type n ring $ground rows $rows]
 }
 
 # The two load legs interleaved, with a dummy segment at each end
@@ -439,17 +485,22 @@ set edge         1.0
 set band         3.0
 set centre_width 40.0
 set cap_width    20.0
-set lo_width     11.0
+set lo_width     16.5
 
+# The lift rows are packed to the width of the LO tier below them.
 proc channel_tiers {channel} {
     global lo_width
+    set lo [list [list lo_a $channel] [coupling_group mk${channel}a $lo_width] \
+        [list lo_res $channel] [switch_resistor_group $channel] \
+        [list lo_b $channel] [coupling_group mk${channel}b $lo_width]]
+    lassign [tier_size $lo] lo_span
+    lassign [draw::group_margin n] outside inside
+    set switch [switch_group $channel [expr {$lo_span - 2 * $inside}]]
     return [list \
         [list [list load $channel] [load_group $channel]] \
         [list [list quad $channel] [quad_group $channel]] \
-        [list [list switch $channel] [switch_group $channel]] \
-        [list [list lo_a $channel] [coupling_group mk${channel}a $lo_width] \
-              [list lo_res $channel] [switch_resistor_group $channel] \
-              [list lo_b $channel] [coupling_group mk${channel}b $lo_width]]]
+        [list [list switch $channel] $switch] \
+        $lo]
 }
 
 proc centre_tiers {} {
@@ -635,8 +686,8 @@ if {[catch {
     route vss [list $lo_res] [bar_reach $vss_bar_y down] vss
     route [net_of msia 1] [list $switch $lo_a] "" [net_of msqa 1]
     route [net_of msib 1] [list $switch $lo_b] "" [net_of msqb 1]
-    route [net_of mkia 0] [list $switch $lo_a] 0.0 [net_of mkqa 0]
-    route [net_of mkib 0] [list $switch $lo_b] 0.0 [net_of mkqb 0]
+    route [net_of mkia 0] [list $lo_a] 0.0 [net_of mkqa 0]
+    route [net_of mkib 0] [list $lo_b] 0.0 [net_of mkqb 0]
 
     # ---- Quad trunks, symmetric about the channel's centre ----------------
     # Every source node runs between a gp and a gn trunk, and each output
@@ -652,7 +703,7 @@ if {[catch {
     foreach name {1 2} side {-1 1} {
         route [net_of mti$name 0] [list $load $quad] $height [net_of mtq$name 0] [expr {$channel_x + $side * 2.4}]
     }
-    route vdd [list $load $switch] [bar_reach $vdd_bar_y up] vdd [expr {$channel_x - 4.0}]
+    route vdd [list $load] [bar_reach $vdd_bar_y up] vdd [expr {$channel_x - 4.0}]
     route vss [list $load $quad $switch] [bar_reach $vss_bar_y down] vss [expr {$channel_x + 4.0}]
     set lane_origin $axis
 

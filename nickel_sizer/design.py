@@ -14,7 +14,7 @@ ROLES = {
     "lo_coupling": "pmos", "lo_bias_res": "res",
     "switch_bias": "nmos", "switch_bias_mirror": "pmos",
     "tail": "nmos", "replica_switch": "nmos", "bias_cap": "nmos",
-    "ref_n1": "nmos", "ref_n2": "nmos", "ref_res": "res", "ref_p": "pmos",
+    "ref_n1": "nmos", "ref_n2": "nmos", "ref_res": "res", "ref_p": "pmos", "ref_p_out": "pmos",
     "trim_fixed": "pmos", "trim_unit": "pmos", "trim_switch": "pmos",
     "inverter_n": "nmos", "inverter_p": "pmos",
     "startup_pull": "pmos", "startup_kick": "nmos", "startup_sense": "nmos",

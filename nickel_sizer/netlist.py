@@ -63,14 +63,14 @@ def devices(sizes):
 
     # ---- Switch gate bias ------------------------------------------------------
     add("mwb", "switch_bias", ("vsw", "vsw", "vss", "vss"))
-    add("mwp", "switch_bias_mirror", ("vsw", "pb", "vdd", "vdd"))
+    add("mwp", "switch_bias_mirror", ("vsw", "pb", "vdd", "pb"))
 
     # ---- Reference generator -------------------------------------------------------
     add("mn1", "ref_n1", ("nb", "nb", "vss", "vss"))
     add("mn2", "ref_n2", ("pb", "nb", "nr", "vss"))
     add("rr", "ref_res", ("nr", "vss", "vss"))
-    add("mp1", "ref_p", ("nb", "pb", "vdd", "vdd"))
-    add("mp2", "ref_p", ("pb", "pb", "vdd", "vdd"))
+    add("mp1", "ref_p_out", ("nb", "pb", "vdd", "pb"))
+    add("mp2", "ref_p", ("pb", "pb", "vdd", "pb"))
 
     # ---- Start-up ----------------------------------------------------------
     add("msu1", "startup_pull", ("su", "vss", "vdd", "vdd"))
@@ -78,12 +78,12 @@ def devices(sizes):
     add("msu3", "startup_sense", ("su", "nb", "vss", "vss"))
 
     # ---- Trim --------------------------------------------------------------
-    add("mpf", "trim_fixed", ("vb", "pb", "vdd", "vdd"))
+    add("mpf", "trim_fixed", ("vb", "pb", "vdd", "pb"))
     for bit in range(TRIM_BITS):
         weight = 1 << bit
         unit = sizes["trim_unit"].m
         switch = sizes["trim_switch"].m
-        add(f"mpt{bit}", "trim_unit", ("vb", "pb", f"ts{bit}", "vdd"), m=unit * weight)
+        add(f"mpt{bit}", "trim_unit", ("vb", "pb", f"ts{bit}", "pb"), m=unit * weight)
         add(f"mps{bit}", "trim_switch", (f"ts{bit}", f"tb{bit}", "vdd", "vdd"), m=switch * weight)
         add(f"mni{bit}", "inverter_n", (f"tb{bit}", f"trim{bit}", "vss", "vss"))
         add(f"mpi{bit}", "inverter_p", (f"tb{bit}", f"trim{bit}", "vdd", "vdd"))

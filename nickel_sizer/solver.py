@@ -23,7 +23,7 @@ LEG_PASSES = 12
 REFERENCE_BAND = 0.10
 
 # Roles of the bias generator, the replica and the switch-gate bias
-BIAS_ROLES = ("ref_n1", "ref_n2", "ref_res", "ref_p", "startup_pull", "startup_kick",
+BIAS_ROLES = ("ref_n1", "ref_n2", "ref_res", "ref_p", "ref_p_out", "startup_pull", "startup_kick",
               "startup_sense", "trim_fixed", "trim_unit", "trim_switch", "inverter_n",
               "inverter_p", "tail", "replica_switch", "bias_cap", "switch_bias",
               "switch_bias_mirror")
@@ -311,7 +311,7 @@ def corner_deck(kit, design, sizes, plan, corner, netlist_path):
     lines += [f"vdd vdd 0 {vdd:g}", f"vddb vddb 0 {vdd:g}"]
     for bit, level in enumerate(trim_bits(plan.trim_code)):
         lines.append(f"vt{bit} trim{bit} 0 {vdd * level:g}")
-    lines += ["vrfp rf_p 0 0.05", "vrfn rf_n 0 0.05"]
+    lines += ["vrfp rf_p 0 dc 0.05 ac 0.5", "vrfn rf_n 0 dc 0.05 ac 0.5 180"]
     phases = {"lo_ip": 0, "lo_in": 180, "lo_qp": -90, "lo_qn": 90}
     for pin, phase in phases.items():
         lines.append(f"v{pin} {pin} 0 dc {vdd / 2:g} ac 1 {phase}")
@@ -328,7 +328,8 @@ def corner_deck(kit, design, sizes, plan, corner, netlist_path):
               "rl": "-1/i(vrl)", "rr": "-1/i(vrr)", "supply": "v(vdd)"}
     lines += [".control", "op"] + echo_lines(prints)
     lines += [f"ac lin 1 {plan.targets.f_lo:.9g} {plan.targets.f_lo:.9g}"]
-    lines += echo_lines({"gate_ratio": "mag(v(xdut.gia))"})
+    lines += echo_lines({"gate_ratio": "mag(v(xdut.gia))",
+                         "rf_ratio": "mag(v(xdut.gp) - v(xdut.gn))"})
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -344,6 +345,7 @@ class Bias:
     rl: float
     rr: float
     gate_ratio: float
+    rf_ratio: float
 
 
 def corner_bias(kit, design, sizes, plan, corner, netlist_path, folder):
@@ -561,9 +563,6 @@ def side_a(devices, sizes, plan, corner, bias, drain, fixed=None):
     return tables, nodes
 
 
-LEG_TOLERANCE = 1e-4
-
-
 def running_state(devices, sizes, plan, corner, bias):
     """Switch gates and source nodes of one channel over one LO cycle, with
     the leg current that the loads carry. Side b is side a half a cycle on."""
@@ -577,18 +576,17 @@ def running_state(devices, sizes, plan, corner, bias):
         device = at_nodes(tables["device"], nodes)
         return 2 * float(numpy.mean(device)), drain, tables, nodes, device
 
-    # Each leg carries one device of each pair. Its drop lowers the drain,
-    # which moves the current only through the drain's weak pull, so the leg
-    # current is iterated to a fixed point.
-    leg = run(0.0)[0]
+    # Each leg carries one device of each pair, and its mean current sets its
+    # drop, which lowers the current again, so the leg current is bisected
+    # between none and the current with no drop.
+    low, high = 0.0, run(0.0)[0]
     for _ in range(LEG_PASSES):
-        following = run(leg)[0]
-        if abs(following - leg) <= LEG_TOLERANCE * leg:
-            leg = following
-            break
-        leg = following
-    else:
-        raise SizerError(f"{corner.name}: the leg current did not settle in {LEG_PASSES} passes")
+        middle = 0.5 * (low + high)
+        if run(middle)[0] > middle:
+            low = middle
+        else:
+            high = middle
+    leg = 0.5 * (low + high)
     leg, drain, tables, node_a, device = run(leg)
     nodes = {"a": node_a, "b": numpy.roll(node_a, -half)}
     pair_a = at_nodes(tables["pair"], node_a)
@@ -619,14 +617,16 @@ def predict(devices, sizes, plan, corner, bias):
     source_on = float(numpy.mean(nodes["a"][on]))
     switch_drop = float(numpy.sum(nodes["a"][on] * pair["a"][on]) / numpy.sum(pair["a"][on]))
 
-    # Fundamental of gm_a - gm_b at the LO sets the IF over the RF.
+    # Fundamental of gm_a - gm_b at the LO sets the IF over the RF at the
+    # gates, and the PMOS coupling capacitors pass rf_ratio of the RF there.
     gm_a = at_nodes(tables["pair_gm"], nodes["a"])
     gm = {"a": gm_a, "b": numpy.roll(gm_a, -half)}
     fundamental = 2 * abs(numpy.mean((gm["a"] - gm["b"]) * numpy.exp(-1j * phase)))
     drains = 2 * devices.evaluate(tc, "n", corner, bias.vb - max(source_on, 0.0),
                                   drain - max(source_on, 0.0), max(source_on, 0.0))["cdd"]
     pole = 1 / (2 * math.pi * bias.rl * (targets.if_cap + float(drains)))
-    gain = bias.rl * fundamental / 2 / math.sqrt(1 + (targets.f_if / pole) ** 2)
+    gain = (bias.rl * fundamental / 2 * bias.rf_ratio
+            / math.sqrt(1 + (targets.f_if / pole) ** 2))
 
     tail = sizes["tail"]
     replica = float(devices.current(tail, corner, bias.vb - bias.sr, bias.vb - bias.sr, bias.sr))
@@ -839,17 +839,24 @@ def lift_tables(devices, sizes, plan, corners, biases):
     return out
 
 
-def lift_met(devices, sizes, plan, corners, biases, predictions, fingers, fixed=None):
-    """Whether fingers of the lift device meet lift_ut at every corner, at the
-    gate swing and drain level of the last operating points."""
+def lift_shortfalls(devices, sizes, plan, corners, biases, predictions, fingers, fixed=None):
+    """Corners where fingers of the lift device fall short of lift_ut, with
+    the lift they give, at the gate swing and drain level of the last
+    operating points."""
     fixed = fixed or lift_tables(devices, sizes, plan, corners, biases)
     factor = fingers / sizes["lift"].m
+    short = {}
     for corner, bias, prediction, tables in zip(corners, biases, predictions, fixed):
         _, nodes = side_a(devices, sizes, plan, corner, bias, corner.vdd - prediction.load_drop,
                           lift_scaled(tables, factor))
-        if nodes.max() - nodes.min() < plan.targets.lift_ut * float(thermal_voltage(corner.temp)):
-            return False
-    return True
+        lift = nodes.max() - nodes.min()
+        if lift < plan.targets.lift_ut * float(thermal_voltage(corner.temp)):
+            short[corner.name] = lift
+    return short
+
+
+def lift_met(devices, sizes, plan, corners, biases, predictions, fingers, fixed=None):
+    return not lift_shortfalls(devices, sizes, plan, corners, biases, predictions, fingers, fixed)
 
 
 def lift_needed(devices, sizes, plan, biases, predictions):
@@ -861,9 +868,12 @@ def lift_needed(devices, sizes, plan, biases, predictions):
                         count * LIFT_STEP, fixed)
 
     low, high = 0, LIFT_LIMIT * sizes["switch"].m // LIFT_STEP
-    if not met(high):
+    short = lift_shortfalls(devices, sizes, plan, plan.corners, biases, predictions,
+                            high * LIFT_STEP, fixed)
+    if short:
         raise SizerError(f"lift: {high * LIFT_STEP} fingers of the lift device do not lift an "
-                         f"opened source node by {plan.targets.lift_ut:g} UT at every corner")
+                         f"opened source node by {plan.targets.lift_ut:g} UT at "
+                         + ", ".join(f"{name} ({lift * 1e3:.0f} mV)" for name, lift in short.items()))
     while high - low > 1:
         middle = (low + high) // 2
         if met(middle):
@@ -888,6 +898,7 @@ def solve(design, kit, tables=TABLE_ROOT, folder=None, netlist_path=None, jobs=N
     # The lift device loads the switch gates, so its fingers and the gate
     # swing are found together, from below: a pass ends when the fingers in
     # place already lift every corner at their own swing.
+    passes = []
     for _ in range(LIFT_PASSES):
         files.write_text(draft, netlist.render_sizes(design.name, design.ports, design.path,
                                                      kit, sizing.sizes))
@@ -896,11 +907,15 @@ def solve(design, kit, tables=TABLE_ROOT, folder=None, netlist_path=None, jobs=N
         predictions = [predict(devices, sizing.sizes, plan, corner, bias)
                        for corner, bias in zip(plan.corners, biases)]
         fingers = lift_needed(devices, sizing.sizes, plan, biases, predictions)
+        passes.append((sizing.sizes["lift"].m, fingers,
+                       min(bias.gate_ratio for bias in biases)))
         if fingers <= sizing.sizes["lift"].m:
             break
         sizing.sizes["lift"] = replace(sizing.sizes["lift"], m=fingers)
     else:
-        raise SizerError(f"lift: the lift device's fingers did not settle in {LIFT_PASSES} passes")
+        raise SizerError(f"lift: the lift device's fingers did not settle in {LIFT_PASSES} passes ("
+                         + ", ".join(f"{have} fingers, gate ratio {ratio:.3f}, {need} needed"
+                                     for have, need, ratio in passes) + ")")
     sizing.notes.append(f"lift device {sizing.sizes['lift'].m} fingers: the fewest that lift an "
                         f"opened source node by {plan.targets.lift_ut:g} UT at every corner")
     checks = [check for corner, bias, prediction in zip(plan.corners, biases, predictions)

@@ -2,7 +2,11 @@
 * ----------------------------------------------------------------------
 * RF 1575.95 MHz, LO 1571.65 MHz (low side), IF 4.3 MHz. The window of
 * 465.1163 ns holds 733 RF, 731 LO and 2 IF cycles, after 150 ns of
-* settling. lo_qp lags lo_ip by a quarter LO period.
+* settling. lo_qp lags lo_ip by a quarter LO period. The Q phases hold
+* their mid level for that quarter period and start from it, as the I phases
+* do at zero: a phase that jumped to its peak at zero would leave a DC step
+* on its AC-coupled switch gate that the bias resistors take some 300 ns to
+* remove, and the Q pairs would run unequal through the window.
 * ----------------------------------------------------------------------
 .param trim_code = 8
 .param prf_dbm   = -40
@@ -30,8 +34,8 @@ vrfn  rf_n  0  sin({rf_cm} {-arf/2} {frf})
 * ---- LO, four phases --------------------------------------------------------
 vlip  lo_ip 0  dc {vdd/2} sin({vdd/2} {vdd/2} {flo} 0 0 0)
 vlin  lo_in 0  dc {vdd/2} sin({vdd/2} {vdd/2} {flo} 0 0 180)
-vlqp  lo_qp 0  dc {vdd/2} sin({vdd/2} {vdd/2} {flo} 0 0 -90)
-vlqn  lo_qn 0  dc {vdd/2} sin({vdd/2} {vdd/2} {flo} 0 0 90)
+vlqp  lo_qp 0  dc {vdd/2} sin({vdd/2} {vdd/2} {flo} {0.25/flo} 0 0)
+vlqn  lo_qn 0  dc {vdd/2} sin({vdd/2} {vdd/2} {flo} {0.25/flo} 0 180)
 .csparam supply = {vdd}
 
 * ---- IF loads ------------------------------------------------------------
@@ -62,14 +66,14 @@ edq1  cdq1  0  if_qp     0  1
 edq2  cdq2  0  if_qn     0  1
 edq3  cdq3  0  if_qn     0  1
 edq4  cdq4  0  if_qp     0  1
-xci1  cdi1  cgp  csia  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=12 mult=12 ad=0.7854 as=0.7854 pd=10.31 ps=10.31
-xci2  cdi2  cgn  csia  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=12 mult=12 ad=0.7854 as=0.7854 pd=10.31 ps=10.31
-xci3  cdi3  cgp  csib  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=12 mult=12 ad=0.7854 as=0.7854 pd=10.31 ps=10.31
-xci4  cdi4  cgn  csib  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=12 mult=12 ad=0.7854 as=0.7854 pd=10.31 ps=10.31
-xcq1  cdq1  cgp  csqa  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=12 mult=12 ad=0.7854 as=0.7854 pd=10.31 ps=10.31
-xcq2  cdq2  cgn  csqa  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=12 mult=12 ad=0.7854 as=0.7854 pd=10.31 ps=10.31
-xcq3  cdq3  cgp  csqb  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=12 mult=12 ad=0.7854 as=0.7854 pd=10.31 ps=10.31
-xcq4  cdq4  cgn  csqb  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=12 mult=12 ad=0.7854 as=0.7854 pd=10.31 ps=10.31
+xci1  cdi1  cgp  csia  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=16 mult=16 ad=0.7703 as=0.7703 pd=10.31 ps=10.31
+xci2  cdi2  cgn  csia  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=16 mult=16 ad=0.7703 as=0.7703 pd=10.31 ps=10.31
+xci3  cdi3  cgp  csib  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=16 mult=16 ad=0.7703 as=0.7703 pd=10.31 ps=10.31
+xci4  cdi4  cgn  csib  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=16 mult=16 ad=0.7703 as=0.7703 pd=10.31 ps=10.31
+xcq1  cdq1  cgp  csqa  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=16 mult=16 ad=0.7703 as=0.7703 pd=10.31 ps=10.31
+xcq2  cdq2  cgn  csqa  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=16 mult=16 ad=0.7703 as=0.7703 pd=10.31 ps=10.31
+xcq3  cdq3  cgp  csqb  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=16 mult=16 ad=0.7703 as=0.7703 pd=10.31 ps=10.31
+xcq4  cdq4  cgn  csqb  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=16 mult=16 ad=0.7703 as=0.7703 pd=10.31 ps=10.31
 
 .control
 tran 28.388p 615.1163n 150n

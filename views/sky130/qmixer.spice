@@ -1,65 +1,65 @@
 * qmixer.spice  written by nickel-sizer size from designs/qmixer.toml, kit sky130
 .subckt qmixer vdd vss rf_p rf_n lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn trim0 trim1 trim2 trim3
-XMTI1 if_ip gp sia vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=2 mult=2
-XMTI2 if_in gn sia vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=2 mult=2
-XMTI3 if_in gp sib vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=2 mult=2
-XMTI4 if_ip gn sib vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=2 mult=2
-XMSIA sia gia vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=8 mult=8
-XMSIB sib gib vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=8 mult=8
-XMUIA vdd lo_in sia vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 m=2 mult=2
-XMUIB vdd lo_ip sib vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 m=2 mult=2
-XRLIP vdd if_ip vss sky130_fd_pr__res_xhigh_po w=0.69 l=20.93 m=2 mult=2
-XRLIN vdd if_in vss sky130_fd_pr__res_xhigh_po w=0.69 l=20.93 m=2 mult=2
-XMKIA lo_ip gia lo_ip lo_ip sky130_fd_pr__pfet_01v8_lvt w=5 l=5 m=4 mult=4
-XMKIB lo_in gib lo_in lo_in sky130_fd_pr__pfet_01v8_lvt w=5 l=5 m=4 mult=4
+XMTI1 if_ip gp sia vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=16 mult=16 ad=0.7703 as=0.7703 pd=10.31 ps=10.31
+XMTI2 if_in gn sia vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=16 mult=16 ad=0.7703 as=0.7703 pd=10.31 ps=10.31
+XMTI3 if_in gp sib vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=16 mult=16 ad=0.7703 as=0.7703 pd=10.31 ps=10.31
+XMTI4 if_ip gn sib vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=16 mult=16 ad=0.7703 as=0.7703 pd=10.31 ps=10.31
+XMSIA sia gia vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=12 mult=12 ad=0.7854 as=0.7854 pd=10.31 ps=10.31
+XMSIB sib gib vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=12 mult=12 ad=0.7854 as=0.7854 pd=10.31 ps=10.31
+XMLIA sia gib sia vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=24 mult=24 ad=0.7552 as=0.7552 pd=10.3 ps=10.3
+XMLIB sib gia sib vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=24 mult=24 ad=0.7552 as=0.7552 pd=10.3 ps=10.3
+XRLIP vdd if_ip vss sky130_fd_pr__res_xhigh_po w=0.69 l=19.03 m=2 mult=2
+XRLIN vdd if_in vss sky130_fd_pr__res_xhigh_po w=0.69 l=19.03 m=2 mult=2
+XMKIA lo_ip gia lo_ip lo_ip sky130_fd_pr__pfet_01v8_lvt w=5 l=5 m=32 mult=32 ad=0.7477 as=0.7477 pd=10.3 ps=10.3
+XMKIB lo_in gib lo_in lo_in sky130_fd_pr__pfet_01v8_lvt w=5 l=5 m=32 mult=32 ad=0.7477 as=0.7477 pd=10.3 ps=10.3
 XRKIA vsw gia vss sky130_fd_pr__res_xhigh_po w=0.35 l=20 m=1 mult=1
 XRKIB vsw gib vss sky130_fd_pr__res_xhigh_po w=0.35 l=20 m=1 mult=1
-XMTQ1 if_qp gp sqa vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=2 mult=2
-XMTQ2 if_qn gn sqa vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=2 mult=2
-XMTQ3 if_qn gp sqb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=2 mult=2
-XMTQ4 if_qp gn sqb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=2 mult=2
-XMSQA sqa gqa vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=8 mult=8
-XMSQB sqb gqb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=8 mult=8
-XMUQA vdd lo_qn sqa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 m=2 mult=2
-XMUQB vdd lo_qp sqb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 m=2 mult=2
-XRLQP vdd if_qp vss sky130_fd_pr__res_xhigh_po w=0.69 l=20.93 m=2 mult=2
-XRLQN vdd if_qn vss sky130_fd_pr__res_xhigh_po w=0.69 l=20.93 m=2 mult=2
-XMKQA lo_qp gqa lo_qp lo_qp sky130_fd_pr__pfet_01v8_lvt w=5 l=5 m=4 mult=4
-XMKQB lo_qn gqb lo_qn lo_qn sky130_fd_pr__pfet_01v8_lvt w=5 l=5 m=4 mult=4
+XMTQ1 if_qp gp sqa vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=16 mult=16 ad=0.7703 as=0.7703 pd=10.31 ps=10.31
+XMTQ2 if_qn gn sqa vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=16 mult=16 ad=0.7703 as=0.7703 pd=10.31 ps=10.31
+XMTQ3 if_qn gp sqb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=16 mult=16 ad=0.7703 as=0.7703 pd=10.31 ps=10.31
+XMTQ4 if_qp gn sqb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=16 mult=16 ad=0.7703 as=0.7703 pd=10.31 ps=10.31
+XMSQA sqa gqa vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=12 mult=12 ad=0.7854 as=0.7854 pd=10.31 ps=10.31
+XMSQB sqb gqb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=12 mult=12 ad=0.7854 as=0.7854 pd=10.31 ps=10.31
+XMLQA sqa gqb sqa vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=24 mult=24 ad=0.7552 as=0.7552 pd=10.3 ps=10.3
+XMLQB sqb gqa sqb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=24 mult=24 ad=0.7552 as=0.7552 pd=10.3 ps=10.3
+XRLQP vdd if_qp vss sky130_fd_pr__res_xhigh_po w=0.69 l=19.03 m=2 mult=2
+XRLQN vdd if_qn vss sky130_fd_pr__res_xhigh_po w=0.69 l=19.03 m=2 mult=2
+XMKQA lo_qp gqa lo_qp lo_qp sky130_fd_pr__pfet_01v8_lvt w=5 l=5 m=32 mult=32 ad=0.7477 as=0.7477 pd=10.3 ps=10.3
+XMKQB lo_qn gqb lo_qn lo_qn sky130_fd_pr__pfet_01v8_lvt w=5 l=5 m=32 mult=32 ad=0.7477 as=0.7477 pd=10.3 ps=10.3
 XRKQA vsw gqa vss sky130_fd_pr__res_xhigh_po w=0.35 l=20 m=1 mult=1
 XRKQB vsw gqb vss sky130_fd_pr__res_xhigh_po w=0.35 l=20 m=1 mult=1
-XMCP rf_p gp rf_p rf_p sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=8 mult=8
-XMCN rf_n gn rf_n rf_n sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=8 mult=8
-XRBP vb gp vss sky130_fd_pr__res_xhigh_po w=0.35 l=20 m=1 mult=1
-XRBN vb gn vss sky130_fd_pr__res_xhigh_po w=0.35 l=20 m=1 mult=1
-XMR vb vb sr vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=1 mult=1
-XMRS sr vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=1 mult=1
-XMCB vss vb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=5 m=2 mult=2
-XMWB vsw vsw vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=4 mult=4
-XMWP vsw pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=8 mult=8
-XMN1 nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=4 mult=4
-XMN2 pb nb nr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=16 mult=16
-XRR nr vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=8.13 m=1 mult=1
-XMP1 nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=16 mult=16
-XMP2 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=16 mult=16
-XMSU1 su vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 m=1 mult=1
-XMSU2 pb su vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=4 mult=4
-XMSU3 su nb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=24 mult=24
-XMPF vb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=16 mult=16
-XMPT0 vb pb ts0 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=1 mult=1
-XMPS0 ts0 tb0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=1 mult=1
-XMNI0 tb0 trim0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1 mult=1
-XMPI0 tb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1 mult=1
-XMPT1 vb pb ts1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 mult=2
-XMPS1 ts1 tb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=2 mult=2
-XMNI1 tb1 trim1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1 mult=1
-XMPI1 tb1 trim1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1 mult=1
-XMPT2 vb pb ts2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=4 mult=4
-XMPS2 ts2 tb2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=4 mult=4
-XMNI2 tb2 trim2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1 mult=1
-XMPI2 tb2 trim2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1 mult=1
-XMPT3 vb pb ts3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=8 mult=8
-XMPS3 ts3 tb3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=8 mult=8
-XMNI3 tb3 trim3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1 mult=1
-XMPI3 tb3 trim3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1 mult=1
+XMCP rf_p gp rf_p rf_p sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=32 mult=32 ad=1.196 as=1.196 pd=16.3 ps=16.3
+XMCN rf_n gn rf_n rf_n sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=32 mult=32 ad=1.196 as=1.196 pd=16.3 ps=16.3
+XRBP vb gp vss sky130_fd_pr__res_xhigh_po w=0.35 l=4 m=1 mult=1
+XRBN vb gn vss sky130_fd_pr__res_xhigh_po w=0.35 l=4 m=1 mult=1
+XMR vb vb sr vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=2 mult=2 ad=1.087 as=1.087 pd=10.44 ps=10.44
+XMRS sr vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=2 mult=2 ad=1.087 as=1.087 pd=10.44 ps=10.44
+XMCB vss vb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=5 m=2 mult=2 ad=1.087 as=1.087 pd=10.44 ps=10.44
+XMWB vsw vsw vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMWP vsw pb vdd pb sky130_fd_pr__pfet_01v8_lvt w=4 l=3.1 m=16 mult=16 ad=0.6162 as=0.6162 pd=8.308 ps=8.308
+XMN1 nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=4.6 m=4 mult=4 ad=4.531 as=4.531 pd=50.36 ps=50.36
+XMN2 pb nb nr vss sky130_fd_pr__nfet_01v8_lvt w=25 l=4.6 m=16 mult=16 ad=3.852 as=3.852 pd=50.31 ps=50.31
+XRR nr vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.81 m=1 mult=1
+XMP1 nb pb vdd pb sky130_fd_pr__pfet_01v8_lvt w=4 l=3.1 m=27 mult=27 ad=0.6015 as=0.6015 pd=8.301 ps=8.301
+XMP2 pb pb vdd pb sky130_fd_pr__pfet_01v8_lvt w=4 l=3.1 m=32 mult=32 ad=0.5981 as=0.5981 pd=8.299 ps=8.299
+XMSU1 su vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSU2 pb su vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=4 mult=4 ad=0.9062 as=0.9062 pd=10.36 ps=10.36
+XMSU3 su nb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=96 mult=96 ad=0.586 as=0.586 pd=8.293 ps=8.293
+XMPF vb pb vdd pb sky130_fd_pr__pfet_01v8_lvt w=4 l=3.1 m=32 mult=32 ad=0.5981 as=0.5981 pd=8.299 ps=8.299
+XMPT0 vb pb ts0 pb sky130_fd_pr__pfet_01v8_lvt w=4 l=3.1 m=2 mult=2 ad=0.87 as=0.87 pd=8.435 ps=8.435
+XMPS0 ts0 tb0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNI0 tb0 trim0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPI0 tb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPT1 vb pb ts1 pb sky130_fd_pr__pfet_01v8_lvt w=4 l=3.1 m=4 mult=4 ad=0.725 as=0.725 pd=8.363 ps=8.363
+XMPS1 ts1 tb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=2 mult=2 ad=0.2175 as=0.2175 pd=2.435 ps=2.435
+XMNI1 tb1 trim1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPI1 tb1 trim1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPT2 vb pb ts2 pb sky130_fd_pr__pfet_01v8_lvt w=4 l=3.1 m=8 mult=8 ad=0.6525 as=0.6525 pd=8.326 ps=8.326
+XMPS2 ts2 tb2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=4 mult=4 ad=0.1812 as=0.1812 pd=2.362 ps=2.362
+XMNI2 tb2 trim2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPI2 tb2 trim2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPT3 vb pb ts3 pb sky130_fd_pr__pfet_01v8_lvt w=4 l=3.1 m=16 mult=16 ad=0.6162 as=0.6162 pd=8.308 ps=8.308
+XMPS3 ts3 tb3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=8 mult=8 ad=0.1631 as=0.1631 pd=2.326 ps=2.326
+XMNI3 tb3 trim3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPI3 tb3 trim3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends qmixer

@@ -178,9 +178,9 @@ corner each.
 After the move to AC-coupled switch gates and LO-clocked pull-ups, one
 reviewer who had no part in the change worked cases through the rewritten
 plan with ngspice operating points and DC sweeps on SKY130. Its five findings
-are listed below. R12 and R14 are covered by the solver and its sizing bench.
-R13, R15 and R16 are covered only in part and stay open in signoff/pending,
-each for the reason given with it.
+are listed below. R12 to R15 are covered by the solver, its sizing bench and
+the benches. R16 is covered only in part and stays open in signoff/pending,
+for the reason given with it.
 
 .. list-table::
    :header-rows: 1
@@ -196,23 +196,25 @@ each for the reason given with it.
        dumps that charge, so the block draws 4 C dV f_LO on top of the
        channels, near 300 uA at ff_hot in the review's case.
      - serious
-     - The prediction adds the pull-up charge term with the node's whole
-       capacitance, and the solver sizes node capacitance and lift inside
-       200 uA.
-     - tests/test_solver.py refuses the review's case at ff_hot (0.34 pF a
-       node, 302 uA predicted) and holds the stepped pull-up current to
-       4 C dV f_LO within 25 %. The solver carries each node's charge from
-       step to step, so the pull-ups' charge is inside the stepped current.
-       current_match is measured by conv at three corners and missed (2.1 to
-       6.6, doc/qmixer_sizing.rst, section 1.5).
+     - The pull-ups are gone. A lift device (a MOS capacitor from the
+       opposite switch gate) lifts each opened node with charge from the LO
+       drive, which leaves through the switch to vss, so vdd carries only
+       the transconductors and the bias.
+     - tests/test_solver.py holds the predicted core current to eight
+       transconductors and the bias, and refuses a design whose channels
+       pass 200 uA at ff_hot (229 uA). current_match is met at three
+       corners on the extraction (doc/qmixer_sizing.rst, section 1.5).
    * - R13
      - 1 UT on the source node moves a weak-inversion current by 2.2 times,
        while current_match allows 0.27 UT.
      - serious
      - Each on-phase transconductor's mean current is held within 10 % of its
        table value.
-     - Open: conv does not print that ratio yet. The prediction view holds
-       each on-phase transconductor's mean table current (on_current_ua).
+     - conv prints transconductor_ratio_i1 to _q4 and the worst of them, on
+       the schematic and on the extraction at three corners, from a copy of
+       each transconductor in the testbench driven with the block's gate,
+       drain and source voltages (doc/qmixer_sizing.rst, section 1.5).
+       tests/test_coherent.py holds the ratios to hand values.
    * - R14
      - On current times the duty cycle over-predicts the running current by
        9 % to 20 %.
@@ -220,23 +222,22 @@ each for the reason given with it.
      - The prediction steps the switch gates through the LO swing and solves
        both pairs at each step.
      - tests/test_sizing_bench.py holds the solver's ID, gm and gds at eight
-       of the 64 steps at tt to ngspice operating points with the switch
-       gates, LO pins, source nodes and IF pins held. Transconductors and
-       switches agree within 0.1 %. The 1 um pull-ups read 1.4 to 1.5 times
-       high against the 5 um table finger, a listed miss
-       (doc/qmixer_sizing.rst, section 1.6).
+       of the 128 steps at tt to ngspice operating points with the switch
+       gates, source nodes and IF pins held, and the lift devices' gate
+       capacitance. They agree within 0.3 % (doc/qmixer_sizing.rst, section
+       1.6). tests/test_solver.py holds one stepped source node at tt to a
+       transient of the same node.
    * - R15
      - The startup band of 5 % is tighter than a table prediction of a PTAT
        reference can be.
      - moderate
      - The predicted bias current is an ngspice operating point of the sized
        generator, checked against UT ln K / R.
-     - In part: the solver's bias current is an ngspice operating point of
-       the generator alone at each corner, and v(nr) against UT ln K is
-       reported (0.637 at ss_cold and 1.343 at ff_hot, printed by
-       ``nickel-sizer size``, doc/qmixer_sizing.rst, section 1.4). The startup band around
-       that prediction and the test of a waveform ending at 1.77 of it are
-       not in place.
+     - The prediction view holds each corner's reference voltage from that
+       operating point (reference_mv), and startup settles when v(nr) stays
+       within 5 % of it to the end of the run. tests/test_startup_post.py
+       holds a waveform that ends at 1.77 of the prediction to a failing
+       1000 us, and the band's edges at 4.9 % and 5.1 %.
    * - R16
      - With AC-coupled gates a frozen LO leaves both pairs half on, a state
        that nothing predicts.
@@ -270,23 +271,23 @@ with each are listed below.
        at tt, which raises a finger's current 13 times (18 times at
        ss_cold), so no such prediction can follow this block.
      - serious
-     - Open. The review proposes sweeping VSB to -0.15 V, taking the switch
-       with its terminals swapped below ground and adding Cgd times each
-       gate step to the node's charge. It is left to the re-sizing of the
-       block, which may instead choose a route without the kick.
-     - current_match is missed at every corner (doc/qmixer_sizing.rst,
-       section 1.5), and the gain cross-check against the schematic conv
-       bench in tests/test_coherent.py is a listed miss.
+     - The block was changed so that the kick is reversed: the lift device
+       takes up the switch's charge and lifts the node (section 1.5). The
+       prediction carries the switch's gate-drain capacitance and the lift
+       device's gate-to-channel capacitance times each gate step, and takes
+       the switch with its terminals swapped below ground, on a node grid
+       from -50 mV. VSB is held at zero below ground.
+     - The node's lowest point is -1 mV to -3 mV on the schematic runs of
+       doc/qmixer_sizing.rst, section 1.7. tests/test_solver.py holds one
+       stepped node at tt to a transient of the same node.
    * - S2
      - The plan text both carried the pull-ups' charge inside the stepped
        current and added 4 C dV f_LO on top, which would count it twice
        (28 uA for 100 fF and a 45 mV lift).
      - serious
-     - The solver sums only the stepped currents from vdd and the bias
-       branches, and prints 4 C dV f_LO beside them.
-     - tests/test_solver.py holds the stepped pull-up current to 4 C dV
-       f_LO within 25 % at two points, and the core current is their sum
-       without the term.
+     - The pull-ups are gone (R12), and the core current is the stepped
+       transconductor currents and the bias branches alone.
+     - tests/test_solver.py holds the predicted core current to that sum.
    * - S3
      - A tail fault patched into the design file is absorbed by the solver,
        which halves the reference resistor, and a solver that wrote the
@@ -316,3 +317,127 @@ with each are listed below.
        pair's current.
      - The limit tests of tests/test_solver.py; the worst margins of
        doc/qmixer_sizing.rst, section 1.4.
+
+1.5 Findings of the review of the lift device
+=============================================
+
+The pull-ups were replaced by lift devices, the prediction was changed to
+carry the node's charge with table capacitances, and conv was given copies of
+the transconductors. The change was written into a copy of the plan, and one
+reviewer who had no part in it worked cases through it for about ten minutes
+before it was built, with ngspice runs of a reduced half channel of its own
+(its own sizes and biases, ideal loads and gate drive) and hand estimates.
+Its findings and what was done with each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The plan asked for a lift of 4 n UT (172 mV at tt, 190 mV to 196 mV
+       at ff_hot), which a lift device of three times the switch missed
+       at ff_hot (187 mV), and the plan's own 0.1 V to 0.17 V missed it
+       everywhere.
+     - moderate
+     - The solver sizes the lift device against a lift target at every
+       corner. The target was set at 4 UT (lift_ut in designs/qmixer.toml),
+       because 5 UT could not be met at ss_hot within 16 times the switch
+       once the lift device's gate load was counted.
+     - tests/test_solver.py holds the solver's count to the fewest that
+       meets the target at every corner, and the lift check to its limit.
+   * - L2
+     - The node sits near ground for only a fifth of the cycle, so on
+       current times half the duty over-predicts the mean by 54 %.
+     - moderate
+     - The prediction, the finger count's effect and current_match use the
+       stepped mean current. The gate-drive check still uses the on current
+       at the pair-weighted on-phase node.
+     - Predicted against schematic transconductor current at three corners,
+       within 3.3 % (doc/qmixer_sizing.rst, section 1.5).
+   * - L3
+     - The tables carry no source-side junction capacitance, and leaving the
+       junctions out moves the mean current by 3.3 % and the lift from
+       188 mV to 218 mV.
+     - moderate
+     - Each diffusion's junction is taken as cdd less cgd of the device off,
+       reverse-biased by the node, and the netlist writer gives every MOS its
+       diffusion areas and perimeters, so the schematic carries junctions too.
+     - tests/test_solver.py, stepped node against a transient at tt (lift
+       within 10 %, current within 5 %).
+   * - L4
+     - The extraction's merge drops shorted dummies, which could drop the
+       lift devices, whose drain and source share a net.
+     - minor
+     - As built: the merge drops only devices whose drain, gate and source
+       share one net, and the lift device's gate is on the opposite switch
+       gate.
+     - The extracted netlist holds the four lift devices with their full
+       finger count (checked by reading build/sky130/qmixer/qmixer_pex.spice).
+   * - L5
+     - The gain at ss_cold and ff_hot was not shown under the change; the
+       reviewer's own sizes gave -3.1 dB and 2.5 dB there.
+     - minor
+     - The schematic conv runs at ss_cold and ff_hot were made before the
+       layout was redrawn.
+     - doc/qmixer_sizing.rst, section 1.7.
+
+1.6 Findings of the review of the reference's wells
+===================================================
+
+The reference could not hold rule 4 at every corner with sizes alone (the
+best sizes found gave 0.893 at ss_cold and 1.120 at ff_hot), so the PMOS
+devices gated by pb were moved into an n-well tied to pb. The change was
+written into a copy of the plan, and one reviewer who had no part in it
+worked cases through it for about ten minutes before it was built, with
+ngspice runs of a sketch of the generator (its own finger counts and
+resistor, no trim, no start-up branch) and hand estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - The plan's figures named no supply, and the sketch moved by 2 % to
+       5 % between 0.57 V and 0.63 V; mismatch gave 2.5 % to 2.7 % sigma at
+       ss -40 C, so about 7 % of parts would miss rule 4 at the ss corners.
+     - serious
+     - Each corner runs at its own supply (ss at 0.57 V, ff at 0.63 V). Open:
+       rule 4 is held at the corners only, not under mismatch, and no
+       mismatch run of the generator is made.
+     - The solver's operating points give 0.936 to 1.057 at the five corners
+       (doc/qmixer_sizing.rst, section 1.4).
+   * - B2
+     - With the body on pb the mirror follows a supply tone more strongly:
+       10 % ripple on a mirror output for 10 mV at 4.3 MHz with 0.25 pF of
+       well capacitance.
+     - moderate
+     - Open: no supply bench exists yet, and no decoupling from pb to vdd was
+       added. It stays with the supply_rejection row in signoff/pending.
+     - None yet.
+   * - B3
+     - The schematic carries no well-to-substrate capacitance on pb, and the
+       wells on pb add no escape from the dead state, so start-up rests on
+       the start-up branch alone.
+     - moderate
+     - The startup bench runs on the extraction, which holds the wells'
+       capacitance as Magic extracts it.
+     - startup on the extraction at three corners (doc/qmixer_sizing.rst,
+       section 1.5).
+   * - B4
+     - The junction current was stated per device but is per finger, and the
+       drains above pb are forward-biased too: 5.3 nA into pb at ss 85 C,
+       0.9 % of the branch current.
+     - minor
+     - Recorded. The junctions are in the schematic's diffusion areas, so the
+       solver's operating points include them.
+     - None beyond the operating points.

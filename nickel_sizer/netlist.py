@@ -73,7 +73,7 @@ def devices(sizes):
     add("mp2", "ref_p", ("pb", "pb", "vdd", "pb"))
 
     # ---- Start-up ----------------------------------------------------------
-    add("msu1", "startup_pull", ("su", "vss", "vdd", "vdd"))
+    add("msu1", "startup_pull", ("su", "nb", "vdd", "vdd"))
     add("msu2", "startup_kick", ("pb", "su", "vss", "vss"))
     add("msu3", "startup_sense", ("su", "nb", "vss", "vss"))
 

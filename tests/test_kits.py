@@ -26,7 +26,9 @@ def test_grid_follows_the_plan(name):
     assert len(grid.vds) == 25 + 65 and min(grid.vds) > 0
     assert grid.vsb == (0.0, 0.1, 0.2, 0.3)
     assert grid.temp_c == (-40.0, -10.0, 27.0, 55.0, 85.0)
-    assert grid.vgs[-1] == 0.7 and grid.vgs[1] - grid.vgs[0] == pytest.approx(0.01)
+    # SKY130's switch gates reach 0.73 V at ss_cold, so its grid runs further.
+    top = {"sky130": 0.8, "sg13g2": 0.7}[name]
+    assert grid.vgs[-1] == top and grid.vgs[1] - grid.vgs[0] == pytest.approx(0.01)
 
 
 def test_sg13g2_tables_start_above_the_negative_gm():

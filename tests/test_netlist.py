@@ -192,7 +192,7 @@ def test_missing_kit_file_refused(tmp_path):
 # Size limits of the design file
 # ----------------------------------------------------------------------
 
-SOLVED_VALUES = {"transconductor": 2, "load": 21.0, "ref_res": 8.0}
+SOLVED_VALUES = {"transconductor": 2, "lift": 8, "load": 21.0, "ref_res": 8.0}
 
 
 def sizes_of(path, kit="sky130"):

@@ -10,6 +10,7 @@ from nickel_sizer.kits import load_kit
 from nickel_sizer.solver import Bias, read_plan, read_sizes
 
 TOLERANCE = {"id": 0.05, "gm": 0.05, "gds": 0.10}
+LIFT_TOLERANCE = {"cgg": 0.05}
 
 
 @pytest.fixture(scope="module")
@@ -32,8 +33,8 @@ def worst_ratio(rows, names, quantity):
     return max(ratios, key=lambda item: abs(item[0] - 1))
 
 
-def check_role(rows, names, label):
-    for quantity, tolerance in TOLERANCE.items():
+def check_role(rows, names, label, tolerances=TOLERANCE):
+    for quantity, tolerance in tolerances.items():
         ratio, step, name = worst_ratio(rows, names, quantity)
         FIGURES.append(f"sizing bench tt, {label} {quantity}: worst table over ngspice "
                        f"{ratio:.3f} ({name}, step {step})")
@@ -51,9 +52,7 @@ def test_switches_match_ngspice(rows):
 
 
 @pytest.mark.spice
-@pytest.mark.xfail(strict=False, reason=(
-    "listed miss: the pull-ups are 1 um fingers, and the tables hold a 5 um finger "
-    "scaled by width, so the narrow device's higher threshold is lost; the tables "
-    "read 1.4 to 1.5 times the ngspice current at tt"))
-def test_pullups_match_ngspice(rows):
-    check_role(rows, ("muia", "muib"), "pull-ups")
+def test_lift_devices_match_ngspice(rows):
+    """The lift device's gate capacitance, overlaps included, which sets the
+    charge that lifts an opened source node."""
+    check_role(rows, ("mlia", "mlib"), "lift devices", LIFT_TOLERANCE)

@@ -116,12 +116,13 @@ def test_core_current_is_channels_and_bias(context):
 
 
 def test_channels_past_budget_refused(context):
-    """Ten times the transconductor's fingers carry more than 200 uA at ff_hot."""
+    """Ten times the transconductor's fingers under a tenth of the load carry
+    more than 200 uA at ff_hot."""
     sizes = dict(context["sizes"])
     sizes["transconductor"] = replace(sizes["transconductor"], m=10 * sizes["transconductor"].m)
-    prediction = predict_at(context, "ff_hot", sizes=sizes)
-    checks = corner_checks(context["plan"], context["corners"]["ff_hot"],
-                           context["biases"]["ff_hot"], prediction)
+    bias = replace(context["biases"]["ff_hot"], rl=context["biases"]["ff_hot"].rl / 10)
+    prediction = predict_at(context, "ff_hot", sizes=sizes, bias=bias)
+    checks = corner_checks(context["plan"], context["corners"]["ff_hot"], bias, prediction)
     FIGURES.append(f"ten times the transconductor's fingers at ff_hot: "
                    f"{prediction.core_current * 1e6:.0f} uA predicted")
     assert ("core current", "block", "ff_hot") in refused_keys(checks)
@@ -309,7 +310,7 @@ def size_refused(tmp_path, design):
 
 
 def test_gm_id_outside_tables_refused(tmp_path):
-    message = size_refused(tmp_path, variant(tmp_path, "gm_id             = 24.0",
+    message = size_refused(tmp_path, variant(tmp_path, "gm_id             = 24.5",
                                              "gm_id             = 40.0"))
     assert "gm/ID = 40 /V lies outside the tables" in message
 
@@ -321,13 +322,13 @@ def test_corner_temperature_outside_tables_refused(tmp_path):
 
 
 def test_missing_target_refused_with_line(tmp_path):
-    design = variant(tmp_path, "gm_id             = 24.0\n", "")
+    design = variant(tmp_path, "gm_id             = 24.5\n", "")
     message = size_refused(tmp_path, design)
     assert "targets.gm_id is missing" in message
 
 
 def test_garbled_target_refused_with_line(tmp_path):
-    design = variant(tmp_path, "if_load_ohm       = 33000.0", "if_load_ohm       = \"33k\"")
+    design = variant(tmp_path, "if_load_ohm       = 30000.0", "if_load_ohm       = \"33k\"")
     message = size_refused(tmp_path, design)
     line = next(number for number, text in enumerate(design.read_text().splitlines(), 1)
                 if text.startswith("if_load_ohm"))
@@ -394,3 +395,51 @@ def test_switch_below_first_vds_against_ngspice(context, tmp_path, vds):
 def test_no_current_at_zero_vds(context):
     corner = context["corners"]["tt"]
     assert float(context["devices"].current(context["sizes"]["switch"], corner, 0.55, 0.0, 0.0)) == 0.0
+
+
+# ---- The stepped source node against a transient ---------------------------------
+@pytest.mark.spice
+def test_stepped_node_against_transient(context, tmp_path):
+    """One source node at tt with its switch, lift device and pair, the gates
+    driven by ideal sines at the solver's bias and swing, against the stepped
+    prediction: the lift within 10 % and the pair's mean current within 5 %."""
+    from conftest import run_ngspice
+    from nickel_sizer import netlist, spice
+    kit, plan, sizes = context["kit"], context["plan"], context["sizes"]
+    corner, bias = context["corners"]["tt"], context["biases"]["tt"]
+    prediction = predict_at(context, "tt")
+    drain = corner.vdd - prediction.load_drop
+    _, nodes = solver.side_a(context["devices"], sizes, plan, corner, bias, drain)
+    amplitude = bias.gate_ratio * corner.vdd / 2
+    period = 1 / plan.targets.f_lo
+
+    def part(name, role, nets):
+        size = sizes[role]
+        device = netlist.Device(name, role, "nmos", nets, size.w, size.l, size.m)
+        return netlist.device_line(device, kit)
+
+    lines = ["* one source node against the stepped prediction"]
+    lines += spice.corner_header(kit, corner.process, corner.res)
+    lines += [f".temp {corner.temp:g}",
+              f"vga ga 0 sin({bias.vsw:.6g} {amplitude:.6g} {plan.targets.f_lo:.9g})",
+              f"vgb gb 0 sin({bias.vsw:.6g} {-amplitude:.6g} {plan.targets.f_lo:.9g})",
+              f"vb vb 0 {bias.vb:.6g}", f"vd1 d1 0 {drain:.6g}", f"vd2 d2 0 {drain:.6g}",
+              part("ms", "switch", ("s", "ga", "0", "0")),
+              part("ml", "lift", ("s", "gb", "s", "0")),
+              part("mt1", "transconductor", ("d1", "vb", "s", "0")),
+              part("mt2", "transconductor", ("d2", "vb", "s", "0")),
+              ".control", f"tran {period / 256:.6g} {40 * period:.6g} {30 * period:.6g}",
+              "meas tran low min v(s)", "meas tran high max v(s)",
+              f"meas tran pair avg i(vd1) from={30 * period:.6g} to={40 * period:.6g}",
+              "let lift_mv = (high - low) * 1e3",
+              "let device_ua = -pair * 1e6", 'echo "lift_mv = $&lift_mv"',
+              'echo "device_ua = $&device_ua"', ".endc", ".end"]
+    output = run_ngspice(tmp_path, "\n".join(lines) + "\n")
+    lift = float(re.search(r"^lift_mv = (\S+)$", output, re.M).group(1))
+    device = float(re.search(r"^device_ua = (\S+)$", output, re.M).group(1))
+    predicted_lift = (nodes.max() - nodes.min()) * 1e3
+    FIGURES.append(f"one source node at tt: lift {predicted_lift:.1f} mV stepped, {lift:.1f} mV "
+                   f"ngspice; transconductor {prediction.transconductor_current * 1e6:.3f} uA "
+                   f"stepped, {device:.3f} uA ngspice")
+    assert predicted_lift == pytest.approx(lift, rel=0.10)
+    assert prediction.transconductor_current * 1e6 == pytest.approx(device, rel=0.05)

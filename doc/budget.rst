@@ -45,10 +45,12 @@ Each figure names the command that made it.
      - 3 min 11 s wall, 16.2 CPU minutes
      - ``make tables`` from an empty build/tables on 8 cores
    * - one solver run of the SKY130 mixer (two resistor fits, five corner
-       operating points, the stepped prediction at five corners)
-     - 16 s wall, 22 s CPU
-     - ``make netlists`` after touching designs/qmixer.toml, timed with GNU
-       time on 8 cores at the commit that added this row
+       operating points and the stepped prediction at five corners in each
+       of the lift device's passes)
+     - 22.6 s wall, 25.4 s CPU
+     - ``nickel-sizer size designs/qmixer.toml --kit sky130`` under
+       ``taskset -c 0,1``, timed with GNU time at the commit that added the
+       lift device's search
    * - disk taken by the tables of both kits
      - 994 MB
      - ``du -sh build/tables`` after that build

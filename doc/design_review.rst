@@ -429,8 +429,9 @@ resistor, no trim, no start-up branch) and hand estimates.
        wells on pb add no escape from the dead state, so start-up rests on
        the start-up branch alone.
      - moderate
-     - The startup bench runs on the extraction, which holds the wells'
-       capacitance as Magic extracts it.
+     - Open in part: the startup bench runs on the extraction. Whether
+       Magic's extraction carries the pb well's capacitance to the substrate
+       was not checked.
      - startup on the extraction at three corners (doc/qmixer_sizing.rst,
        section 1.5).
    * - B4
@@ -441,3 +442,60 @@ resistor, no trim, no start-up branch) and hand estimates.
      - Recorded. The junctions are in the schematic's diffusion areas, so the
        solver's operating points include them.
      - None beyond the operating points.
+
+1.7 Findings of the review of the start-up branch
+=================================================
+
+The start-up pull-up's gate was moved from vss to nb, which turns it off once
+the generator runs, and the sense device was cut from 96 to 24 fingers. The
+change was written into a copy of the plan, and one reviewer who had no part
+in it worked cases through it for about ten minutes before it was built,
+with ngspice transients of its own rebuilt generator (its own finger counts
+and resistor, no trim or switch-bias load on pb) and hand estimates of
+mismatch and well capacitance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - At ss -40 C and 0.57 V the small pull-up charges su slowly. With 0.4 pF
+       of well capacitance on pb, 20 fF more on su and the pull-up 22 mV to
+       33 mV weaker (2 to 3 sigma), start-up took 11.3 us to 15.1 us against
+       7.2 us nominal.
+     - serious
+     - Open. The change was kept because it is faster than the branch it
+       replaced (9.7 us nominal at ss_cold on the schematic); a second
+       inverter, so that the weak pull-up charges only a small node, is the
+       review's proposal. No mismatch run of startup at ss_cold is made,
+       because sign-off runs its samples at tt.
+     - startup on the extraction at three corners, nominal only
+       (doc/qmixer_sizing.rst, section 1.5).
+   * - T2
+     - At ff 85 C and 0.63 V with high resistors (a crossing, not a sign-off
+       corner) su sits at 85 mV with 24 sense fingers, and a pull-up 45 mV
+       stronger moves v(nr) by 6.4 %.
+     - moderate
+     - Open. The hold is not checked at the crossings or under mismatch.
+     - None yet (qmixer:study:crossings in signoff/pending).
+   * - T3
+     - The startup row does not say whether its time counts from the start
+       or from the end of the 1 us ramp.
+     - minor
+     - The bench counts from time zero, the start of the ramp, which is the
+       stricter reading.
+     - benches/sky130/startup.sp and nickel_sizer/bench_post.py.
+   * - T4
+     - The kick pulls pb to 0 V, so v(nr) peaks at 9.5 times its final value
+       at tt and the pb wells are forward-biased by the whole supply for a
+       moment.
+     - minor
+     - Recorded. No second stable state was found at any corner the
+       review ran.
+     - startup on the extraction at three corners ends at the operating
+       point (bias_ratio).

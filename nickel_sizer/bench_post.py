@@ -16,10 +16,8 @@ from .errors import SizerError
 CONV_COLUMNS = ("if_ip", "if_in", "if_qp", "if_qn", "rf_p", "rf_n")
 STARTUP_COLUMNS = ("supply", "nr")
 RF_FLOOR_V = 1e-6
-BOLTZMANN_OVER_Q = 8.617333e-5
 SETTLE_BAND = 0.05
 FINAL_TAIL_S = 0.5e-6
-BIAS_GUARD = (0.5, 2.0)
 NEVER_SETTLED_US = 1000.0
 TRANSCONDUCTORS = ("i1", "i2", "i3", "i4", "q1", "q2", "q3", "q4")
 
@@ -184,30 +182,9 @@ def startup_band_figures(path, reference_mv):
     }
 
 
-def startup_figures(path, ratio, temp_c):
-    """Settling of the supply current to its own final value, with a guard on v(nr)."""
-    time, wave = read_startup(path)
-    final_current = final_value(time, -wave["supply"])
-    settled = settle_time(time, -wave["supply"], final_current)
-    expected_nr = BOLTZMANN_OVER_Q * (temp_c + 273.15) * math.log(ratio)
-    bias_ratio = final_value(time, wave["nr"]) / expected_nr
-
-    settle_us = NEVER_SETTLED_US if settled is None else settled * 1e6
-    if not BIAS_GUARD[0] <= bias_ratio <= BIAS_GUARD[1]:
-        print(f"bench_post: the reference ends at {bias_ratio:.3g} of UT ln K, outside "
-              f"{BIAS_GUARD[0]} to {BIAS_GUARD[1]}, so it never settled", file=sys.stderr)
-        settle_us = NEVER_SETTLED_US
-    return {
-        "settle_us": settle_us,
-        "final_current_ua": final_current * 1e6,
-        "bias_ratio": bias_ratio,
-    }
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bench_post")
     parser.add_argument("bench", choices=["conv", "startup"])
-    parser.add_argument("--ratio", type=float, default=4.0, help="reference pair's area ratio K")
     parser.add_argument("--frf", type=float, default=1575.95e6)
     parser.add_argument("--flo", type=float, default=1571.65e6)
     parser.add_argument("--fif", type=float, default=4.3e6)
@@ -235,11 +212,8 @@ def main(argv=None):
             figures = startup_band_figures(folder / (args.wave or "startup_wave.txt"),
                                            prediction_value(args.prediction, corner, "reference_mv"))
         else:
-            temp = os.environ.get("SIGNOFF_TEMP")
-            if temp is None:
-                raise SizerError("SIGNOFF_TEMP is not set, so the reference's target is unknown")
-            figures = startup_figures(folder / (args.wave or "startup_wave.txt"),
-                                      args.ratio, float(temp))
+            raise SizerError("startup needs --prediction, the view that holds each corner's "
+                             "reference voltage")
     except SizerError as error:
         print(f"bench_post: error: {error}", file=sys.stderr)
         return 1

@@ -376,11 +376,6 @@ def test_dft_gain_matches_fourier(conv_run):
 
 
 @pytest.mark.spice
-@pytest.mark.xfail(strict=False, reason=(
-    "listed miss: the LO drives the source nodes below ground through the "
-    "switches' gate-drain capacitance, so the running current is several times "
-    "the forced-phase one; with two transconductor fingers the forced-phase "
-    "hand value reads -0.9 dB against 11.9 dB from the DFT"))
 def test_dft_gain_matches_hand_value(conv_run, switch_on_run):
     output, figures = conv_run
     coupling_db = 20 * math.log10(rf_coupling(output))
@@ -417,8 +412,9 @@ def test_dft_gain_matches_running_hand_value(conv_run, switch_on_run):
 @pytest.mark.spice
 @pytest.mark.xfail(strict=False, reason=(
     "listed miss: the bench's frozen-LO op leaves the AC-coupled switch gates at "
-    "the replica bias, so with two transconductor fingers gm is 6.3 uS and the "
-    "hand value reads -17.6 dB against 11.9 dB from the DFT"))
+    "the replica bias, so both pairs run partly on; with sixteen transconductor "
+    "fingers gm is 34.5 uS and the hand value reads -3.6 dB against 6.1 dB from "
+    "the DFT"))
 def test_hand_value_from_frozen_lo_op(conv_run):
     output, figures = conv_run
     frozen_db, gm, load = hand_db(output)
@@ -440,18 +436,13 @@ def test_q_leads_i_by_90(conv_run):
 
 
 @pytest.mark.spice
-@pytest.mark.xfail(strict=False, reason=(
-    "listed miss: the prediction leaves out the LO kick through the switches' "
-    "gate-drain capacitance, which commutates the pairs and sets the running "
-    "current, so the predicted gain at tt reads about -9 dB against about 12 dB "
-    "from the schematic conv bench"))
 def test_predicted_gain_matches_schematic_conv(conv_run):
     _, figures = conv_run
     predicted = bench_post.read_prediction(ROOT / "views" / "sky130" / "qmixer_prediction.csv",
                                            "tt")["gain_db"]
     FIGURES.append(f"conv tt gain: prediction {predicted:.2f} dB, schematic DFT "
                    f"{figures['gain_db']:.2f} dB")
-    assert figures["gain_db"] == pytest.approx(predicted, abs=6.0)
+    assert figures["gain_db"] == pytest.approx(predicted, abs=1.5)
 
 
 # ----------------------------------------------------------------------

@@ -79,6 +79,18 @@ def test_lift_devices_sit_on_their_source_nodes(sizes_text):
         assert gate == f"g{channel}{other}"
 
 
+def test_pb_gated_pmos_sit_in_the_pb_well(sizes_text):
+    wells = {}
+    for line in sizes_text.splitlines():
+        match = DEVICE_LINE.match(line)
+        if match and match.group(3) == "pmos":
+            drain, gate, source, bulk = match.group(7).split()
+            wells[match.group(1)] = (gate, bulk)
+    pb_well = ["mwp", "mp1", "mp2", "mpf"] + [f"mpt{bit}" for bit in range(4)]
+    assert sorted(name for name, (gate, bulk) in wells.items() if bulk == "pb") == sorted(pb_well)
+    assert all(wells[name][0] == "pb" for name in pb_well)
+
+
 def test_every_role_and_the_ports(sizes_text):
     design = load_design(DESIGN)
     roles = [match.group(1) for match in map(ROLE_LINE.match, sizes_text.splitlines()) if match]

@@ -284,7 +284,7 @@ proc segments {names} {
 proc resistor_group {} {
     set ground [lindex [part rbp nets] 2]
     set row [dict create kind res segments [segments {rbp rr rbn}]]
-    return [dict create type r ring $ground width 8.0 rows [list $row]]
+    return [dict create type r ring $ground width 5.0 rows [list $row]]
 }
 
 proc coupling_group {name width} {
@@ -302,27 +302,50 @@ proc coupling_group {name width} {
     return [dict create type p ring $bulk rows $rows]
 }
 
-proc pmos_group {width} {
-    set supply [lindex [part mp1 nets] 3]
-    set gate [lindex [part mp1 nets] 1]
-    set output [lindex [part mpf nets] 0]
+# Islands of at most limit fingers, with each transistor's fingers spread
+# evenly over them
+proc split_islands {common names limit} {
+    set counts [lmap name $names {part $name m}]
+    set pieces [expr {max(1, int(ceil(double([tcl::mathop::+ {*}$counts]) / $limit)))}]
+    set islands {}
+    for {set k 0} {$k < $pieces} {incr k} {
+        set share [lmap count $counts {expr {($count * ($k + 1)) / $pieces - ($count * $k) / $pieces}}]
+        lappend islands {*}[shared_islands $common $names $share]
+    }
+    return $islands
+}
 
-    # Mirror, fixed reference, switch bias and trim units share the gate strap
-    set islands [shared_islands $supply {mp1 mp2}]
-    lappend islands {*}[shared_islands $supply {mpf}]
-    lappend islands {*}[shared_islands $supply {mwp}]
+# Fingers of name's size that fit one row of width
+proc row_fingers {name width} {
+    return [expr {max(1, int(($width - $draw::CD) / ($draw::CD + [part $name l])))}]
+}
+
+# The transistors gated by pb sit in a well of their own, tapped to pb.
+proc pb_well_group {width} {
+    lassign [part mp1 nets] drain gate supply well
+    set output [lindex [part mpf nets] 0]
+    set limit [row_fingers mp1 $width]
+
+    # Mirror, fixed reference, switch bias and trim units on one gate strap
+    set islands [split_islands $supply {mp1 mp2} $limit]
+    lappend islands {*}[split_islands $supply {mpf} $limit]
+    lappend islands {*}[split_islands $supply {mwp} $limit]
     foreach bit {3 2 1 0} {
-        lappend islands {*}[shared_islands [lindex [part mpt$bit nets] 2] [list mpt$bit]]
+        lappend islands {*}[split_islands [lindex [part mpt$bit nets] 2] [list mpt$bit] $limit]
     }
     set rows {}
     foreach row [pack_rows $islands $width] {
         lappend rows [draw::mos_row p $row [list $gate] {} [list $supply $output]]
     }
+    return [dict create type p ring $well rows $rows]
+}
 
-    # Trim switches, trim inverters and the start-up pull-up
+# Trim switches, trim inverters and the start-up pull-up
+proc vdd_well_group {width} {
+    set supply [lindex [part mps0 nets] 3]
     set switches [shared_islands $supply {mps0 mps1 mps2 mps3}]
     set gates [lmap bit {0 1 2 3} {lindex [part mps$bit nets] 1}]
-    lappend rows [draw::mos_row p $switches $gates {} [list $supply]]
+    set rows [list [draw::mos_row p $switches $gates {} [list $supply]]]
     set inverters [shared_islands $supply {mpi0 mpi1 mpi2 mpi3}]
     lappend inverters {*}[shared_islands $supply {msu1}]
     set gates [lmap name {mpi0 mpi1 mpi2 mpi3 msu1} {lindex [part $name nets] 1}]
@@ -334,9 +357,9 @@ proc nmos_group {width} {
     set ground [lindex [part mn1 nets] 3]
     set gate [lindex [part mn1 nets] 1]
 
-    # Reference mirror and start-up sense on the nb strap
-    set islands [shared_islands $ground {mn1 msu3}]
-    lappend islands {*}[shared_islands [lindex [part mn2 nets] 2] {mn2}]
+    # Reference mirror on the nb strap
+    set islands [split_islands $ground {mn1} [row_fingers mn1 $width]]
+    lappend islands {*}[split_islands [lindex [part mn2 nets] 2] {mn2} [row_fingers mn2 $width]]
     set rows {}
     foreach row [pack_rows $islands $width] {
         lappend rows [draw::mos_row n $row [list $gate] {} [list $ground]]
@@ -354,6 +377,15 @@ proc nmos_group {width} {
     foreach row [pack_rows $islands $width] {
         lappend rows [draw::mos_row n $row [lsort -unique $top] $bottom [list $ground]]
     }
+    return [dict create type n ring $ground rows $rows]
+}
+
+# Start-up sense, in three rows that fit the top band
+proc sense_group {} {
+    set ground [lindex [part msu3 nets] 2]
+    set gate [lindex [part msu3 nets] 1]
+    set islands [split_islands $ground {msu3} [expr {([part msu3 m] + 2) / 3}]]
+    set rows [lmap island $islands {draw::mos_row n [list $island] [list $gate] {} [list $ground]}]
     return [dict create type n ring $ground rows $rows]
 }
 
@@ -483,9 +515,9 @@ proc mirror_box {box} {
 set gap          2.0
 set edge         1.0
 set band         3.0
-set centre_width 40.0
-set cap_width    20.0
-set lo_width     16.5
+set centre_width 75.0
+set cap_width    70.0
+set lo_width     11.0
 
 # The lift rows are packed to the width of the LO tier below them.
 proc channel_tiers {channel} {
@@ -503,11 +535,17 @@ proc channel_tiers {channel} {
         $lo]
 }
 
+# The resistors, the vdd well and the start-up sense share the top band.
+# The trim, start-up and supply trunks all pass through the vdd well, so
+# it is drawn wider than its rows.
 proc centre_tiers {} {
     global centre_width cap_width
+    set trims [dict replace [vdd_well_group $centre_width] width 15.0]
     return [list \
-        [list cap_p [coupling_group mcp $cap_width] res [resistor_group] cap_n [coupling_group mcn $cap_width]] \
-        [list pmos [pmos_group $centre_width]] \
+        [list res [resistor_group] vdd_well $trims sense [sense_group]] \
+        [list cap_p [coupling_group mcp $cap_width]] \
+        [list cap_n [coupling_group mcn $cap_width]] \
+        [list pb_well [pb_well_group $centre_width]] \
         [list nmos [nmos_group $centre_width]]]
 }
 
@@ -709,26 +747,39 @@ if {[catch {
 
     # ---- Bias trunks ------------------------------------------------------------
     set cap_p [box_of cap_p]
+    set cap_n [box_of cap_n]
     set res [box_of res]
-    set pmos [box_of pmos]
+    set pb_well [box_of pb_well]
+    set vdd_well [box_of vdd_well]
+    set sense [box_of sense]
     set nmos [box_of nmos]
-    route gp [list $cap_p] [bar_reach $gp_bar_y down] gn
-    route gp [list $res] [bar_reach $gp_bar_y down] gn
-    route rf_p [list $cap_p] $height rf_n
-    route vb [list $res $pmos $nmos]
+    route gp [list $cap_p] [bar_reach $gp_bar_y up]
+    route gn [list $cap_n] [bar_reach $gn_bar_y up]
+    route gp [list $res] [bar_reach $gp_bar_y down]
+    route gn [list $res] [bar_reach $gn_bar_y down]
+    route rf_p [list $cap_p] $height
+    route rf_n [list $cap_n] $height
+    route vb [list $res $pb_well $nmos]
     route nr [list $res $nmos]
     route vss [list $res $nmos] [bar_reach $vss_bar_y down]
-    route vdd [list $pmos $nmos] [bar_reach $vdd_bar_y up]
-    route $vsw [list $pmos $nmos] [bar_reach $vsw_bar_y down]
-    foreach net {pb nb su tb0 tb1 tb2 tb3} {
-        route $net [list $pmos $nmos]
+    route vss [list $vdd_well $nmos] [bar_reach $vss_bar_y down]
+    route vss [list $sense $nmos] [bar_reach $vss_bar_y down]
+    route su [list $sense $nmos]
+    route nb [list $sense $pb_well]
+    route vdd [list $pb_well $vdd_well $nmos] [bar_reach $vdd_bar_y up]
+    route $vsw [list $pb_well $nmos] [bar_reach $vsw_bar_y up]
+    foreach net {pb nb} {
+        route $net [list $pb_well $nmos]
+    }
+    foreach net {su tb0 tb1 tb2 tb3} {
+        route $net [list $vdd_well $nmos]
     }
     foreach net {ts0 ts1 ts2 ts3} {
-        route $net [list $pmos]
+        route $net [list $pb_well $vdd_well]
     }
     route sr [list $nmos]
     foreach net {trim0 trim1 trim2 trim3} {
-        route $net [list $pmos $nmos] 0.0
+        route $net [list $vdd_well $nmos] 0.0
     }
     draw::connect
 
@@ -739,7 +790,7 @@ if {[catch {
         incr index
     }
 
-    foreach net [list nr vb $vsw sia sib sqa sqb gia gib gqa gqb gp gn] {
+    foreach net [list nr vb pb nb $vsw sia sib sqa sqb gia gib gqa gqb gp gn] {
         probe_label $net
     }
 

@@ -771,7 +771,7 @@ if {[catch {
     foreach net {pb nb} {
         route $net [list $pb_well $nmos]
     }
-    foreach net {su tb0 tb1 tb2 tb3} {
+    foreach net {su nb tb0 tb1 tb2 tb3} {
         route $net [list $vdd_well $nmos]
     }
     foreach net {ts0 ts1 ts2 ts3} {

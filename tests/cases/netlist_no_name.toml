@@ -11,7 +11,7 @@ ports  = ["vdd", "vss", "rf_p", "rf_n", "lo_ip", "lo_in", "lo_qp", "lo_qn",
 [sizes.sky130]
 transconductor = { w = 5.0,  l = 0.35, m = 8 }
 switch         = { w = 5.0,  l = 0.35, m = 8 }
-pullup         = { w = 1.0,  l = 0.35, m = 2 }
+lift           = { w = 5.0,  l = 0.5,  m = 24 }
 load           = { w = 0.69, l = 21.0, m = 2 }
 coupling       = { w = 8.0,  l = 4.0,  m = 8 }
 bias_res       = { w = 0.35, l = 20.0, m = 1 }

@@ -42,9 +42,9 @@ XMN2 pb nb nr vss sky130_fd_pr__nfet_01v8_lvt w=25 l=4.6 m=16 mult=16 ad=3.852 a
 XRR nr vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.81 m=1 mult=1
 XMP1 nb pb vdd pb sky130_fd_pr__pfet_01v8_lvt w=4 l=3.1 m=27 mult=27 ad=0.6015 as=0.6015 pd=8.301 ps=8.301
 XMP2 pb pb vdd pb sky130_fd_pr__pfet_01v8_lvt w=4 l=3.1 m=32 mult=32 ad=0.5981 as=0.5981 pd=8.299 ps=8.299
-XMSU1 su nb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSU1 su nb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSU2 pb su vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=4 mult=4 ad=0.9062 as=0.9062 pd=10.36 ps=10.36
-XMSU3 su nb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=24 mult=24 ad=0.6042 as=0.6042 pd=8.302 ps=8.302
+XMSU3 su nb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=48 mult=48 ad=0.5921 as=0.5921 pd=8.296 ps=8.296
 XMPF vb pb vdd pb sky130_fd_pr__pfet_01v8_lvt w=4 l=3.1 m=32 mult=32 ad=0.5981 as=0.5981 pd=8.299 ps=8.299
 XMPT0 vb pb ts0 pb sky130_fd_pr__pfet_01v8_lvt w=4 l=3.1 m=2 mult=2 ad=0.87 as=0.87 pd=8.435 ps=8.435
 XMPS0 ts0 tb0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -345,9 +345,10 @@ Its findings and what was done with each are listed below.
        everywhere.
      - moderate
      - The solver sizes the lift device against a lift target at every
-       corner. The target was set at 4 UT (lift_ut in designs/qmixer.toml),
-       because 5 UT could not be met at ss_hot within 16 times the switch
-       once the lift device's gate load was counted.
+       corner. The target was set at 4 UT (lift_ut in designs/qmixer.toml).
+       At 5 UT the search did not settle: each added finger lowered the
+       swing at the switch gates, and ss_hot needed 104 fingers after six
+       passes.
      - tests/test_solver.py holds the solver's count to the fewest that
        meets the target at every corner, and the lift check to its limit.
    * - L2

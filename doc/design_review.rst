@@ -55,7 +55,8 @@ The table below lists every finding, its severity and its cover.
        LO running. The static point freezes the LO in one phase.
      - conv prints core_current_ua with the LO running and static_current_ua
        with it frozen. The tail_missized fault is planted on SKY130 and is a
-       listed miss (doc/qmixer_sizing.rst, section 1.8).
+       listed miss; tail_missized_match catches the same fault through
+       current_match (doc/qmixer_sizing.rst, section 1.9).
    * - R4
      - Cubic interpolation through VDS = 0 was -98 % off at 5 mV, and
        interpolation in L and linear in temperature failed by 19 % and 5 %.
@@ -132,28 +133,30 @@ corner each.
        never leaves the zero-current state, and one whose start-up device
        never releases.
      - serious
-     - The startup post script also holds the final voltage across the
-       reference resistor to within 0.5 to 2 times UT ln K at the run's
-       temperature, and prints a failing 1000 us where it is outside. The 5 %
-       band around the solver's own prediction comes with the solver.
-     - startup in CI. The guard catches a dead generator and a start-up that
-       never lets go. A start-up that let go only in part was seen on the
-       schematic while it was sized (final ratio 1.77 at ff_hot). That lies
-       inside the guard and is not caught until the solver's band exists.
+     - The startup post script settles v(nr) into a 5 % band around the
+       solver's predicted reference voltage for the corner, held to the end
+       of the run, and prints a failing 1000 us where the run ends outside
+       it. It first held v(nr) to 0.5 to 2 times UT ln K, a guard that a
+       start-up that let go only in part passed.
+     - startup in CI, on the extraction at three corners. A dead generator,
+       a start-up that never lets go and one that let go only in part (a
+       waveform ending at 1.77 of the prediction, tests/test_startup_post.py)
+       all print 1000 us.
    * - C2
      - At ss, -40 C and 0.57 V the source node of an opened pair charges only
        from the pair's own nA current and moves a few mV in half an LO period,
        so the pair never switches off.
      - serious
-     - Each source node has an LO-clocked NMOS pull-up from the opposite
-       phase. The switch gates are AC-coupled from the LO pins and biased
-       from a diode-connected switch replica, so the switch conducts for about
-       half of each cycle at every corner.
+     - The switch gates are AC-coupled from the LO pins and biased from a
+       diode-connected switch replica, so the switch conducts for about half
+       of each cycle at every corner. The opened node was first lifted by
+       LO-clocked NMOS pull-ups from vdd, and is now lifted by a lift device
+       on the opposite switch gate (section 1.5).
      - conv at ss_cold on the schematic (doc/qmixer_sizing.rst). With the LO
        DC-coupled the ss_cold gain was -2.5 dB, and AC coupling raised it to
        10.3 dB, both from ``signoff sim signoff/qmixer_sky130.toml conv
        --schematic --samples 0`` at the sizes of that time. The present sizes give
-       13.6 dB (doc/qmixer_sizing.rst, section 1.6).
+       5.40 dB (doc/qmixer_sizing.rst, section 1.7).
    * - C3
      - The MOS coupling capacitors lose capacitance when the RF pins sit at
        another DC level than the bench's.
@@ -277,9 +280,10 @@ with each are listed below.
        device's gate-to-channel capacitance times each gate step, and takes
        the switch with its terminals swapped below ground, on a node grid
        from -50 mV. VSB is held at zero below ground.
-     - The node's lowest point is -1 mV to -3 mV on the schematic runs of
-       doc/qmixer_sizing.rst, section 1.7. tests/test_solver.py holds one
-       stepped node at tt to a transient of the same node.
+     - The node's lowest point is -1.3 mV to +1.2 mV in the ngspice runs of
+       the conv deck named in doc/qmixer_sizing.rst, section 1.2.
+       tests/test_solver.py holds one stepped node at tt to a transient of
+       the same node.
    * - S2
      - The plan text both carried the pull-ups' charge inside the stepped
        current and added 4 C dV f_LO on top, which would count it twice

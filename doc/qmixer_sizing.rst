@@ -9,14 +9,16 @@
 Each channel is a double-balanced switched-transconductor mixer after An
 Ultra Low Voltage Micropower GPS Receiver RF Front-End for Wildlife Tracking,
 Section 5.1. Four NMOS transconductors take the RF on their gates, and two
-switches ground their source nodes on opposite LO phases. The drains are
+switches ground their source nodes on opposite LO phases. A lift device on
+each source node, a MOS capacitor driven from the opposite switch gate, lifts
+the opened node off with charge from the LO drive. The drains are
 cross-coupled into two res_xhigh_po load legs to vdd. A replica of one
-transconductor finger and one switch, fed from a self-biased reference, sets
-the gate bias. The sizes below come from ``nickel-sizer size
-designs/qmixer.toml --kit sky130``, which ``make`` runs, and every figure of
-sections 1.3 to 1.5 was printed by that command or written to
-build/sky130/qmixer/sizes.json by ``make netlists`` at the commit that added
-this sentence, except where a section names another run.
+transconductor and one switch, fed from a self-biased reference, sets the
+gate bias. The sizes below come from ``nickel-sizer size designs/qmixer.toml
+--kit sky130``, which ``make`` runs, and every figure of sections 1.3 to 1.5
+was printed by that command or written to build/sky130/qmixer/sizes.json by
+``make netlists`` at the commit that added this sentence, except where a
+section names another run.
 
 1.1 Ports
 =========
@@ -24,7 +26,6 @@ this sentence, except where a section names another run.
 The block's ports are listed below. The DC level of the RF pins is part of
 the interface, because the RF coupling capacitors are PMOS devices whose
 n-wells sit on the RF pins and whose gates sit at the transconductor bias.
-They are accumulated only while the RF pins stay well below that bias.
 
 .. list-table::
    :header-rows: 1
@@ -51,33 +52,67 @@ They are accumulated only while the RF pins stay well below that bias.
      - bias trim, binary, trim3 most significant, nominal code 8
 
 The conv bench drives the RF pins at 50 mV, the end of the range that gives
-the least coupling capacitance.
+the least coupling capacitance. The gate of a PMOS capacitor sits about
+0.4 V above its well there, below the flat-band voltage of its p+ gate, so
+the capacitor is depleted. The AC run of the solver finds 0.81 to 0.88 of
+the differential RF at the gates with 32 fingers of 8 um by 4 um.
 
 1.2 Topology choices
 ====================
 
-Two departures from the first plan were needed to make the block switch at
-the slow, cold corner, and both were found on the schematic.
-
 The switch gates are AC-coupled from the LO pins by PMOS capacitors (mk) and
 biased through res_xhigh_po resistors (rk) from a diode-connected switch
-replica (mwb). The replica runs at a quarter of a switch finger's current
-density, so the DC gate bias sits below the switch threshold at every corner
-and the LO swing turns each switch on for about half of the cycle. With the
-LO DC-coupled, as first planned, the switch threshold moves from 0.42 V
-(ff_hot) to 0.63 V (ss_cold) against a fixed 0 V to VDD swing. The switches
-then overlapped at ff_hot and barely opened at ss_cold, and the gain was
--3.9 dB and -2.5 dB there, with eight transconductor fingers and the
-schematic conv bench at those corners.
+replica (mwb). The LO swing then turns each switch on for about half of the
+cycle at every corner. With the LO DC-coupled, as first planned, the switch
+threshold moves from 0.42 V (ff_hot) to 0.63 V (ss_cold) against a fixed
+0 V to VDD swing, and the first block switched poorly at both ends.
 
-Each source node has an NMOS pull-up from vdd, driven by the opposite LO
-phase, so an opened pair is lifted off rather than left to charge its own
-source node.
+Each source node carries a lift device (ml): an NMOS of 5 um by 0.5 um
+fingers with its drain and source on the node and its gate on the opposite
+switch gate. When a pair's switch turns off, the opposite gate rises, the
+lift device's channel forms and draws its electrons from the node, and the
+node rises by 126 mV to 161 mV (section 1.5), which cuts the opened pair off.
+The same channel takes up the charge that the turning-off switch injects.
+The lift's charge comes from the LO drive through the coupling capacitors and
+leaves through the switch to vss on the next half cycle, so vdd carries only
+the transconductors' current and the bias.
+
+The first block lifted its nodes with NMOS pull-ups from vdd driven by the
+LO pins. The switches' gate-drain capacitance drove each node to -99 mV at
+turn-off, and that kick, not the bias, set the running current: on the
+schematic at tt each on-phase transconductor averaged 5.5 uA against the
+0.83 uA that the replica set. Cancelling the kick with a device of half a
+switch's width left the pull-ups too weak to lift the node, and a pull-up to
+a fixed off level cost supply current at 1.57 GHz (nickel-sizer architecture, section 6.1.1,
+which records those runs). The lift device reverses the kick instead of fighting
+it, and the solver predicts the node from the devices' table capacitances.
+In ngspice runs of the conv deck on the schematic with the node voltages
+saved, at tt, ss_cold and ff_hot, each source node ran from -1.3 mV to
++1.2 mV at its lowest and from 147 mV to 173 mV at its highest.
+
+The reference is a beta multiplier (mn1, mn2 with K = 4, the resistor rr, and
+the PMOS mirror mp1 and mp2). With every PMOS well on vdd, mp2 needed 0.51 V
+of VSG at ss_cold and left mn2 with 2 UT of VDS, and the resistor's voltage
+ended at 0.637 of UT ln K there and at 1.343 at ff_hot. The PMOS devices
+gated by pb (mp1, mp2, mpf, the trim units and mwp) now sit in an n-well tied
+to pb. Their source-to-well junctions are forward-biased by VSG (0.16 V to
+0.40 V), which lowers their threshold by about 0.1 V at ss_cold, and mn2
+keeps more than 6 UT. mp1 has 27 fingers against mp2's 32, which cancels the
+pair's excess over UT ln K. The best sizes found with the wells on vdd gave
+0.893 at ss_cold and 1.120 at ff_hot.
+
+The start-up pull-up (msu1) has its gate on nb, so it turns off once the
+generator runs. With its gate on vss it conducted all the time, the sense
+device needed 96 fingers to hold the start-up node low at ff_hot, and their
+capacitance made start-up take 9.7 us at ss_cold on the schematic.
+
+The independent reviews of these three changes and what was done with their
+findings are kept in doc/design_review.rst, sections 1.5 to 1.7.
 
 1.3 Sizing rules
 ================
 
-The solver sets three sizes from the targets of designs/qmixer.toml and the
+The solver sets four sizes from the targets of designs/qmixer.toml and the
 lookup tables, and takes the others from the design file. The table lists
 what sets each device group.
 
@@ -94,65 +129,87 @@ what sets each device group.
      - mt?1 to mt?4
      - 5.0
      - 0.35
-     - 2
-     - solver: gm/ID of 24 /V at tt needs VGS 0.458 V, which gives 0.746 uA
-       a finger, so 1.8 uA takes two fingers
+     - 16
+     - solver: gm/ID of 24.5 /V at tt needs VGS 0.440 V, which gives
+       0.478 uA a finger, so an on current of 7.5 uA takes 16 fingers
+   * - lift device
+     - ml?a, ml?b
+     - 5.0
+     - 0.5
+     - 24
+     - solver: the fewest fingers, in steps of four, that lift an opened
+       node by 4 UT at every corner, found together with the gate swing
+       that their gate load leaves (ss_hot sets it)
    * - load leg (res_xhigh_po)
      - rl?p, rl?n
      - 0.69
-     - 20.93
+     - 19.03
      - 2 in parallel
-     - solver: 33 kohm a leg at tt, from the resistor model at that corner
+     - solver: 30 kohm a leg at tt, from the resistor model at that corner
    * - reference resistor
      - rr
      - 0.35
-     - 8.13
+     - 7.81
      - 1
-     - solver: UT ln 4 over the reference current, 59.8 kohm at tt, so that
-       the tail (one finger, mirrored 24/16 at trim code 8) runs at the
+     - solver: UT ln 4 over the reference current, 57.4 kohm at tt, so that
+       the tail (two fingers, mirrored 48/32 at trim code 8) runs at the
        transconductor's finger current
    * - switch
      - ms?a, ms?b
      - 5.0
      - 0.35
-     - 8
-     - design file
-   * - pull-up
-     - mu?a, mu?b
-     - 1.0
-     - 0.35
-     - 2
+     - 12
      - design file
    * - LO coupling (PMOS)
      - mk?a, mk?b
      - 5.0
      - 5.0
-     - 4
+     - 32
      - design file
    * - RF coupling (PMOS)
      - mcp, mcn
      - 8.0
      - 4.0
-     - 8
+     - 32
+     - design file
+   * - switch-gate replica and its mirror
+     - mwb, mwp
+     - 5.0, 4.0
+     - 0.35, 3.1
+     - 1, 16
      - design file
    * - replica (tail) and its switch
      - mr, mrs
      - 5.0
      - 0.35
-     - 1 each
+     - 2 each
      - design file
-   * - reference pair, K = 4, mirror and trim
-     - mn1, mn2, mp1, mp2, mpf, mpt0 to mpt3
+   * - reference pair, K = 4
+     - mn1, mn2
+     - 25.0
+     - 4.6
+     - 4, 16
+     - design file
+   * - reference mirror and trim, wells on pb
+     - mp1, mp2, mpf, mpt0 to mpt3
      - 4.0
-     - 1.0
-     - 4, 16, 16, 16, 16, then 1, 2, 4, 8
+     - 3.1
+     - 27, 32, 32, then 2, 4, 8, 16
+     - design file
+   * - start-up pull-up, kick and sense
+     - msu1, msu2, msu3
+     - 0.42, 5.0, 4.0
+     - 0.5, 0.35, 1.0
+     - 1, 4, 24
      - design file
 
-The switch, the pull-up and the LO coupling stay fixed, because their overlap
-capacitance couples the LO onto the source nodes (section 1.6), which the
-tables do not model. The MOS capacitors and the bias generator have no sizing
-rule yet. The netlist and the layout are written from sizes.json, and the
-fixed and solved groups are marked there.
+The switch, the LO coupling and the switch-gate replica stay fixed; the
+solver checks the switch's drop and the lift that they give. The gate bias
+resistors (rb, rk) are 4 um and 20 um of res_xhigh_po, and the RF gates'
+4 um legs let the gate bias settle within the conv bench's 150 ns. The MOS
+capacitors and the bias generator have no sizing rule yet. The netlist and
+the layout are written from sizes.json, and the fixed and solved groups are
+marked there.
 
 1.4 Checks at the corners
 =========================
@@ -160,12 +217,12 @@ fixed and solved groups are marked there.
 The solver checks every device at the five corners of designs/qmixer.toml
 (tt, ss_cold, ff_hot, ss_hot and ff_cold) and refuses a design that has no
 margin in any check but the last. The bias voltages, the reference current,
-the LO swing at the switch gates and the source node's capacitance come from
-one ngspice operating point and AC run of the sized block at each corner; the
-currents come from the tables. The switch's drop, which also sets the
-transconductor's source in the gate-drive check, is the on phase's mean
-source-node voltage weighted by the pair's current. The worst margin of each
-check is listed below.
+the LO swing at the switch gates and the RF at the transconductor gates come
+from one ngspice operating point and AC run of the sized block at each
+corner; the currents and capacitances come from the tables. The switch's
+drop, which also sets the transconductor's source in the gate-drive check,
+is the on phase's mean source-node voltage weighted by the pair's current.
+The worst margin of each check is listed below.
 
 .. list-table::
    :header-rows: 1
@@ -179,258 +236,280 @@ check is listed below.
    * - gate bias, at most VDD - 50 mV
      - replica (vb)
      - ss_cold
-     - 502.9 mV
+     - 504.4 mV
      - 520.0 mV
-     - 17.1 mV
+     - 15.6 mV
    * - gate bias
      - switch replica (vsw)
      - ss_cold
-     - 430.5 mV
+     - 488.7 mV
      - 520.0 mV
-     - 89.5 mV
+     - 31.3 mV
    * - gate drive, source at the switch's drop
      - transconductor
      - ss_cold
-     - 500.8 mV
+     - 509.4 mV
      - 520.0 mV
-     - 19.2 mV
+     - 10.6 mV
    * - VDS floor, 4 UT
      - transconductor
      - ss_hot
-     - 461.6 mV
+     - 368.7 mV
      - 123.5 mV
-     - 338.2 mV
+     - 245.3 mV
    * - VDS share, at least 0.12 V
      - transconductor
      - ss_hot
-     - 461.6 mV
+     - 368.7 mV
      - 120.0 mV
-     - 341.6 mV
+     - 248.7 mV
    * - load drop, at most 0.25 V
      - load
      - ff_hot
-     - 123.7 mV
+     - 243.6 mV
      - 250.0 mV
-     - 126.3 mV
+     - 6.4 mV
    * - switch drop, at most 30 mV
      - switch
-     - ff_hot
-     - 16.4 mV
+     - ss_hot
+     - 16.1 mV
      - 30.0 mV
-     - 13.6 mV
+     - 13.9 mV
+   * - lift, at least 4 UT
+     - lift device
+     - ss_hot
+     - 125.7 mV
+     - 123.5 mV
+     - 2.3 mV
    * - IF pole, drains and 0.5 pF, above 4.3 MHz
      - transconductor drains and load
      - ss_hot
-     - 8.14 MHz
+     - 7.36 MHz
      - 4.30 MHz
-     - 3.84 MHz
+     - 3.06 MHz
    * - predicted core current, at most 200 uA
      - block
      - ff_hot
-     - 34.25 uA
+     - 44.61 uA
      - 200.00 uA
-     - 165.75 uA
+     - 155.39 uA
    * - reference regime, v(nr) within 10 % of UT ln K
      - ref_res
      - ss_cold
-     - 0.637
+     - 0.936
      - 0.9
-     - -0.263 (reported, not refused)
+     - 0.036 (reported, not refused)
 
-The reference regime is rule 4 of the plan's running operating point. It is
-missed at ss_cold (0.637) and at ff_hot (1.343), and it stays open with
-finding R15.
+The reference regime (rule 4 of the plan's running operating point) now
+holds at all five corners, from 0.936 (ss_cold) to 1.057 (ff_cold), and is
+still reported rather than refused. It holds at the corners only: a mismatch
+run of the generator has not been made (finding B1).
 
 1.5 Prediction of the running block
 ===================================
 
-The switch gates are stepped through one LO cycle in 64 steps, at vsw plus
-and minus the LO amplitude that the AC run finds at the gates (0.78 of VDD/2
-at tt). The pull-up gates follow their LO pins. At each step both source
-nodes are solved from the tables, with each node's charge carried from the
-step before by backward Euler, so an opened node rises only as fast as its
-pull-up and the transconductors charge its capacitance. The charge that the
-pull-ups take from vdd is therefore part of the stepped pull-up current, and
-the term 4 C dV f_LO is printed beside it as a check. In finding R12's case
-(150 um transconductors, a 200 um switch, 160 um pull-ups and 0.34 pF on each
-node, at ff_hot) tests/test_solver.py holds the two within 25 %; they read
-214 uA and 251 uA. The loads' mean drop is
-found by bisection. The core current adds both channels and the bias
-branches, whose current is the ngspice operating point of the generator alone.
+The switch gates are stepped through one LO cycle in 128 steps, at vsw plus
+and minus the LO amplitude that the AC run finds at the gates (0.83 to 0.87
+of VDD/2). The lift device's gate is the opposite switch gate. At each step
+one source node is solved from the tables, with its charge carried from the
+step before by backward Euler: the node's own capacitance times its change
+equals the switch's gate-drain capacitance times its gate's step, plus the
+lift device's gate-to-channel capacitance times the opposite gate's step,
+plus the pair's current less the switch's over the step. The node's own
+capacitance is the switch's drain, the lift device's gate-to-channel
+capacitance and both its junctions, and the pair's gate-source capacitance
+and source junctions, each from the tables at the step's voltages. A
+junction is taken as cdd less cgd of the device switched off. The run starts
+where the lift gate is lowest, with the node at ground, and the sixth cycle
+is kept. The other node is the same waveform half a cycle on. The loads'
+mean drop is found by bisection, and the core current is the eight
+transconductors and the bias branches, whose current is the ngspice
+operating point of the generator alone. The gain is the fundamental of
+gm_a - gm_b over the cycle times RL and the RF ratio at the gates, with the
+IF pole.
 
-The LO's coupling through the switches' gate-drain capacitance (the kick) is
-left out, because it drives each node below ground, outside the tables' VSB
-axis. It is what sets the running current of this block, so the prediction
-misses it by a factor of 2 to 7. The table sets the prediction beside the
-extracted conv bench of ``signoff run signoff/qmixer_sky130.toml`` at commit
-fa12564 (prediction from the same commit, views/sky130/qmixer_prediction.csv).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Predicted core current (uA)
-     - conv core current, extracted (uA)
-     - current_match
-     - Predicted gain (dB)
-     - conv gain, extracted (dB)
-   * - tt
-     - 15.97
-     - 48.84
-     - 3.06
-     - -9.23
-     - 8.91
-   * - ss_cold
-     - 4.783
-     - 31.72
-     - 6.63
-     - -22.55
-     - 10.19
-   * - ff_hot
-     - 34.25
-     - 72.38
-     - 2.11
-     - -2.30
-     - 7.75
-
-current_match (0.8 to 1.25) is missed at every corner and stays in
-signoff/pending until the block is re-sized to follow its prediction. At tt
-the prediction puts 1.38 uA through each on-phase transconductor with its
-source node at 12.3 mV on average, and lifts an opened node by 30 mV. The
-gain is the fundamental of gm_a - gm_b over the cycle times RL, with the IF
-pole; with so small a lift the opened pair keeps most of its current, so the
-predicted gain is low.
-
-1.6 Sizing bench
-================
-
-The sizing bench (``make sizing-bench``, nickel_sizer/sizing_bench.py) holds
-the I channel's switch gates, LO pins, source nodes and IF pins at the
-solver's values of eight of the 64 steps at tt, and reads each device's
-operating point. With AC-coupled gates a frozen LO would leave both pairs
-half on, so the gates themselves are held (findings R14 and R16). The table
-lists four of the steps, from the run of ``make sizing-bench`` at the commit
-that added this section. The solver's values are table values at the same
-terminal voltages.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Step (LO degrees)
-     - Device
-     - ID solver / ngspice
-     - gm solver / ngspice (uS)
-     - gds solver / ngspice (uS)
-   * - 0
-     - mti1
-     - 0.737 / 0.737 uA
-     - 18.35 / 18.35
-     - 0.337 / 0.337
-   * - 0
-     - msia
-     - 0.369 / 0.369 uA
-     - 9.65 / 9.65
-     - 6.05 / 6.05
-   * - 90
-     - mti1
-     - 1.674 / 1.674 uA
-     - 39.91 / 39.91
-     - 0.720 / 0.720
-   * - 90
-     - msia
-     - 7.886 / 7.886 uA
-     - 94.49 / 94.49
-     - 1900 / 1900
-   * - 180
-     - mti1
-     - 1.515 / 1.515 uA
-     - 36.34 / 36.34
-     - 0.658 / 0.658
-   * - 270
-     - muia
-     - 4.058 / 2.853 uA
-     - 75.86 / 55.31
-     - 1.187 / 0.768
-
-The transconductors and the switches agree within 0.1 % at every step
-(tests/test_sizing_bench.py). The pull-ups read 1.4 to 1.5 times high: they are
-1 um fingers, and the tables hold a 5 um finger scaled by width, which loses
-the narrow device's higher threshold. That test is a listed miss, and the
-lift of the opened nodes is over-predicted with it.
-
-1.7 Schematic run at ss_cold
-============================
-
-The run below was made on the schematic with the hand sizes that the solver
-replaced, before the layout was built, as the review asked (finding R2). The
-solver changed only the load legs (21 um to 20.93 um) and the reference
-resistor (8 um to 8.13 um), and the run was not repeated.
-
-.. code-block:: none
-
-   signoff sim signoff/qmixer_sky130.toml conv --schematic --corner ss_cold
-
-It printed these figures for the nominal run at ss_cold, and its 16 mismatch
-samples at ss_cold gave a 3 sigma I/Q imbalance of 0.43 dB.
+Each transconductor's table value (transconductor_ua in the prediction
+view) is its table current averaged over the predicted cycle. conv measures
+each transconductor's mean current with a copy of it in the testbench whose
+gate, drain and source are driven from the block's labelled nets, and prints
+its ratio to the table value (transconductor_ratio_i1 to _q4 and the worst of
+them), because the extraction renumbers the devices. The table sets the
+prediction beside the schematic runs of ``signoff sim
+signoff/qmixer_sky130.toml conv --corner CORNER --schematic --samples 0`` and
+the extracted runs of ``signoff run signoff/qmixer_sky130.toml`` at commit
+c4b2d3f, with the prediction view of the same commit.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
-   * - gain_db (worse of I and Q)
-     - 13.62 dB
+     - tt
+     - ss_cold
+     - ff_hot
+   * - core current, predicted (uA)
+     - 24.22
+     - 14.23
+     - 44.61
+   * - core current, schematic / extracted (uA)
+     - 24.58 / 25.23
+     - 14.65 / 14.88
+     - 44.92 / 46.12
+   * - current_match, schematic / extracted
+     - 1.015 / 1.042
+     - 1.030 / 1.045
+     - 1.007 / 1.034
+   * - transconductor table value (uA)
+     - 2.715
+     - 1.610
+     - 4.777
+   * - copy of mti1, schematic / extracted (uA)
+     - 2.762 / 2.845
+     - 1.663 / 1.692
+     - 4.820 / 4.975
+   * - worst transconductor ratio, schematic / extracted
+     - 1.018 / 1.048
+     - 1.033 / 1.051
+     - 1.009 / 1.042
+   * - lift, predicted (mV)
+     - 141.8
+     - 132.9
+     - 155.1
+   * - gain, predicted / schematic / extracted (dB)
+     - 5.86 / 6.12 / 5.47
+     - 4.95 / 5.40 / 4.79
+     - 7.57 / 7.47 / 6.77
+   * - startup settle_us, schematic / extracted
+     - 3.58 / 3.90
+     - 5.97 / 6.79
+     - 1.87 / 2.53
+   * - startup bias_ratio, extracted
+     - 1.000
+     - 1.000
+     - 1.001
+
+The transconductor ratio is the same for all eight devices within 0.1 %
+on both netlists; the table gives the worst. On the extraction the ratios
+sit 2 % to 3 % higher and the gain 0.6 dB to 0.7 dB lower than on the
+schematic. Over the 16 mismatch samples at
+tt on the extraction, the I/Q imbalance was -0.028 dB on average with a
+sigma of 0.133 dB, so its 3 sigma span runs from -0.427 dB to +0.372 dB. The stepped node under-predicts
+the lift by about 10 % (tests/test_solver.py holds one node at tt against a
+transient: 141.8 mV stepped, 156.8 mV in ngspice), which leaves the opened
+pair a little more current in the prediction than in the block.
+
+1.6 Sizing bench
+================
+
+The sizing bench (``make sizing-bench``, nickel_sizer/sizing_bench.py) holds
+the I channel's switch gates, source nodes and IF pins at the solver's values
+of eight of the 128 steps at tt, and reads each device's operating point.
+With AC-coupled gates a frozen LO would leave both pairs half on, so the
+gates themselves are held (findings R14 and R16). The transconductors and
+the switches are compared in ID, gm and gds, and the lift devices in their
+gate capacitance with overlaps, which sets the lift. In the run of
+tests/test_sizing_bench.py at the commit that added this section, the worst
+ratio of table to ngspice was 1.000 for the transconductors and the switches
+and 0.997 for the lift devices.
+
+1.7 Schematic runs at the corners
+=================================
+
+These runs were made on the schematic of the final sizes before the layout
+was redrawn, with ``signoff sim signoff/qmixer_sky130.toml conv --corner
+CORNER --schematic --samples 0`` and the same command for startup. They read
+the prediction view of the same sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
    * - core_current_ua
-     - 43.7 uA
-   * - iq_imbalance_db
-     - -0.013 dB
+     - 24.58
+     - 14.65
+     - 44.92
+   * - current_match
+     - 1.015
+     - 1.030
+     - 1.007
+   * - transconductor_ua (copy of mti1)
+     - 2.762
+     - 1.663
+     - 4.820
+   * - transconductor ratio, worst of eight
+     - 1.018
+     - 1.033
+     - 1.009
+   * - gain_db (worse of I and Q)
+     - 6.12
+     - 5.40
+     - 7.47
    * - iq_phase_deg
-     - 90.10 degrees
-   * - static_current_ua
-     - 1.37 uA
+     - 89.95
+     - 89.97
+     - 89.94
+   * - startup settle_us
+     - 3.58
+     - 5.97
+     - 1.87
+   * - startup bias_ratio
+     - 1.000
+     - 1.000
+     - 1.000
+
+An earlier run of the same block with the start-up branch's first sizes,
+with 16 mismatch samples at each corner (``signoff sim signoff/qmixer_sky130.toml
+conv --corner CORNER --schematic``), gave a 3 sigma I/Q imbalance of
+0.33 dB (tt), 0.42 dB (ss_cold) and 0.26 dB (ff_hot), and its worst
+transconductor ratio over the samples at tt was 0.90 to 1.13, the copies'
+own mismatch included.
+
+The conv bench's Q phases hold their mid level for a quarter LO period and
+start from it. When they started at their peaks, the step left a DC offset
+on the AC-coupled Q switch gates that the 20 um bias resistors took some
+300 ns to remove. In an ngspice run of the conv deck on an interim schematic
+(14 transconductor fingers, 44 lift fingers), the Q pairs then ran at 4.0 uA
+and 2.5 uA through the window while the I pairs ran at 3.2 uA.
 
 1.8 Known weaknesses
 ====================
 
-The weaknesses below were found on the schematic and are not mended yet.
+The weaknesses below are known and not mended yet.
 
-The reference is crushed at ss_cold. Its mirror needs 0.51 V of VSG there, so
-mn2 is left with little VDS and the voltage across rr ends at 0.63 of UT ln K.
-The startup bench reports this ratio as bias_ratio, and 0.63 is its ss_cold
-figure from ``signoff sim signoff/qmixer_sky130.toml startup --schematic
---samples 0``. The solver's operating point of the generator alone gives
-0.637 at ss_cold and 1.343 at ff_hot (section 1.4).
+The lift has little margin at ss_hot (125.7 mV against 4 UT, 123.5 mV). At
+5 UT the solver's search did not settle, because each added finger loads the
+switch gates that drive the lift device and lowers their swing; ss_hot needed
+104 fingers after six passes (finding L1). The LO coupling
+capacitors are depleted PMOS devices, and a denser coupling would raise the
+swing.
 
-The running current is set by the LO kick on the source nodes, not by the
-bias, and the prediction leaves the kick out (section 1.5).
+The load-drop check holds the 0.25 V share at every corner, though only the
+ss corners run at 0.57 V, so ff_hot (243.6 mV at 0.63 V) limits the current
+and the gain at tt.
 
-The I/Q imbalance was dominated by the transconductors' threshold mismatch
-when they had eight fingers, found by switching off each group's mismatch in
-turn (mult raised on that group alone). The attribution was not repeated at
-two fingers. Wider or longer transconductors add source-node capacitance and
-lost more gain and matching than their area won. Sixteen samples at tt
-(``signoff sim signoff/qmixer_sky130.toml conv --corner tt``, with and
-without ``--schematic``) gave 3 sigma of 0.41 dB on the schematic and 1.01 dB
-on the extraction. The extraction's lower gain at tt (9.0 dB against 12.0 dB
-on the schematic, from the same runs' nominal points) leaves the switching
-more sensitive. Four fingers a transconductor gave 0.48 dB on the schematic
-and 0.98 dB on the extraction, and one finger 0.45 dB on the schematic.
+The reference holds rule 4 at the corners but not under mismatch (finding
+B1), its mirror follows a supply tone more strongly with the wells on pb
+(B2), and start-up at ss_cold rests on a small pull-up whose mismatch and the
+wells' capacitance can push it past 10 us (T1). Sign-off runs its mismatch
+samples at tt only, so none of these is exercised in CI.
 
 The static point with the LO frozen no longer puts a quad in one phase,
 because the switch gates are AC-coupled and rest at their bias.
 static_current_ua therefore reads the block with both pairs partly on.
 
-1.9 Planted fault
-=================
+1.9 Planted faults
+==================
 
-The tail_missized fault draws the replica's tail at twice its width. Its patch
-changes the netlist writer, so the netlist and the layout get two tail
-fingers while the committed prediction keeps one (``make views`` alone renews
-the committed prediction). Its shift was simulated on the schematic before it
-was planted, when the patch changed the hand size in the design file, with
-``signoff sim signoff/qmixer_sky130.toml conv --schematic --samples 0`` on a
-patched copy. The table compares it with the same run of the unpatched
-design.
+The tail_missized and tail_missized_match faults draw the replica's tail at
+twice its width. Their patch changes the netlist writer, so the netlist and
+the layout get four tail fingers while the committed prediction keeps two
+(``make views`` alone renews the committed prediction). The shift was
+simulated on the schematic before the faults were planted, with ``signoff sim
+signoff/qmixer_sky130.toml conv --corner CORNER --schematic --samples 0`` in
+a patched copy of the repository after ``make netlists``. The table compares
+it with the runs of section 1.7.
 
 .. list-table::
    :header-rows: 1
@@ -438,3 +517,25 @@ design.
    * - Corner
      - core_current_ua, as designed
      - core_current_ua, tail at twice its width
+     - current_match, tail at twice its width
+     - gain_db, tail at twice its width
+   * - tt
+     - 24.58
+     - 15.19
+     - 0.627
+     - 1.91
+   * - ss_cold
+     - 14.65
+     - 9.19
+     - 0.646
+     - 1.33
+   * - ff_hot
+     - 44.92
+     - 29.24
+     - 0.655
+     - 3.62
+
+tail_missized_match is aimed at current_match, which the shift fails at every
+corner, and ``signoff run signoff/qmixer_sky130.toml`` at commit c4b2d3f
+caught it on the extraction. tail_missized is aimed at core_current, whose 200 uA limit a block
+that loses a third of its current never reaches, so it stays a listed miss.

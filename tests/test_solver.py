@@ -443,3 +443,14 @@ def test_stepped_node_against_transient(context, tmp_path):
                    f"stepped, {device:.3f} uA ngspice")
     assert predicted_lift == pytest.approx(lift, rel=0.10)
     assert prediction.transconductor_current * 1e6 == pytest.approx(device, rel=0.05)
+
+
+@pytest.mark.parametrize("steps, refused", [(126, True), (128, False)])
+def test_lo_steps_multiple_of_four(steps, refused):
+    design = load_design(DESIGN)
+    design.data["targets"]["lo_steps"] = steps
+    if refused:
+        with pytest.raises(SizerError, match="lo_steps must be a multiple of 4"):
+            solver.read_plan(design, load_kit("sky130"))
+    else:
+        assert solver.read_plan(design, load_kit("sky130")).targets.lo_steps == steps

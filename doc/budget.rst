@@ -7,9 +7,11 @@
 ==================
 
 CI must end within 60 minutes on a machine with 2 cores, so the whole run is
-budgeted in CPU minutes. The figures below were measured on the SKY130 mixer
-as it is now, with one ngspice thread a run, which the sign-off configuration
-sets with ``set num_threads=1``.
+budgeted in CPU minutes. The figures below were measured on the SKY130 mixer,
+with one ngspice thread a run, which the sign-off configuration sets with
+``set num_threads=1``. The single-run timings come from the first block, with
+pull-ups; the extraction counts, the solver and the whole CI runs name the
+block with lift devices where they were measured on it.
 
 1.1 Measured figures
 ====================
@@ -52,16 +54,18 @@ Each figure names the command that made it.
        ``taskset -c 0,1``, timed with GNU time at the commit that added the
        lift device's search
    * - disk taken by the tables of both kits
-     - 994 MB
-     - ``du -sh build/tables`` after that build
+     - 1.1 GB (SKY130 502 MB, with VGS to 0.8 V; SG13G2 555 MB)
+     - ``du -sh build/tables`` and its kit folders, with the lift devices'
+       grid
    * - MOS instances in the merged extraction
-     - 51 (from 247 fingers, 8 shorted dummies dropped)
-     - ``make extract``
+     - 51 (from 712 fingers, 8 shorted dummies dropped)
+     - ``nickel-sizer extract`` on the block with lift devices and the pb
+       well
    * - wiring capacitance kept in the extraction
-     - 1101 fF in 319 capacitors
-     - ``make extract``, with two fingers a transconductor and the shortened
-       switching nodes. The timed runs above used the earlier layout, with
-       four fingers and 1572 fF in 410 capacitors.
+     - 3743.9 fF in 377 capacitors
+     - the same run. The first block, with two fingers a transconductor, kept
+       1101 fF in 319 capacitors, and the timed runs above used an earlier
+       layout with 1572 fF in 410 capacitors.
    * - whole CI run, clean clone, 2 cores
      - 777 s (spec 533 s, the tail_missized fault 113 s)
      - ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty HOME, at
@@ -74,6 +78,11 @@ Each figure names the command that made it.
      - 996 s (tables 411 s, tests 153 s, sign-off 428 s)
      - ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty HOME, at
        commit c54fc92, while other work used the remaining cores
+   * - whole CI run, clean clone, 2 cores, block with lift devices
+     - 1649 s (tables 575 s, tests 288 s, sign-off 752 s with both tail
+       faults)
+     - ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty HOME, at
+       commit 04af18d, while other work used the remaining cores
    * - whole CI run, clean clone, 8 cores
      - 290 s (19.1 CPU minutes)
      - ``bash .ci/run`` in a fresh clone with an empty HOME, at commit

@@ -537,5 +537,5 @@ it with the runs of section 1.7.
 
 tail_missized_match is aimed at current_match, which the shift fails at every
 corner, and ``signoff run signoff/qmixer_sky130.toml`` at commit c4b2d3f
-caught it on the extraction. tail_missized is aimed at core_current, whose 200 uA limit a block
+caught it on the extraction (current_match 0.645 to 0.674). tail_missized is aimed at core_current, whose 200 uA limit a block
 that loses a third of its current never reaches, so it stays a listed miss.

@@ -414,10 +414,12 @@ and 0.997 for the lift devices.
 1.7 Schematic runs at the corners
 =================================
 
-These runs were made on the schematic of the final sizes before the layout
-was redrawn, with ``signoff sim signoff/qmixer_sky130.toml conv --corner
-CORNER --schematic --samples 0`` and the same command for startup. They read
-the prediction view of the same sizes.
+The first conv runs at these corners were made on the schematic before the
+layout was redrawn, with the start-up branch's earlier sizes (the paragraph
+after the table). The table gives the rerun on the final sizes at commit
+a3dbf24, with ``signoff sim signoff/qmixer_sky130.toml conv --corner CORNER
+--schematic --samples 0`` and the same command for startup, against the
+prediction view of the same sizes.
 
 .. list-table::
    :header-rows: 1
@@ -505,11 +507,14 @@ static_current_ua therefore reads the block with both pairs partly on.
 The tail_missized and tail_missized_match faults draw the replica's tail at
 twice its width. Their patch changes the netlist writer, so the netlist and
 the layout get four tail fingers while the committed prediction keeps two
-(``make views`` alone renews the committed prediction). The shift was
-simulated on the schematic before the faults were planted, with ``signoff sim
-signoff/qmixer_sky130.toml conv --corner CORNER --schematic --samples 0`` in
-a patched copy of the repository after ``make netlists``. The table compares
-it with the runs of section 1.7.
+(``make views`` alone renews the committed prediction). Before
+tail_missized_match was planted, an ngspice run of the conv deck on the
+schematic of that time with four tail fingers put the core current at 0.64
+to 0.67 of the prediction at the three corners. The table gives the rerun on
+the final sizes at commit a3dbf24, with ``signoff sim
+signoff/qmixer_sky130.toml conv --corner CORNER --schematic --samples 0`` in a
+patched copy of the repository after ``make netlists``, beside the runs of
+section 1.7.
 
 .. list-table::
    :header-rows: 1

@@ -104,7 +104,12 @@ pair's excess over UT ln K. The best sizes found with the wells on vdd gave
 The start-up pull-up (msu1) has its gate on nb, so it turns off once the
 generator runs. With its gate on vss it conducted all the time, the sense
 device needed 96 fingers to hold the start-up node low at ff_hot, and their
-capacitance made start-up take 9.7 us at ss_cold on the schematic.
+capacitance made start-up take 9.7 us at ss_cold on the schematic. The
+pull-up is at minimum length and the sense device has 48 fingers. With a
+0.5 um pull-up and 24 sense fingers the extraction took 11.1 us at ss_cold
+(``signoff run`` before commit c4b2d3f), and 24 fingers with the shorter
+pull-up let the start-up node rise at ff_hot and left the reference 15 % high
+in an ngspice run of the startup deck on the extraction.
 
 The independent reviews of these three changes and what was done with their
 findings are kept in doc/design_review.rst, sections 1.5 to 1.7.

@@ -72,8 +72,9 @@ includes 0 V, where ID is leakage of either sign.
      - 5 um
      - 1 um
    * - VGS
-     - 0 to 0.80 V in 10 mV steps, because the mixer's switch gates reach
-       0.73 V at ss_cold
+     - 0 to 0.80 V in 10 mV steps, because the mixer's switch gates peak
+       at 0.73 V at ss_cold (an ngspice run of the conv deck on the
+       schematic with the gate voltages saved, at commit c4b2d3f)
      - NMOS 0.02 V, PMOS 0.12 V, to 0.70 V in 10 mV steps
    * - VDS
      - 2 to 50 mV in 2 mV steps, then to 0.70 V in 10 mV steps

@@ -35,7 +35,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 SIZER    := $(PYTHON) -m nickel_sizer.cli
 
-.PHONY: all venv views sizing-bench tables bench-tables probe-tables netlists layout extract test signoff clean
+.PHONY: all venv views sizing-bench tables bench-tables probe-tables netlists layout extract test signoff attribution clean
 
 all: netlists layout extract
 
@@ -115,6 +115,12 @@ test: tables $(VENV_STAMP)
 # The benches' post scripts call python3, which must be the venv's.
 signoff: all
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/qmixer_sky130.toml
+
+# ---- Studies ----------------------------------------------------------------
+# The attribution study runs 16 signoff sims on four cores, about 50 minutes.
+# It takes the netlists as they were built and is kept out of all and CI.
+attribution: $(VENV_STAMP)
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIZER) attribution --cores 4
 
 clean:
 	rm -rf build

@@ -40,6 +40,11 @@ def lookup_command(args):
     table.command(args)
 
 
+def attribution_command(args):
+    from . import attribution
+    attribution.command(args)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="nickel-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -89,6 +94,17 @@ def main(argv=None):
     lookup.add_argument("--corner", required=True)
     lookup.add_argument("--tables", default="build/tables", help="table folder")
     lookup.set_defaults(run=lookup_command)
+
+    attribution = commands.add_parser(
+        "attribution", help="split the I/Q imbalance's mismatch variance by device group")
+    attribution.add_argument("--config", default="signoff/qmixer_sky130.toml",
+                             help="signoff configuration of the mixer")
+    attribution.add_argument("--netlist", choices=("both", "schematic", "extracted"),
+                             default="both")
+    attribution.add_argument("--samples", type=int, default=16)
+    attribution.add_argument("--cores", type=int, default=4, help="cores in all (default 4)")
+    attribution.add_argument("--out", default="build/attribution", help="folder of the runs")
+    attribution.set_defaults(run=attribution_command)
 
     args = parser.parse_args(argv)
     try:

@@ -35,7 +35,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 SIZER    := $(PYTHON) -m nickel_sizer.cli
 
-.PHONY: all venv views sizing-bench tables bench-tables probe-tables netlists layout extract test signoff attribution clean
+.PHONY: all venv views sizing-bench tables bench-tables probe-tables netlists layout extract test signoff clean
 
 all: netlists layout extract
 
@@ -119,6 +119,7 @@ signoff: all
 # ---- Studies ----------------------------------------------------------------
 # The attribution study runs 16 signoff sims on four cores, about 50 minutes.
 # It takes the netlists as they were built and is kept out of all and CI.
+.PHONY: attribution
 attribution: $(VENV_STAMP)
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIZER) attribution --cores 4
 

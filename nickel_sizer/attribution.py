@@ -27,13 +27,12 @@ ALL = "all"
 # its nominal point with its draws still taken in order.
 HUGE_MULT = "1e12"
 
-BENCH     = "conv"
-ROW       = "iq_imbalance"
-FIGURE    = "iq_imbalance_db"
-CORNER    = "tt"
-SAMPLES   = 16
-NETLISTS  = ("schematic", "extracted")
-CELL      = "qmixer"
+BENCH    = "conv"
+ROW      = "iq_imbalance"
+FIGURE   = "iq_imbalance_db"
+CORNER   = "tt"
+NETLISTS = ("schematic", "extracted")
+CELL     = "qmixer"
 
 # ---- Nets of the mixer ---------------------------------------------------
 GROUND       = "vss"
@@ -43,9 +42,10 @@ SOURCE_NODES = {"sia", "sib", "sqa", "sqb"}
 IF_NETS      = {"if_ip", "if_in", "if_qp", "if_qn"}
 CHANNEL_NETS = SWITCH_GATES | SOURCE_NODES | IF_NETS
 
+# ---- Patterns -----------------------------------------------------------
 ROW_STATUS = re.compile(r"^row \w+, (met|missed)\b")
-PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
-MULT = re.compile(r"(?<![\w.])mult\s*=\s*(\S+)", re.IGNORECASE)
+PRINTED    = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
+MULT       = re.compile(r"(?<![\w.])mult\s*=\s*(\S+)", re.IGNORECASE)
 
 
 # ---- Netlist model ------------------------------------------------------
@@ -126,7 +126,7 @@ def read_device(tokens, kit, path, line, rows):
         if not sign or not key or not value:
             fail(path, line, f"'{token}' is not a name=value parameter")
         if key.lower() in params:
-            fail(path, line, f"device {tokens[0]} sets {key} twice")
+            fail(path, line, f"device {tokens[0]} sets {key.lower()} twice")
         number(value, path, line)
         params[key.lower()] = value
     return Device(tokens[0], kind, model, nets, params, line, rows)
@@ -201,11 +201,11 @@ def matching_groups(device):
     found = []
     if device.kind == "nmos":
         drain, gate, source, _ = device.nets
-        channel = {drain, source}
+        other = {drain, source} - {GROUND}
         if gate in RF_GATES:
             found.append("transconductor")
-        if gate in SWITCH_GATES and GROUND in channel and channel - {GROUND} <= SOURCE_NODES \
-                and len(channel) == 2:
+        if gate in SWITCH_GATES and GROUND in (drain, source) and len(other) == 1 \
+                and other <= SOURCE_NODES:
             found.append("switch")
         if drain in SOURCE_NODES and source in SOURCE_NODES:
             found.append("lift")
@@ -248,13 +248,11 @@ def classify(netlist):
 
 # ---- Variants -----------------------------------------------------------
 
-def with_huge_mult(netlist, device, lines):
+def with_huge_mult(device, lines):
     hits = []
     for row in device.rows:
         body = INLINE_COMMENT.sub("", lines[row].rstrip("\r\n"))
         hits += [(row, match) for match in MULT.finditer(body)]
-    if len(hits) > 1:
-        fail(netlist.path, device.line, f"device {device.name} sets mult twice")
 
     if hits:
         row, match = hits[0]
@@ -276,7 +274,7 @@ def variant_text(netlist, group):
     lines = list(netlist.lines)
     for device in netlist.devices:
         if group != ALL and device.group != group:
-            with_huge_mult(netlist, device, lines)
+            with_huge_mult(device, lines)
     return "".join(lines)
 
 
@@ -326,14 +324,16 @@ def split(samples):
                   "ratio": parts / total}
 
 
-def residual_sigma(samples, nominal):
-    """Sigma over the samples of what the all-group run holds beyond the sum
-    of the groups' own shifts from the nominal run."""
-    residuals = []
-    for index, value in enumerate(samples[ALL]):
-        shifts = sum(values[index] - nominal for group, values in samples.items() if group != ALL)
-        residuals.append(value - nominal - shifts)
-    return math.sqrt(variance(residuals))
+def cross_terms(samples, nominal):
+    """The covariance of the groups' shifts over these samples, as the variance
+    of their sum less the sum of their variances, and the sigma of what the
+    all-group run holds beyond that sum."""
+    groups = [values for group, values in samples.items() if group != ALL]
+    summed = [sum(values[index] - nominal for values in groups)
+              for index in range(len(samples[ALL]))]
+    covariance = variance(summed) - sum(variance(values) for values in groups)
+    residuals = [value - nominal - shift for value, shift in zip(samples[ALL], summed)]
+    return covariance, math.sqrt(variance(residuals))
 
 
 def three_sigma(values):
@@ -498,13 +498,28 @@ def agrees(first, second, tolerance=1e-6):
 
 # ---- Report -----------------------------------------------------------------
 
-def design_commit():
+DESIGN_PATHS = ("designs", "layout", "views")
+
+
+def git(*args):
     try:
-        result = subprocess.run(["git", "log", "-1", "--format=%h"], capture_output=True,
-                                text=True)
-    except OSError:
-        return "unknown"
-    return result.stdout.strip() if result.returncode == 0 and result.stdout.strip() else "unknown"
+        result = subprocess.run(["git", *args], capture_output=True, text=True)
+    except OSError as error:
+        raise SizerError(f"git could not start: {error.strerror}") from None
+    if result.returncode != 0:
+        raise SizerError(f"git {' '.join(args)} exited {result.returncode}: "
+                         + result.stderr.strip())
+    return result.stdout.strip()
+
+
+def design_commit():
+    """The last commit that changed the design, and whether the tree differs."""
+    commit = git("log", "-1", "--format=%h", "--", *DESIGN_PATHS)
+    if not commit:
+        raise SizerError(f"git names no commit of {', '.join(DESIGN_PATHS)}")
+    if git("status", "--porcelain", "--", *DESIGN_PATHS):
+        return f"{commit} with uncommitted changes"
+    return commit
 
 
 def netlist_table(label, netlist, runs, reference):
@@ -512,7 +527,7 @@ def netlist_table(label, netlist, runs, reference):
     rows, total = split(samples)
     study = three_sigma(samples[ALL])
     nominal = float(next(run for run in runs if run.group == ALL).nominal[FIGURE])
-    residual = residual_sigma(samples, nominal)
+    covariance, residual = cross_terms(samples, nominal)
     seconds = sum(run.seconds for run in runs) + reference.seconds
     lines = [f"## {label.capitalize()} ({netlist.path})", "",
              f"The {len(netlist.devices)} devices were split into the groups below, "
@@ -532,9 +547,10 @@ def netlist_table(label, netlist, runs, reference):
     lines += ["",
               f"Sum of the group variances {total['sum']:.5f} dB², all groups "
               f"{total['all']:.5f} dB², difference {total['difference']:+.5f} dB² "
-              f"({(total['ratio'] - 1) * 100:+.1f} %). Taken sample by sample, the "
-              f"all-group value less the nominal {nominal:+.5f} dB and the groups' own "
-              f"shifts has a sigma of {residual:.5f} dB.", "",
+              f"({(total['ratio'] - 1) * 100:+.1f} %). The groups' draws covary by "
+              f"{covariance:+.5f} dB² over these samples, and the all-group value less "
+              f"the nominal {nominal:+.5f} dB and the sum of the groups' shifts has a "
+              f"sigma of {residual:.5f} dB, which bounds the interaction.", "",
               f"3 sigma span of all groups: {study[0]:+.5f} dB to {study[1]:+.5f} dB "
               f"(this study), {reference.signoff_span[0]:+.5f} dB to "
               f"{reference.signoff_span[1]:+.5f} dB (signoff sim of the project's "
@@ -594,6 +610,7 @@ def study(config_path, out, cores, samples, labels):
     if cores < 1:
         raise SizerError(f"--cores {cores}: at least one core is needed")
     kit = load_kit("sky130")
+    commit = design_commit()
     out = Path(out)
     netlists, configs = prepare(config_path, out, kit, labels)
     for config in configs.values():
@@ -605,20 +622,23 @@ def study(config_path, out, cores, samples, labels):
             runs.append(Run(label, group, configs[group], out / "runs" / label / group))
         runs.append(Run(label, "reference", Path(config_path), out / "runs" / label / "reference"))
 
-    # Each signoff sim gets one core and as many run at once as there are
-    # cores: a sim spreads its 17 runs over its cores, and at -j 4 the last
-    # wave would leave three cores idle.
+    # Every signoff sim gets one core, and as many sims run at once as there
+    # are cores. A sim spreads its runs over its own cores, and at -j 4 the
+    # last of its 17 runs would run alone on four cores.
     started = time.monotonic()
     with ThreadPoolExecutor(max_workers=cores) as pool:
         futures = [pool.submit(simulate, run, 1, samples) for run in runs]
-        done = [future.result() for future in futures]
+        try:
+            done = [future.result() for future in futures]
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
     wall = time.monotonic() - started
 
-    commit = design_commit()
     parts = ["# I/Q imbalance by device group", "",
              f"Each group kept its mismatch while every other device ran at mult={HUGE_MULT}, "
              f"with the same {samples} samples at {CORNER} that signoff sim draws "
-             f"(commit {commit}, {cores} cores, {wall / 60:.1f} min).", ""]
+             f"(design of commit {commit}, {cores} cores, {wall / 60:.1f} min).", ""]
     mismatched = []
     for label in labels:
         group_runs = [run for run in done if run.netlist == label and run.group != "reference"]

@@ -43,8 +43,11 @@ views/sky130/qmixer_prediction.csv, the committed view that the conv bench
 measures current_match against, and `make sizing-bench` sets the solver's
 stepped operating points beside ngspice at tt (doc/qmixer_sizing.rst). `make bench-tables` times the sweeper
 and `make probe-tables` measures the table error at the temperature cell
-centres (doc/tables.rst). The console script `nickel-sizer` is
-build/venv/bin/nickel-sizer.
+centres (doc/tables.rst). `make attribution` reruns the conv bench's 16
+mismatch samples with mismatch in one device group at a time, on the netlists
+that `make` built. It takes about 50 minutes on four cores and is neither part
+of `make` nor of CI (doc/qmixer_sizing.rst, section 1.10). The console script
+`nickel-sizer` is build/venv/bin/nickel-sizer.
 
 ## 2. Sign-off
 
@@ -67,6 +70,7 @@ The command line has one verb per step.
 | `nickel-sizer netlist SIZES --kit sky130 -o FILE` | the sized netlist from a sizes.json |
 | `nickel-sizer layout SIZES --kit sky130 -o FILE` | the sizes file that layout/magic/qmixer.tcl reads |
 | `nickel-sizer extract MAGIC.spice --kit sky130 --schematic SCH -o OUT` | the finger-merged extraction that sign-off simulates |
+| `nickel-sizer attribution` | build/attribution/attribution.md, the I/Q imbalance's mismatch variance split by device group, on the schematic and the extraction |
 
 ## 4. Layout of the repository
 

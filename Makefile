@@ -35,7 +35,8 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 SIZER    := $(PYTHON) -m nickel_sizer.cli
 
-.PHONY: all venv views sizing-bench tables bench-tables probe-tables netlists layout extract test signoff clean
+.PHONY: all venv views sizing-bench tables bench-tables probe-tables mismatch netlists layout \
+        extract test signoff clean
 
 all: netlists layout extract
 
@@ -67,6 +68,18 @@ bench-tables: $(VENV_STAMP)
 
 probe-tables: tables
 	$(PYTHON) -m nickel_sizer.probe_tables
+
+# ---- Mismatch -------------------------------------------------------------
+# Each kit file's generated section holds the Pelgrom coefficients of its
+# devices. It is committed, so it is renewed only on request. The pair count
+# and the seed are the defaults of nickel-sizer mismatch.
+MISMATCH_KITS := $(addprefix mismatch-,$(TABLE_KITS))
+.PHONY: $(MISMATCH_KITS)
+
+mismatch: $(MISMATCH_KITS)
+
+$(MISMATCH_KITS): mismatch-%: | $(VENV_STAMP)
+	$(SIZER) mismatch --kit $*
 
 # ---- Sizing and netlists ----------------------------------------------------
 # The solver writes the sizes, the sized netlist and the prediction at once.

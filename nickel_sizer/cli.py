@@ -35,6 +35,11 @@ def sweep_command(args):
     sweep.command(args)
 
 
+def mismatch_command(args):
+    from . import mismatch
+    mismatch.command(args)
+
+
 def lookup_command(args):
     from . import table
     table.command(args)
@@ -78,6 +83,16 @@ def main(argv=None):
     sweep.add_argument("--jobs", type=int, help="ngspice processes at once (default: the cores)")
     sweep.add_argument("--out", default="build/tables", help="table folder")
     sweep.set_defaults(run=sweep_command)
+
+    from .mismatch import DEFAULT_PAIRS, DEFAULT_SEED
+    mismatch = commands.add_parser("mismatch", help="fit the kit's Pelgrom coefficients from "
+                                   "a Monte Carlo of unit pairs")
+    mismatch.add_argument("--kit", required=True)
+    mismatch.add_argument("--pairs", type=int, default=DEFAULT_PAIRS,
+                          help=f"pairs at each length (default {DEFAULT_PAIRS})")
+    mismatch.add_argument("--seed", type=int, default=DEFAULT_SEED,
+                          help=f"ngspice random seed (default {DEFAULT_SEED})")
+    mismatch.set_defaults(run=mismatch_command)
 
     lookup = commands.add_parser("lookup", help="interpolate one operating point from the tables")
     lookup.add_argument("--kit", required=True)

@@ -1,5 +1,5 @@
 .. ----------------------------------------------------------------------
-.. tables.rst  Lookup tables of both kits
+.. tables.rst  Lookup tables and mismatch of both kits
 .. ----------------------------------------------------------------------
 
 =================
@@ -260,3 +260,237 @@ The sweeper took 1.025 times the plain deck's CPU time, inside the goal of
 loading. A vectorised lookup of 200,000 points ran at 35,025 points per CPU
 second. Building every table of both kits with ``make tables`` took 3 min 11 s
 on 8 cores (16.2 CPU minutes).
+
+
+===========
+2. Mismatch
+===========
+
+The Pelgrom coefficients of each kit's two devices are fitted from a Monte
+Carlo of unit pairs and kept in a generated section at the end of the kit
+file, which the kit loader reads (``kit.mismatch_of("nmos")``). The section
+is written by ``make mismatch`` (``nickel-sizer mismatch --kit KIT``) and is
+committed. Rerunning it with the same seed gives the same text.
+
+2.1 Bench
+=========
+
+Each pair is two fingers of the kit's finger width at one length, and every
+finger draws its own mismatch in one seeded ngspice operating point. The bench
+is set in ``[spice.mismatch]`` of the kit file, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Setting
+     - SKY130
+     - SG13G2
+   * - Model section
+     - tt_mm of sky130.lib.spice
+     - mos_tt_mismatch of cornerMOSlv.lib
+   * - Devices
+     - nfet_01v8_lvt, pfet_01v8_lvt
+     - sg13_lv_nmos, sg13_lv_pmos
+   * - W x L (um)
+     - 5 x 0.35, 5 x 1, 5 x 2
+     - 1 x 0.13, 1 x 1, 1 x 2
+   * - VGS (NMOS, V)
+     - 0.84, 0.78, 0.76
+     - 0.76, 0.55, 0.53
+   * - VSG (PMOS, V)
+     - 0.64, 0.74, 0.74
+     - 0.73, 0.65, 0.65
+   * - VDS, temperature
+     - 0.4 V, 27 C
+     - 0.4 V, 27 C
+   * - Pairs per length, seed
+     - 250, 1
+     - 250, 1
+
+Each gate voltage is the device's VT at tt plus 0.3 V, so every pair runs in
+strong inversion. The run is refused when a gate lies more than 50 mV from
+0.3 V above the mean VT of its length, when vth does not move with the draw,
+or when two fingers draw the same value. ΔVT is the difference of the pair's vth vectors,
+and the relative difference of the current factor is
+Δβ/β = ΔID/ID + (gm/ID)·ΔVT, with ID and gm/ID the means of the pair.
+
+The coefficients follow σ(ΔVT) = A_VT/sqrt(WL) and σ(Δβ/β) = A_beta/sqrt(WL)
+for the difference of a pair. Each is the least-squares slope of σ against
+1/sqrt(WL) through the origin over the three lengths. Its 95 % interval is
+the chi-square interval of a sigma, taken at the degrees of freedom that the
+slope's variance works out to. The interval of one sigma lies within ±10 %
+from 234 pairs up, so fewer are refused. SKY130 runs for about 3 min,
+nearly all of it spent expanding the 3000 device subcircuits, and SG13G2 for
+about 10 s.
+
+2.2 Coefficients
+================
+
+The table below holds each length's sigmas with its own coefficient
+(σ·sqrt(WL)), and the fit over the three lengths with its 95 % interval in
+parentheses. It was made by ``make mismatch`` with ngspice-45, from the command
+lines ``nickel-sizer mismatch --kit sky130 --pairs 250 --seed 1`` and
+``nickel-sizer mismatch --kit sg13g2 --pairs 250 --seed 1``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 22 11 7 11 11 15 14
+
+   * - Kit
+     - Device
+     - W x L (um)
+     - Pairs
+     - σ(ΔVT) (mV)
+     - σ(Δβ/β) (%)
+     - A_VT (mV·um)
+     - A_beta (%·um)
+   * - SKY130
+     - sky130_fd_pr__nfet_01v8_lvt
+     - 5 x 0.35
+     - 250
+     - 5.542
+     - 0.0351
+     - 7.331
+     - 0.0464
+   * - SKY130
+     -
+     - 5 x 1
+     - 250
+     - 3.485
+     - 0.0131
+     - 7.792
+     - 0.0292
+   * - SKY130
+     -
+     - 5 x 2
+     - 250
+     - 2.465
+     - 0.0333
+     - 7.796
+     - 0.1052
+   * - SKY130
+     -
+     - fit
+     - 750
+     -
+     -
+     - 7.490 (7.054 to 7.984)
+     - 0.0492 (0.0464 to 0.0525)
+   * - SKY130
+     - sky130_fd_pr__pfet_01v8_lvt
+     - 5 x 0.35
+     - 250
+     - 11.700
+     - 1.5667
+     - 15.478
+     - 2.0726
+   * - SKY130
+     -
+     - 5 x 1
+     - 250
+     - 6.701
+     - 0.9817
+     - 14.985
+     - 2.1952
+   * - SKY130
+     -
+     - 5 x 2
+     - 250
+     - 4.759
+     - 0.7407
+     - 15.048
+     - 2.3424
+   * - SKY130
+     -
+     - fit
+     - 750
+     -
+     -
+     - 15.315 (14.424 to 16.325)
+     - 2.1317 (2.0076 to 2.2722)
+   * - SG13G2
+     - sg13_lv_nmos
+     - 1 x 0.13
+     - 250
+     - 15.905
+     - 2.0389
+     - 5.735
+     - 0.7352
+   * - SG13G2
+     -
+     - 1 x 1
+     - 250
+     - 5.505
+     - 0.9876
+     - 5.505
+     - 0.9876
+   * - SG13G2
+     -
+     - 1 x 2
+     - 250
+     - 3.986
+     - 0.7338
+     - 5.637
+     - 1.0377
+   * - SG13G2
+     -
+     - fit
+     - 750
+     -
+     -
+     - 5.704 (5.310 to 6.162)
+     - 0.7791 (0.7253 to 0.8416)
+   * - SG13G2
+     - sg13_lv_pmos
+     - 1 x 0.13
+     - 250
+     - 9.400
+     - 3.8803
+     - 3.389
+     - 1.3991
+   * - SG13G2
+     -
+     - 1 x 1
+     - 250
+     - 3.338
+     - 0.7692
+     - 3.338
+     - 0.7692
+   * - SG13G2
+     -
+     - 1 x 2
+     - 250
+     - 2.128
+     - 0.5954
+     - 3.009
+     - 0.8420
+   * - SG13G2
+     -
+     - fit
+     - 750
+     -
+     -
+     - 3.363 (3.131 to 3.633)
+     - 1.3002 (1.2104 to 1.4046)
+
+The SKY130 lvt models carry their mismatch in delvto alone, with
+sw_mm_vth0·AGAUSS/sqrt(l·w·mult) in models_fet.spice. The expected A_VT of
+a pair is sqrt(2)·sw_mm_vth0, which is 7.716 mV·um for the NMOS
+(sw_mm_vth0 = 5.456e-3) and 15.401 mV·um for the PMOS (1.089e-2). The fits
+lie 2.9 % and 0.6 % below these, and the rerun test holds them within 10 %.
+
+The current factor of SKY130 has no draw of its own, yet its fitted A_beta
+is 0.049 %·um on the NMOS and 2.13 %·um on the PMOS. Its pair differences
+are fully correlated with ΔVT (|r| of 0.999 to 1.000 at every length). The
+BSIM4 mobility of these models (mobmod 0) depends on Vgsteff + 2·Vth, and a
+VT draw alone moves the current through it. The SKY130 A_beta is therefore
+part of the VT term and must not be added as a separate source.
+
+The SG13G2 models draw delvto and a mobility factor (factuo) for each finger,
+and also W and L by a few nanometres. The delvto terms of
+sg13g2_moslv_mismatch.lib alone would give 5.515 mV·um (NMOS) and
+3.111 mV·um (PMOS), and the fits come out 3.4 % and 8.1 % above them. The
+length draw does not scale with the area, so the 0.13 um coefficients
+differ from the longer ones, most of all the PMOS A_beta (1.40 %·um at
+0.13 um against 0.77 and 0.84 %·um).

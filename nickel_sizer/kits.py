@@ -372,10 +372,10 @@ def load_kit(name, folder=KIT_FOLDER, generated=True):
         refuse("mismatch", "needs the bench of spice.mismatch")
 
     exact_keys("mismatch", MISMATCH_KEYS + KINDS)
-    seed, pairs = need("mismatch.seed", int), need("mismatch.pairs", int)
-    if isinstance(seed, bool) or seed < 1:
+    seed, pairs = need("mismatch.seed"), need("mismatch.pairs")
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
         refuse("mismatch.seed", "must be a whole number above 0")
-    if isinstance(pairs, bool) or pairs < 2:
+    if isinstance(pairs, bool) or not isinstance(pairs, int) or pairs < 2:
         refuse("mismatch.pairs", "must be a whole number of at least 2")
     stale = {"mismatch.section": (need("mismatch.section", str), bench.section),
              "mismatch.temperature_c": (need("mismatch.temperature_c", float), bench.temperature_c),

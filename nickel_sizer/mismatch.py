@@ -114,10 +114,8 @@ def fit(samples):
             width, length, differences = sample
         except (TypeError, ValueError):
             raise SizerError(f"geometry {index}: needs a width, a length and the differences") from None
-        size = numpy.array([width, length], dtype=float) if all(
-            isinstance(item, (int, float)) and not isinstance(item, bool)
-            for item in (width, length)) else None
-        if size is None or not numpy.all(numpy.isfinite(size)) or numpy.any(size <= 0):
+        if any(isinstance(item, bool) or not isinstance(item, (int, float))
+               or not math.isfinite(item) or item <= 0 for item in (width, length)):
             raise SizerError(f"geometry {index}: W {width!r} and L {length!r} um "
                              f"must be positive numbers")
         try:

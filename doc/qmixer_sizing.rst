@@ -117,7 +117,7 @@ findings are kept in doc/design_review.rst, sections 1.5 to 1.7.
 1.3 Sizing rules
 ================
 
-The solver sets four sizes from the targets of designs/qmixer.toml and the
+The solver sets five sizes from the targets of designs/qmixer.toml and the
 lookup tables, and takes the others from the design file. The table lists
 what sets each device group.
 
@@ -135,8 +135,10 @@ what sets each device group.
      - 5.0
      - 0.35
      - 16
-     - solver: gm/ID of 24.5 /V at tt needs VGS 0.440 V, which gives
-       0.478 uA a finger, so an on current of 7.5 uA takes 16 fingers
+     - solver: the length is the shortest whose gate area meets the I/Q
+       imbalance target (section 1.8). There gm/ID of 24.5 /V at tt needs
+       VGS 0.440 V, which gives 0.478 uA a finger, so an on current of
+       7.5 uA takes 16 fingers
    * - lift device
      - ml?a, ml?b
      - 5.0
@@ -298,6 +300,18 @@ The worst margin of each check is listed below.
      - 44.61 uA
      - 200.00 uA
      - 155.39 uA
+   * - predicted gain, the conversion_gain row
+     - block
+     - ss_hot
+     - 4.255 dB
+     - 4.000 dB
+     - 0.255 dB
+   * - predicted 3 sigma I/Q imbalance at -40 C (section 1.8)
+     - transconductors and switches
+     - ss_cold
+     - 0.478 dB
+     - 0.500 dB
+     - 0.022 dB
    * - reference regime, v(nr) within 10 % of UT ln K
      - ref_res
      - ss_cold

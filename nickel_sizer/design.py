@@ -22,7 +22,7 @@ ROLES = {
 
 
 # Keys that the solver sets; the design file gives the others of each role.
-SOLVED = {"transconductor": "m", "lift": "m", "load": "l", "ref_res": "l"}
+SOLVED = {"transconductor": ("m", "l"), "lift": ("m",), "load": ("l",), "ref_res": ("l",)}
 
 
 @dataclass(frozen=True)
@@ -42,7 +42,9 @@ class Design:
 
     def sizes(self, kit, solved=None):
         """Every role's size: the design file's fixed sizes, with the solver's values
-        (solved, role to value) in the keys of SOLVED."""
+        in the keys of SOLVED. solved maps a role to its value, or to a dict of
+        values where the solver sets two keys. Without it, a solved length is the
+        kit's shortest and a solved count is 1."""
         check_name(kit.name)
         table = self.data.get("sizes", {}).get(kit.name)
         if table is None:
@@ -55,12 +57,19 @@ class Design:
             if not isinstance(entry, dict):
                 raise SizerError(f"{self.path}: line {line}: sizes.{kit.name}.{role} is missing")
             entry = dict(entry)
-            if role in SOLVED:
-                key = SOLVED[role]
+            for key in SOLVED.get(role, ()):
                 if key in entry:
                     raise SizerError(f"{self.path}: line {line}: {role} {key} is set by the "
                                      f"solver, so the design file must not give it")
-                entry[key] = 1 if solved is None else solved[role]
+                if solved is None:
+                    entry[key] = kit.min_l_um if key == "l" and kind != "res" else 1
+                elif isinstance(solved[role], dict):
+                    entry[key] = solved[role][key]
+                elif len(SOLVED[role]) == 1:
+                    entry[key] = solved[role]
+                else:
+                    raise SizerError(f"{role}: the solver sets {' and '.join(SOLVED[role])}, "
+                                     f"so it needs a value for each")
             if isinstance(entry.get("m"), bool):
                 raise SizerError(f"{self.path}: line {line}: {role} m must be a whole number of at least 1")
             numbers = [entry.get(key) for key in ("w", "l", "m")]

@@ -75,6 +75,15 @@ class Mismatch:
     a_vt_interval: tuple
     a_beta_pct_um: float
     a_beta_interval: tuple
+    correlation: tuple = ()
+
+    @property
+    def a_beta_own_pct_um(self):
+        """The part of A_beta that does not follow the threshold draw at
+        every length; SKY130's lvt current factor moves only with its VT."""
+        if not self.correlation:
+            return self.a_beta_pct_um
+        return self.a_beta_pct_um * math.sqrt(max(0.0, 1 - max(r * r for r in self.correlation)))
 
 
 @dataclass(frozen=True)
@@ -400,7 +409,8 @@ def load_kit(name, folder=KIT_FOLDER, generated=True):
         for key in ("vt_mv", "sigma_vt_mv", "sigma_beta_pct", "a_vt_each", "a_beta_each"):
             if any(value < 0 for value in series(f"{table}.{key}", count)):
                 refuse(f"{table}.{key}", "must not be negative")
-        if any(abs(value) > 1 for value in series(f"{table}.correlation", count)):
+        correlation = series(f"{table}.correlation", count)
+        if any(abs(value) > 1 for value in correlation):
             refuse(f"{table}.correlation", "must lie between -1 and 1")
         a_vt = need(f"{table}.a_vt_mv_um", float)
         a_beta = need(f"{table}.a_beta_pct_um", float)
@@ -410,7 +420,8 @@ def load_kit(name, folder=KIT_FOLDER, generated=True):
         devices[kind] = Mismatch(
             device=kit.device_name(kind),
             a_vt_mv_um=a_vt, a_vt_interval=interval(f"{table}.a_vt_interval", a_vt),
-            a_beta_pct_um=a_beta, a_beta_interval=interval(f"{table}.a_beta_interval", a_beta))
+            a_beta_pct_um=a_beta, a_beta_interval=interval(f"{table}.a_beta_interval", a_beta),
+            correlation=tuple(correlation))
     run = MismatchRun(seed=seed, pairs=pairs, ngspice=need("mismatch.ngspice", str), **devices)
     return replace(kit, mismatch=run)
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy
 
-from . import files, netlist, spice, tomlfile
+from . import files, matching, netlist, spice, tomlfile
 from .design import ROLES, SOLVED, load_design
 from .errors import SizerError
 from .kits import load_kit
@@ -51,6 +51,8 @@ class Targets:
     f_if: float
     lo_steps: int
     lift_ut: float
+    iq_imbalance_db: float
+    matching_temp_c: float
 
 
 @dataclass(frozen=True)
@@ -69,6 +71,7 @@ class Plan:
     vdd: float
     trim_code: int
     core_current_max: float
+    gain_min: float
 
 
 def read_plan(design, kit):
@@ -105,6 +108,8 @@ def read_plan(design, kit):
         f_if=number("targets", "if_mhz", 1e-6) * 1e6,
         lo_steps=number("targets", "lo_steps", 8, whole=True),
         lift_ut=number("targets", "lift_ut", 0.0),
+        iq_imbalance_db=number("targets", "iq_imbalance_db", 1e-3),
+        matching_temp_c=number("targets", "matching_temp_c"),
     )
     if targets.lo_steps % 4:
         fail("targets", "lo_steps", "must be a multiple of 4, so that both pairs and both "
@@ -132,14 +137,21 @@ def read_plan(design, kit):
     names = [corner.name for corner in corners]
     if len(set(names)) != len(names):
         raise SizerError(f"{path}: corner names repeat: {', '.join(names)}")
+    if not any(abs(corner.temp - targets.matching_temp_c) < 1e-9 for corner in corners):
+        fail("targets", "matching_temp_c", "names no temperature of the [[range.corner]] entries")
 
     limits_path = Path(str(data.get("range", {}).get("limits", "")).format(kit=kit.name))
     limits, _ = tomlfile.load(limits_path)
-    rows = [row for row in limits.get("spec", []) if row.get("name") == "core_current"]
-    if len(rows) != 1 or "max" not in rows[0]:
-        raise SizerError(f"{limits_path}: no core_current row with a max")
+
+    def bound(name, key):
+        rows = [row for row in limits.get("spec", []) if row.get("name") == name]
+        if len(rows) != 1 or key not in rows[0]:
+            raise SizerError(f"{limits_path}: no {name} row with a {key}")
+        return float(rows[0][key])
+
     return Plan(targets, stack, tuple(corners), number("range", "vdd_v", 0.1),
-                number("range", "trim_code", 0, whole=True), float(rows[0]["max"]) * 1e-6)
+                number("range", "trim_code", 0, whole=True),
+                bound("core_current", "max") * 1e-6, bound("conversion_gain", "min"))
 
 
 # ---- Device currents from the tables ------------------------------------------
@@ -258,18 +270,29 @@ class Sizing:
     notes: list = field(default_factory=list)
 
 
-def size_devices(design, kit, plan, devices, folder):
-    """Transconductor fingers and the two resistor lengths, at the typical corner."""
+def transconductor_fingers(devices, plan, unit):
+    """Gate bias, current a finger and fingers of the transconductor at the
+    typical corner, where it meets the gm/ID and current targets at unit's length."""
     typical = plan.corners[0]
-    if typical.name != "tt":
-        raise SizerError(f"{design.path}: the first [[range.corner]] must be tt, not {typical.name}")
     targets, stack = plan.targets, plan.stack
-    draft = design.sizes(kit)
-    unit = replace(draft["transconductor"], m=1)
     vds = typical.vdd - stack.load_v - stack.switch_v - stack.tail_v
     gate = gate_for_gm_id(devices, unit, typical, targets.gm_id, vds, stack.tail_v)
     density = float(devices.current(unit, typical, gate, vds, stack.tail_v))
-    fingers = max(1, int(round(targets.device_current / density)))
+    return gate, density, max(1, int(round(targets.device_current / density)))
+
+
+def size_devices(design, kit, plan, devices, folder, length=None, least=1):
+    """Transconductor fingers and the two resistor lengths, at the typical corner,
+    with the transconductor at length (the kit's shortest without it) and at
+    least least fingers."""
+    typical = plan.corners[0]
+    if typical.name != "tt":
+        raise SizerError(f"{design.path}: the first [[range.corner]] must be tt, not {typical.name}")
+    targets = plan.targets
+    draft = design.sizes(kit)
+    unit = replace(draft["transconductor"], m=1, l=length or draft["transconductor"].l)
+    gate, density, fingers = transconductor_fingers(devices, plan, unit)
+    fingers = max(fingers, least)
 
     mirror, area = reference_ratio(draft, plan.trim_code)
     per_finger = targets.device_current / fingers
@@ -282,11 +305,12 @@ def size_devices(design, kit, plan, devices, folder):
     load_length = resistor_length(kit, typical, draft["load"].w, draft["load"].m,
                                   targets.if_load_ohm, Path(folder) / "load")
     lift = LIFT_START * draft["switch"].m
-    sizes = design.sizes(kit, {"transconductor": fingers, "lift": lift, "load": load_length,
-                               "ref_res": ref_length})
-    notes = [f"gm/ID {targets.gm_id:g} /V at tt needs VGS {gate:.3f} V and gives "
-             f"{density * 1e6:.3f} uA a finger, so {targets.device_current * 1e6:g} uA takes "
-             f"{fingers} finger(s)",
+    sizes = design.sizes(kit, {"transconductor": {"m": fingers, "l": unit.l},
+                               "lift": lift, "load": load_length, "ref_res": ref_length})
+    notes = [f"gm/ID {targets.gm_id:g} /V at tt and L {unit.l:g} um needs VGS {gate:.3f} V "
+             f"and gives {density * 1e6:.3f} uA a finger, so {targets.device_current * 1e6:g} uA "
+             f"takes {int(round(targets.device_current / density))} finger(s); "
+             f"{fingers} are drawn",
              f"reference {reference * 1e6:.3f} uA = UT ln {area:g} / {reference_ohm / 1e3:.1f} kohm "
              f"at tt, mirrored by {mirror:g} into the tail"]
     return Sizing(sizes, gate, density, reference, notes)
@@ -402,6 +426,7 @@ class Prediction:
     reference_ratio: float
     replica_current: float
     device_current: float
+    imbalance: float = math.nan
 
 
 # The node dips a few mV below ground where the lift device hands its charge
@@ -439,13 +464,17 @@ def junction(devices, size, corner, node):
     return off["cdd"] - off["cgd"]
 
 
-def node_tables(devices, sizes, corner, bias, switch_gate, lift_gate):
+def node_tables(devices, sizes, corner, bias, switch_gate, lift_gate, shift=None):
     """Switch and lift device at one source node, at each step (rows) and at
     each node voltage of NODE_GRID (columns).
 
     own is their part of the node's capacitance, switch and lift the
     couplings to the switch's gate and to the lift device's gate (the
-    opposite switch gate)."""
+    opposite switch gate). shift raises a role's threshold by so many volts,
+    which the tables see as a gate that much lower."""
+    shift = shift or {}
+    switch_gate = switch_gate - shift.get("switch", 0.0)
+    lift_gate = lift_gate - shift.get("lift", 0.0)
     node = NODE_GRID[None, :]
     above = node >= 0
     level = numpy.maximum(node, 0.0)
@@ -474,12 +503,13 @@ def lift_scaled(fixed, factor):
     return dict(fixed, lift_own=fixed["lift_own"] * factor, lift=fixed["lift"] * factor)
 
 
-def pair_tables(devices, sizes, corner, bias, drain):
+def pair_tables(devices, sizes, corner, bias, drain, shift=None):
     """The pair's two transconductors with their drains at drain, on NODE_GRID."""
     node = NODE_GRID
     level = numpy.maximum(node, 0.0)
     size = sizes["transconductor"]
-    device = devices.evaluate(size, "n", corner, bias.vb - node, drain - node, level)
+    gate = bias.vb - (shift or {}).get("transconductor", 0.0)
+    device = devices.evaluate(size, "n", corner, gate - node, drain - node, level)
     own = 2 * (device["cgs"] + junction(devices, size, corner, level))
     return {"pair": 2 * device["id"], "pair_gm": device["gm"], "device": device["id"],
             "pair_own": own}
@@ -551,28 +581,29 @@ def lo_steps(plan, corner, bias):
     return phase, {"a": bias.vsw + amplitude * swing, "b": bias.vsw - amplitude * swing}
 
 
-def side_a(devices, sizes, plan, corner, bias, drain, fixed=None):
+def side_a(devices, sizes, plan, corner, bias, drain, fixed=None, shift=None):
     """Tables and node of side a's source node at one drain level; fixed holds
     the switch and lift tables of an earlier call, which the drain does not move."""
     phase, gates = lo_steps(plan, corner, bias)
     step = 1 / (plan.targets.f_lo * len(phase))
     if fixed is None:
-        fixed = node_tables(devices, sizes, corner, bias, gates["a"], gates["b"])
-    tables = {**fixed, **pair_tables(devices, sizes, corner, bias, drain)}
+        fixed = node_tables(devices, sizes, corner, bias, gates["a"], gates["b"], shift)
+    tables = {**fixed, **pair_tables(devices, sizes, corner, bias, drain, shift)}
     nodes = step_nodes(tables, gates["a"], gates["b"], step, LO_CYCLES)
     return tables, nodes
 
 
-def running_state(devices, sizes, plan, corner, bias):
+def running_state(devices, sizes, plan, corner, bias, shift=None):
     """Switch gates and source nodes of one channel over one LO cycle, with
-    the leg current that the loads carry. Side b is side a half a cycle on."""
+    the leg current that the loads carry. Side b is side a half a cycle on.
+    shift raises the thresholds of a role's devices in the channel."""
     phase, gates = lo_steps(plan, corner, bias)
     half = len(phase) // 2
-    fixed = node_tables(devices, sizes, corner, bias, gates["a"], gates["b"])
+    fixed = node_tables(devices, sizes, corner, bias, gates["a"], gates["b"], shift)
 
     def run(leg):
         drain = corner.vdd - bias.rl * leg
-        tables, nodes = side_a(devices, sizes, plan, corner, bias, drain, fixed)
+        tables, nodes = side_a(devices, sizes, plan, corner, bias, drain, fixed, shift)
         device = at_nodes(tables["device"], nodes)
         return 2 * float(numpy.mean(device)), drain, tables, nodes, device
 
@@ -594,11 +625,19 @@ def running_state(devices, sizes, plan, corner, bias):
     return RunningState(phase, gates, nodes, drain, leg, tables, pair, device)
 
 
+def fundamental(state):
+    """Fundamental of gm_a - gm_b at the LO, which sets the IF over the RF at
+    the transconductor gates."""
+    half = len(state.phase) // 2
+    gm_a = at_nodes(state.tables["pair_gm"], state.nodes["a"])
+    gm_b = numpy.roll(gm_a, -half)
+    return 2 * abs(numpy.mean((gm_a - gm_b) * numpy.exp(-1j * state.phase)))
+
+
 def predict(devices, sizes, plan, corner, bias):
     targets, stack = plan.targets, plan.stack
     state = running_state(devices, sizes, plan, corner, bias)
     phase, nodes, drain, tables, pair = state.phase, state.nodes, state.drain, state.tables, state.pair
-    half = len(phase) // 2
     swing = numpy.sin(phase)
     leg = state.leg
     tc = sizes["transconductor"]
@@ -617,15 +656,11 @@ def predict(devices, sizes, plan, corner, bias):
     source_on = float(numpy.mean(nodes["a"][on]))
     switch_drop = float(numpy.sum(nodes["a"][on] * pair["a"][on]) / numpy.sum(pair["a"][on]))
 
-    # Fundamental of gm_a - gm_b at the LO sets the IF over the RF at the
-    # gates, and the PMOS coupling capacitors pass rf_ratio of the RF there.
-    gm_a = at_nodes(tables["pair_gm"], nodes["a"])
-    gm = {"a": gm_a, "b": numpy.roll(gm_a, -half)}
-    fundamental = 2 * abs(numpy.mean((gm["a"] - gm["b"]) * numpy.exp(-1j * phase)))
+    # The PMOS coupling capacitors pass rf_ratio of the RF to the gates.
     drains = 2 * devices.evaluate(tc, "n", corner, bias.vb - max(source_on, 0.0),
                                   drain - max(source_on, 0.0), max(source_on, 0.0))["cdd"]
     pole = 1 / (2 * math.pi * bias.rl * (targets.if_cap + float(drains)))
-    gain = (bias.rl * fundamental / 2 * bias.rf_ratio
+    gain = (bias.rl * fundamental(state) / 2 * bias.rf_ratio
             / math.sqrt(1 + (targets.f_if / pole) ** 2))
 
     tail = sizes["tail"]
@@ -697,6 +732,8 @@ def corner_checks(plan, corner, bias, prediction):
               targets.f_if, prediction.if_pole - targets.f_if, "Hz"),
         Check("core current", "block", corner.name, prediction.core_current,
               plan.core_current_max, plan.core_current_max - prediction.core_current, "A"),
+        Check("conversion gain", "block", corner.name, prediction.gain_db, plan.gain_min,
+              prediction.gain_db - plan.gain_min, "dB"),
         Check("reference regime", "ref_res", corner.name, prediction.reference_ratio,
               1 - REFERENCE_BAND, REFERENCE_BAND - abs(prediction.reference_ratio - 1), "",
               refuses=False),
@@ -735,9 +772,11 @@ PREDICTION_COLUMNS = (
     ("lift_mv", "lift", "{:.4g}"),
     ("source_on_mv", "source_on", "{:.4g}"),
     ("gain_db", "gain_db", "{:.4g}"),
+    ("iq_imbalance_3s_db", "imbalance", "{:.4g}"),
 )
 SCALES = {"core_current": 1e6, "bias_current": 1e6, "transconductor_current": 1e6,
-          "reference_voltage": 1e3, "lift": 1e3, "source_on": 1e3, "gain_db": 1.0}
+          "reference_voltage": 1e3, "lift": 1e3, "source_on": 1e3, "gain_db": 1.0,
+          "imbalance": 1.0}
 
 
 def prediction_text(design, kit, predictions):
@@ -755,7 +794,7 @@ def prediction_text(design, kit, predictions):
     return "\n".join(lines) + "\n"
 
 
-def sizes_document(design, kit, sizing, plan, biases, predictions, checks):
+def sizes_document(design, kit, sizing, plan, biases, predictions, checks, balance=None):
     return {
         "generator": f"nickel-sizer size {design.path.as_posix()} --kit {kit.name}",
         "design": design.path.as_posix(),
@@ -763,13 +802,15 @@ def sizes_document(design, kit, sizing, plan, biases, predictions, checks):
         "kit": kit.name,
         "ports": list(design.ports),
         "sizes": {role: {"w": size.w, "l": size.l, "m": size.m,
-                         "set_by": "solver" if role in SOLVED else "design file"}
+                         "set_by": ("solver (" + ", ".join(SOLVED[role]) + ")"
+                                    if role in SOLVED else "design file")}
                   for role, size in sizing.sizes.items()},
         "notes": sizing.notes,
         "corners": [asdict(corner) for corner in plan.corners],
         "bias": {corner.name: asdict(bias) for corner, bias in zip(plan.corners, biases)},
         "prediction": [asdict(prediction) for prediction in predictions],
         "checks": [asdict(check) for check in checks],
+        "matching": balance or {},
     }
 
 
@@ -807,6 +848,8 @@ def format_value(value, unit):
         return f"{value / 1e6:.2f} MHz"
     if unit == "V":
         return f"{value * 1e3:.1f} mV"
+    if unit == "dB":
+        return f"{value:.3f} dB"
     return f"{value:.3f}"
 
 
@@ -819,6 +862,101 @@ def report_lines(checks):
                      f"{format_value(check.limit, check.unit):>11} "
                      f"{format_value(check.margin, check.unit):>11}{note}")
     return lines
+
+
+# ---- I/Q matching -----------------------------------------------------------------
+MATCHING_PASSES = 4
+
+
+def mismatch_coefficients(kit):
+    """Pelgrom coefficients of the roles that set the I/Q balance, all NMOS.
+    Only the current factor's own part adds to the threshold's."""
+    device = kit.mismatch_of("nmos")
+    found = matching.Coefficients(device.a_vt_mv_um, device.a_beta_own_pct_um)
+    return {role: found for role in matching.CHANNEL_COUNTS}
+
+
+def matching_groups(devices, sizes, plan, corner, bias, prediction):
+    """Each channel role's slope of log gain against one device's threshold,
+    its gm/ID in the on phase and its gate area, at one corner."""
+    def gain_of(shift):
+        return fundamental(running_state(devices, sizes, plan, corner, bias, shift))
+
+    source = max(prediction.source_on, 0.0)
+    drain = corner.vdd - prediction.load_drop
+    top = float(top_gate(devices, corner, bias.vsw + bias.gate_ratio * corner.vdd / 2))
+    points = {"transconductor": (bias.vb - source, drain - source, source),
+              "switch": (top, max(source, LIFT_VDS), 0.0),
+              "lift": (bias.vsw - source, LIFT_VDS, source)}
+    groups = []
+    for role, count in matching.CHANNEL_COUNTS.items():
+        size = sizes[role]
+        gm_id = float(devices.evaluate(size, "n", corner, *points[role])["gm_id"])
+        groups.append(matching.Group(role, count, matching.common_shift_gain(gain_of, role),
+                                     gm_id, size.w * size.l * size.m))
+    return groups
+
+
+def matching_corners(plan):
+    return [index for index, corner in enumerate(plan.corners)
+            if abs(corner.temp - plan.targets.matching_temp_c) < 1e-9]
+
+
+def balance_at_corners(devices, sizes, plan, biases, predictions, coefficients):
+    """Groups and predicted 3 sigma imbalance of every corner; sets each
+    prediction's imbalance."""
+    found = []
+    for corner, bias, prediction in zip(plan.corners, biases, predictions):
+        groups = matching_groups(devices, sizes, plan, corner, bias, prediction)
+        prediction.imbalance = matching.SIGMAS * matching.sigma_db(groups, coefficients)
+        found.append(groups)
+    return found
+
+
+def matching_length(devices, plan, kit, sizes, corner_groups, coefficients):
+    """Gate areas that the imbalance target needs at its corners, and the
+    transconductor's shortest tabulated length that gives that area."""
+    needed = {}
+    for index in matching_corners(plan):
+        areas = matching.target_areas(corner_groups[index], coefficients,
+                                      plan.targets.iq_imbalance_db)
+        for role, area in areas.items():
+            needed[role] = max(needed.get(role, 0.0), area)
+    switch = sizes["switch"]
+    if needed["switch"] > switch.w * switch.l * switch.m * (1 + 1e-9):
+        raise SizerError(f"iq imbalance: the switch needs {needed['switch']:.1f} um2 of gate for "
+                         f"{plan.targets.iq_imbalance_db:g} dB, and the design file gives "
+                         f"{switch.w * switch.l * switch.m:.1f} um2")
+    width = sizes["transconductor"].w
+    lengths = [float(length) for length in devices.tables["n"].corner(plan.corners[0].process).l_um
+               if length >= kit.min_l_um - 1e-9]
+
+    def fingers_of(length):
+        return transconductor_fingers(devices, plan, replace(sizes["transconductor"], l=length, m=1))[2]
+
+    return needed, matching.length_and_fingers(lengths, fingers_of, width, needed["transconductor"])
+
+
+def balance_document(plan, corner_groups, predictions, needed, coefficients):
+    return {
+        "target_3s_db": plan.targets.iq_imbalance_db,
+        "temp_c": plan.targets.matching_temp_c,
+        "needed_area_um2": needed,
+        "corners": {corner.name: {
+            "sigma_db": prediction.imbalance / matching.SIGMAS,
+            "groups": {group.role: {
+                "count": group.count, "slope_per_v": group.sensitivity, "gm_id": group.gm_id,
+                "area_um2": group.area,
+                "sigma_db": matching.sigma_db([group], coefficients)} for group in groups}}
+            for corner, groups, prediction in zip(plan.corners, corner_groups, predictions)},
+    }
+
+
+def matching_checks(plan, predictions):
+    target = plan.targets.iq_imbalance_db
+    return [Check("iq imbalance", "transconductors and switches", predictions[index].corner,
+                  predictions[index].imbalance, target, target - predictions[index].imbalance, "dB")
+            for index in matching_corners(plan)]
 
 
 # ---- Lift device ----------------------------------------------------------------
@@ -888,16 +1026,53 @@ def solve(design, kit, tables=TABLE_ROOT, folder=None, netlist_path=None, jobs=N
     plan = read_plan(design, kit)
     folder = Path(folder or f"build/{kit.name}/{design.name}/size")
     devices = Devices(kit, tables)
-    sizing = size_devices(design, kit, plan, devices, folder)
+    coefficients = mismatch_coefficients(kit)
     netlist_path = Path(netlist_path or f"views/{kit.name}/{design.name}.spice")
     draft = folder / f"{design.name}.spice"
 
+    # The transconductor's length grows from the kit's shortest until its gate
+    # area meets the imbalance target at the matching temperature; each length
+    # sizes the rest of the block again.
+    length, least, passes = None, 1, []
+    for _ in range(MATCHING_PASSES):
+        sizing = size_devices(design, kit, plan, devices, folder, length, least)
+        biases, predictions = size_lift(design, kit, plan, devices, sizing, draft, folder, jobs)
+        corner_groups = balance_at_corners(devices, sizing.sizes, plan, biases, predictions,
+                                           coefficients)
+        needed, (length, least) = matching_length(devices, plan, kit, sizing.sizes,
+                                                  corner_groups, coefficients)
+        tc = sizing.sizes["transconductor"]
+        passes.append((tc.l, tc.m, needed["transconductor"]))
+        if tc.w * tc.l * tc.m >= needed["transconductor"] * (1 - 1e-9):
+            break
+    else:
+        raise SizerError(f"iq imbalance: the transconductor's gate did not settle in "
+                         f"{MATCHING_PASSES} passes (" + ", ".join(
+                             f"{fingers} fingers at {have:g} um for {area:.1f} um2"
+                             for have, fingers, area in passes) + ")")
+    tc = sizing.sizes["transconductor"]
+    sizing.notes.append(
+        f"transconductor {tc.m} fingers at L {tc.l:g} um: {tc.w * tc.l * tc.m:.1f} um2 of gate, "
+        f"for the {needed['transconductor']:.1f} um2 that {plan.targets.iq_imbalance_db:g} dB of "
+        f"3 sigma I/Q imbalance needs at {plan.targets.matching_temp_c:g} C; the switch needs "
+        f"{needed['switch']:.1f} um2 and has {sizing.sizes['switch'].w * sizing.sizes['switch'].l * sizing.sizes['switch'].m:.1f}")
+    checks = [check for corner, bias, prediction in zip(plan.corners, biases, predictions)
+              for check in corner_checks(plan, corner, bias, prediction)]
+    checks += matching_checks(plan, predictions)
+    balance = balance_document(plan, corner_groups, predictions, needed, coefficients)
+    document = sizes_document(design, kit, sizing, plan, biases, predictions, checks, balance)
+    return document, sizing, predictions, checks, draft
+
+
+def size_lift(design, kit, plan, devices, sizing, draft, folder, jobs):
+    """Lift fingers and the corners' bias and prediction with them in place.
+
+    The lift device loads the switch gates, so its fingers and the gate
+    swing are found together, from below: a pass ends when the fingers in
+    place already lift every corner at their own swing."""
     def run(corner):
         return corner_bias(kit, design, sizing.sizes, plan, corner, draft, folder / corner.name)
 
-    # The lift device loads the switch gates, so its fingers and the gate
-    # swing are found together, from below: a pass ends when the fingers in
-    # place already lift every corner at their own swing.
     passes = []
     for _ in range(LIFT_PASSES):
         files.write_text(draft, netlist.render_sizes(design.name, design.ports, design.path,
@@ -918,10 +1093,7 @@ def solve(design, kit, tables=TABLE_ROOT, folder=None, netlist_path=None, jobs=N
                                      for have, need, ratio in passes) + ")")
     sizing.notes.append(f"lift device {sizing.sizes['lift'].m} fingers: the fewest that lift an "
                         f"opened source node by {plan.targets.lift_ut:g} UT at every corner")
-    checks = [check for corner, bias, prediction in zip(plan.corners, biases, predictions)
-              for check in corner_checks(plan, corner, bias, prediction)]
-    document = sizes_document(design, kit, sizing, plan, biases, predictions, checks)
-    return document, sizing, predictions, checks, draft
+    return biases, predictions
 
 
 def command(args):

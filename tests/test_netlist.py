@@ -192,7 +192,7 @@ def test_missing_kit_file_refused(tmp_path):
 # Size limits of the design file
 # ----------------------------------------------------------------------
 
-SOLVED_VALUES = {"transconductor": 2, "lift": 8, "load": 21.0, "ref_res": 8.0}
+SOLVED_VALUES = {"transconductor": {"m": 2, "l": 0.35}, "lift": 8, "load": 21.0, "ref_res": 8.0}
 
 
 def sizes_of(path, kit="sky130"):
@@ -218,8 +218,9 @@ def test_sizes_at_limit_accepted(tmp_path, new):
     ("switch", "{ w = 5.0,  l = 0.35 }", "needs numbers"),
     ("switch", "{ w = \"wide\", l = 0.35, m = 8 }", "needs numbers"),
     ("switch", "{ w = 5.0,  l = 0.35, m = true }", "m must be"),
-    ("transconductor", "{ w = 5.0,  l = 0.34 }", "l = 0.34"),
-    ("transconductor", "{ w = 5.0,  l = 0.35, m = 2 }", "m is set by the solver"),
+    ("transconductor", "{ w = 5.0,  l = 0.35 }", "l is set by the solver"),
+    ("transconductor", "{ w = 5.0,  m = 2 }", "m is set by the solver"),
+    ("transconductor", "{ w = 0.41 }", "w = 0.41"),
     ("load", "{ w = 0.69, l = 21.0, m = 2 }", "l is set by the solver"),
 ])
 def test_bad_size_refused_with_line(tmp_path, role, new, words):
@@ -228,6 +229,18 @@ def test_bad_size_refused_with_line(tmp_path, role, new, words):
         sizes_of(design)
     assert f"{design}: line {line_of(text, role + ' ')}:" in str(error.value)
     assert words in str(error.value)
+
+
+def test_two_solved_keys_need_two_values():
+    with pytest.raises(SizerError, match="sets m and l"):
+        load_design(ROOT / "designs" / "qmixer.toml").sizes(
+            kits.load_kit("sky130"), dict(SOLVED_VALUES, transconductor=2))
+
+
+def test_solved_length_below_the_kit_refused():
+    with pytest.raises(SizerError, match="transconductor l = 0.3 um is below"):
+        load_design(ROOT / "designs" / "qmixer.toml").sizes(
+            kits.load_kit("sky130"), dict(SOLVED_VALUES, transconductor={"m": 2, "l": 0.3}))
 
 
 def test_resistor_without_width_refused(tmp_path):

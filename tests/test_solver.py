@@ -58,13 +58,14 @@ def test_shipped_design_has_margin_at_every_corner(context, solved):
     assert {check.corner for check in checks} == set(context["corners"])
     assert refusals(checks) == []
     for name in ("gate bias", "gate drive", "vds floor", "load drop", "switch drop", "lift",
-                 "if pole", "core current", "reference regime"):
+                 "if pole", "core current", "conversion gain", "reference regime", "iq imbalance"):
         assert re.search(rf"^{name}\s", solved["output"], re.M), name
 
 
 def test_sizes_marked_fixed_or_solved(context):
     marks = {role: entry["set_by"] for role, entry in context["document"]["sizes"].items()}
-    assert {role for role, mark in marks.items() if mark == "solver"} == set(solver.SOLVED)
+    assert {role for role, mark in marks.items() if mark.startswith("solver")} == set(solver.SOLVED)
+    assert marks["transconductor"] == "solver (m, l)"
     assert marks["coupling"] == marks["bias_cap"] == marks["lo_coupling"] == "design file"
 
 
@@ -223,6 +224,7 @@ def test_tail_vds_floor_at_cold(context, tail, refused):
     ("switch_drop", "switch drop", "switch", 0.029, 0.031),
     ("if_pole", "if pole", "transconductor drains and load", 4.31e6, 4.29e6),
     ("core_current", "core current", "block", 199e-6, 201e-6),
+    ("gain_db", "conversion gain", "block", 4.01, 3.99),
 ])
 def test_limit_both_sides(context, field, name, device, inside, outside):
     corner, bias, prediction = baseline(context)
@@ -239,6 +241,64 @@ def test_reference_regime_is_reported_not_refused(context, ratio, margin_sign):
                             replace(prediction, reference_ratio=ratio))
     assert math.copysign(1, check.margin) == margin_sign
     assert not check.refuses and keys == set()
+
+
+# ---- I/Q matching ---------------------------------------------------------------------
+def groups_at(context, name):
+    prediction = predict_at(context, name)
+    return solver.matching_groups(context["devices"], context["sizes"], context["plan"],
+                                  context["corners"][name], context["biases"][name], prediction)
+
+
+def test_transconductor_slope_below_its_gm_id(context):
+    """Each transconductor carries a quarter of its channel's gain, so its
+    slope is at most gm/ID over four; the source node's rise takes some back."""
+    groups = {group.role: group for group in groups_at(context, "tt")}
+    transconductor = groups["transconductor"]
+    FIGURES.append(f"log gain slope a device at tt: transconductor "
+                   f"{transconductor.sensitivity:.2f} /V (gm/ID over four "
+                   f"{transconductor.gm_id / 4:.2f} /V), switch {groups['switch'].sensitivity:.2f} /V, "
+                   f"lift {groups['lift'].sensitivity:.2f} /V")
+    assert -transconductor.gm_id / 4 < transconductor.sensitivity < -0.5 * transconductor.gm_id / 4
+    assert abs(groups["switch"].sensitivity) < abs(transconductor.sensitivity)
+
+
+def test_imbalance_larger_at_cold(context):
+    rows = {row["corner"]: row["imbalance"] for row in context["document"]["prediction"]}
+    assert rows["ss_cold"] > rows["tt"] > rows["ff_hot"]
+
+
+@pytest.mark.parametrize("offset, refused", [(0.001, True), (-0.001, False)])
+def test_imbalance_target_both_sides(context, offset, refused):
+    plan = context["plan"]
+    predictions = [replace(predict_at(context, name), imbalance=math.nan)
+                   for name in ("tt", "ss_cold")]
+    predictions[1].imbalance = plan.targets.iq_imbalance_db + offset
+    checks = solver.matching_checks(replace(plan, corners=tuple(
+        context["corners"][name] for name in ("tt", "ss_cold"))), predictions)
+    assert [check.corner for check in checks] == ["ss_cold"]
+    assert (("iq imbalance", "transconductors and switches", "ss_cold")
+            in refused_keys(checks)) == refused
+
+
+def test_tighter_target_needs_a_longer_transconductor(context):
+    """Half the target needs at least four times the gate area, because the
+    switches and lift devices keep their share."""
+    plan = context["plan"]
+    coefficients = solver.mismatch_coefficients(context["kit"])
+    groups = [groups_at(context, corner.name) for corner in plan.corners]
+    target = plan.targets.iq_imbalance_db
+    tighter = replace(plan, targets=replace(plan.targets, iq_imbalance_db=target / 2))
+    loose, (loose_length, _) = solver.matching_length(context["devices"], plan, context["kit"],
+                                                      context["sizes"], groups, coefficients)
+    tight, (length, fingers) = solver.matching_length(context["devices"], tighter, context["kit"],
+                                                      context["sizes"], groups, coefficients)
+    FIGURES.append(f"transconductor gate for {target:g} dB: {loose['transconductor']:.1f} um2 at "
+                   f"{loose_length:g} um; for {target / 2:g} dB: {tight['transconductor']:.1f} um2, "
+                   f"{fingers} fingers at {length:g} um")
+    assert tight["transconductor"] >= 4 * loose["transconductor"]
+    assert length > loose_length
+    assert fingers * context["sizes"]["transconductor"].w * length >= tight["transconductor"]
 
 
 # ---- Worst margin --------------------------------------------------------------------

@@ -56,7 +56,7 @@ The table below lists every finding, its severity and its cover.
      - conv prints core_current_ua with the LO running and static_current_ua
        with it frozen. The tail_missized fault is planted on SKY130 and is a
        listed miss; tail_missized_match catches the same fault through
-       current_match (doc/qmixer_sizing.rst, section 1.9).
+       current_match (the SKY130 sizing report, section 1.10).
    * - R4
      - Cubic interpolation through VDS = 0 was -98 % off at 5 mV, and
        interpolation in L and linear in temperature failed by 19 % and 5 %.
@@ -72,8 +72,13 @@ The table below lists every finding, its severity and its cover.
      - Sixteen samples put the 3 sigma of a 0.5 dB design anywhere from 0.35
        to 0.65 dB, so such a design passes 41 % of the time.
      - serious
-     - The solver designs for a true 3 sigma of 0.3 dB at -40 C.
-     - Solver unit test (step 3) and the 300-sample run (step 7).
+     - Open. The solver sizes the transconductor and switch gate areas for a
+       true 3 sigma at -40 C from the kit's fitted A_VT, but for 0.5 dB:
+       0.3 dB drew some 39000 um2 against the 30000 um2 area row (sizing
+       report, section 1.8).
+     - tests/test_matching.py holds the conversion to hand values and to
+       cases just past the target. The 300-sample run at tt is in section
+       1.8 of the sizing report.
    * - R6
      - The lvt subcircuit scales mismatch by 1/sqrt(l w mult), so m = 25 with
        mult = 1 gave 10.96 % spread against 2.02 % for 25 fingers.

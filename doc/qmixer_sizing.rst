@@ -319,6 +319,9 @@ The worst margin of each check is listed below.
      - 0.9
      - 0.036 (reported, not refused)
 
+The gain and imbalance rows come from ``make netlists`` at the commit that
+added section 1.8, with the same sizes as the rest of the table.
+
 The reference regime (rule 4 of the plan's running operating point) now
 holds at all five corners, from 0.936 (ss_cold) to 1.057 (ff_cold), and is
 still reported rather than refused. It holds at the corners only: a mismatch
@@ -494,7 +497,186 @@ on the AC-coupled Q switch gates that the 20 um bias resistors took some
 (14 transconductor fingers, 44 lift fingers), the Q pairs then ran at 4.0 uA
 and 2.5 uA through the window while the I pairs ran at 3.2 uA.
 
-1.8 Known weaknesses
+1.8 I/Q matching
+================
+
+The I and Q channels share the RF gates, their bias and the generator, so
+their gains part only through each channel's own devices: four
+transconductors, two switches, two lift devices, two load legs and the LO
+coupling. The solver sizes the transconductors and the switches for the true
+3 sigma imbalance of designs/qmixer.toml (iq_imbalance_db at matching_temp_c,
+0.5 dB at -40 C), with the threshold mismatch that ``make mismatch`` fits for
+the kit (tables report, section 2). For the SKY130 lvt NMOS that is A_VT =
+7.49 mV um, 7.05 to 7.98 mV um at 95 %, from 250 pairs at each of three
+lengths with seed 1. Its current-factor difference follows the threshold draw
+at every length (correlation 0.999), so no separate term is added.
+
+Each role's slope is the change of the channel's log gain for 1 mV on the
+threshold of one of its devices. The solver finds it from the stepped LO
+cycle of section 1.5, with every device of the role in one channel raised and
+lowered by 1 mV, and divides by their count. One device of gate area WLm then
+adds 2 n S^2 A_VT^2 / (2 WLm) to the variance of I minus Q, with n devices a
+channel and both channels counted. The table gives the slopes and each
+role's part of sigma at the two sign-off corners that bound it, from the
+final solver run (build/sky130/qmixer/sizes.json).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Role
+     - Devices a channel
+     - Gate area (um2)
+     - Slope at tt (/V)
+     - Sigma at tt (dB)
+     - Slope at ss_cold (/V)
+     - Sigma at ss_cold (dB)
+   * - transconductor
+     - 4
+     - 28.0
+     - -4.90
+     - 0.121
+     - -6.43
+     - 0.158
+   * - switch
+     - 2
+     - 21.0
+     - -1.03
+     - 0.021
+     - -1.02
+     - 0.020
+   * - lift device
+     - 2
+     - 60.0
+     - -0.10
+     - 0.001
+     - 0.04
+     - 0.000
+
+A transconductor carries a quarter of its channel's gain, so its slope would
+be gm/ID over four (6.3 /V at tt) if its source node stood still; the node's
+rise takes a fifth of that back. The switch moves the gain only through its
+on-phase drop, and the lift device hardly at all.
+
+The target sets the gate area. For the switch and the transconductor the
+solver takes the least total gate area whose variance meets the target,
+which puts each role's area at sqrt(k/n) times sum sqrt(k n) over the budget
+(k the role's weight, n its device count). The switches' share lies below the
+21 um2 that their drop sets, so they keep it, and the transconductor takes
+what is left. The transconductor's length is the shortest tabulated length
+whose area, at the fingers that gm/ID and the current need, reaches its
+share; where the length below it with fingers added gives less area, that is
+taken instead. At 0.5 dB the share is 25.6 um2 (ss_cold), so the kit's
+shortest length, 16 fingers of 5 um by 0.35 um (28 um2), meets it. The
+predicted true 3 sigma at each corner is the iq_imbalance_3s_db column of
+the prediction view.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot
+     - ff_cold
+   * - predicted 3 sigma (dB)
+     - 0.367
+     - 0.478
+     - 0.286
+     - 0.305
+     - 0.453
+
+The prediction is held to the conv bench on the extraction below. A
+16-sample estimate of sigma lies between 0.70 and 1.29 times the true
+sigma (5 % to 95 %), and a 300-sample one between 0.93 and 1.07.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - Mean (dB)
+     - Sigma (dB)
+     - Mean +- 3 sigma (dB)
+     - Predicted sigma (dB)
+     - Run
+   * - tt
+     - 16
+     - -0.028
+     - 0.133
+     - -0.427 to 0.372
+     - 0.122
+     - ``signoff run signoff/qmixer_sky130.toml`` in CI at commit a7ac056
+   * - tt
+     - 300
+     - @M300@
+     - @S300@
+     - @B300@
+     - 0.122
+     - ``signoff sim signoff/qmixer_sky130.toml conv --corner tt --samples 300``
+       on the build of commit a7ac056
+   * - ss_cold
+     - 16
+     - -0.037
+     - 0.162
+     - -0.522 to 0.448
+     - 0.159
+     - ``signoff sim signoff/qmixer_sky130.toml conv --corner ss_cold
+       --samples 16`` on the build of commit 8236b56
+
+Design review R5 asks for 0.3 dB at -40 C, so that a 16-sample sign-off
+passes 99.9 % of the time. The attempts at that target, and the first block,
+are listed below. Predicted figures are from ``nickel-sizer size`` on copies
+of designs/qmixer.toml with the change given, and areas from the layout
+script on their sizes. Attempts 3 to 6 ran before the kit's fit was in,
+with the model's own 7.72 mV um for A_VT. None of those copies is committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - I/Q imbalance
+     - What stopped it
+   * - 1
+     - the first block, hand-sized with pull-ups
+     - 1.01 dB at 3 sigma, mean -0.09 dB (extraction, tt, 16 samples)
+     - the row (nickel-sizer architecture, section 6.1.1)
+   * - 2
+     - the block of section 1.2, 16 transconductor fingers at 0.35 um
+     - 0.427 dB (extraction, tt, 16 samples, CI at commit a7ac056);
+       predicted 0.367 dB at tt and 0.478 dB at ss_cold
+     - meets the row, but not R5's 0.3 dB at -40 C
+   * - 3
+     - target 0.3 dB, with the replica tail drawn at the transconductor's
+       length, 0.42 to 0.85 um
+     - predicted 0.427 to 0.291 dB at ss_cold
+     - predicted gain 3.59 dB at ss_hot (0.42 um), 3.73 dB at ss_cold
+       (0.5 and 0.6 um) and 2.21 dB at ss_cold (0.85 um)
+   * - 4
+     - target 0.3 dB, tail kept at 0.35 um, so 22 fingers at 0.7 um; load
+       36 kohm and a 0.30 V load share
+     - predicted 0.286 dB at ss_cold
+     - predicted gain 3.64 dB at ss_hot, which the solver refuses
+   * - 5
+     - as 4, with a 40 kohm load and a 0.33 V load share
+     - predicted 0.284 dB at ss_cold, gain 4.14 dB or more
+     - drawn at 175.98 um by 222.22 um, 39106 um2
+   * - 6
+     - as 5, with 40 RF coupling fingers
+     - predicted 0.284 dB at ss_cold, gain 4.70 dB or more
+     - drawn at 175.14 um by 230.28 um, 40331 um2
+
+A longer transconductor loads the RF gates (the coupling passes 0.73 of the
+RF at ss_cold against 0.88), and its larger source nodes need more lift
+fingers, which load the switch gates. The gain can be bought back with the
+load, but the block then outgrows its area row by about a third. The target
+therefore stays at 0.5 dB, where the drawn block's predicted true 3 sigma at
+tt is 0.37 dB and a 16-sample sign-off passes about 94 % of the time, and the
+0.3 dB of R5 stays on the pending list. At ss_cold, where sign-off takes no
+samples, 16 samples already reach -0.522 dB.
+
+1.9 Known weaknesses
 ====================
 
 The weaknesses below are known and not mended yet.
@@ -516,12 +698,16 @@ B1), its mirror follows a supply tone more strongly with the wells on pb
 wells' capacitance can push it past 10 us (T1). Sign-off runs its mismatch
 samples at tt only, so none of these is exercised in CI.
 
+The I/Q imbalance is sized for 0.5 dB of true 3 sigma at -40 C, not the
+0.3 dB of design review R5 (section 1.8). Sixteen samples at ss_cold reach
+-0.522 dB, outside the row, though the row is judged at tt only.
+
 The static point with the LO frozen no longer puts a quad in one phase,
 because the switch gates are AC-coupled and rest at their bias.
 static_current_ua therefore reads the block with both pairs partly on.
 
-1.9 Planted faults
-==================
+1.10 Planted faults
+===================
 
 The tail_missized and tail_missized_match faults draw the replica's tail at
 twice its width. Their patch changes the netlist writer, so the netlist and
@@ -563,3 +749,38 @@ tail_missized_match is aimed at current_match, which the shift fails at every
 corner, and ``signoff run signoff/qmixer_sky130.toml`` at commit c4b2d3f
 caught it on the extraction (current_match 0.645 to 0.674). tail_missized is aimed at core_current, whose 200 uA limit a block
 that loses a third of its current never reaches, so it stays a listed miss.
+
+The q_switch_halved fault draws one Q-channel switch (msqa) with half the
+solver's fingers, 6 of 12, through the netlist writer, so the netlist and the
+layout carry it. Before it was planted, the conv deck on the schematic with
+and without the patch (``signoff sim signoff/qmixer_sky130.toml conv --corner
+CORNER --schematic --samples 0``, at commit 8236b56 and in a patched copy of
+it) moved the nominal imbalance as the table gives. The Q pair on the
+narrow switch ran at 2.36 uA against 2.79 uA for the other Q pair at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - I/Q imbalance, as designed (dB)
+     - I/Q imbalance, switch at half width (dB)
+     - gain_i_db, gain_q_db, switch at half width
+   * - tt
+     - 0.010
+     - 0.226
+     - 6.20, 5.97
+   * - ss_cold
+     - 0.005
+     - 0.203
+     - 5.43, 5.23
+   * - ff_hot
+     - 0.017
+     - 0.274
+     - 7.56, 7.29
+
+Over 16 samples at tt the patched schematic gave -0.085 to 0.554 dB (mean
+plus and minus 3 sigma) and the patched extraction -0.349 to 0.600 dB
+(``signoff sim signoff/qmixer_sky130.toml conv --corner tt --samples 16`` in
+the patched copy), both outside the row. The shift moves the mean by about
+0.2 dB, under half the row, so the catch rests on the samples' spread as
+well, and it is close on the schematic.

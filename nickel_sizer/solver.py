@@ -1050,12 +1050,12 @@ def solve(design, kit, tables=TABLE_ROOT, folder=None, netlist_path=None, jobs=N
                          f"{MATCHING_PASSES} passes (" + ", ".join(
                              f"{fingers} fingers at {have:g} um for {area:.1f} um2"
                              for have, fingers, area in passes) + ")")
-    tc = sizing.sizes["transconductor"]
+    tc, switch = sizing.sizes["transconductor"], sizing.sizes["switch"]
     sizing.notes.append(
         f"transconductor {tc.m} fingers at L {tc.l:g} um: {tc.w * tc.l * tc.m:.1f} um2 of gate, "
         f"for the {needed['transconductor']:.1f} um2 that {plan.targets.iq_imbalance_db:g} dB of "
-        f"3 sigma I/Q imbalance needs at {plan.targets.matching_temp_c:g} C; the switch needs "
-        f"{needed['switch']:.1f} um2 and has {sizing.sizes['switch'].w * sizing.sizes['switch'].l * sizing.sizes['switch'].m:.1f}")
+        f"3 sigma I/Q imbalance needs at {plan.targets.matching_temp_c:g} C with the switch at "
+        f"{needed['switch']:.1f} um2 ({switch.w * switch.l * switch.m:.1f} um2 drawn)")
     checks = [check for corner, bias, prediction in zip(plan.corners, biases, predictions)
               for check in corner_checks(plan, corner, bias, prediction)]
     checks += matching_checks(plan, predictions)

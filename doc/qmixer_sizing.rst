@@ -784,3 +784,133 @@ plus and minus 3 sigma) and the patched extraction -0.349 to 0.600 dB
 the patched copy), both outside the row. The shift moves the mean by about
 0.2 dB, under half the row, so the catch rests on the samples' spread as
 well, and it is close on the schematic.
+
+1.11 I/Q imbalance by device group
+==================================
+
+The spread of the I/Q imbalance was split among the device groups by
+rerunning the conv bench's 16 mismatch samples at tt with mismatch left on in
+one group only. Every device outside that group is given mult=1e12. The SKY130
+lvt and res_xhigh_po models divide each mismatch term by sqrt(l w mult) and
+use mult nowhere else, so such a device keeps its nominal behaviour and the
+random draws stay in order. The runs without mismatch of every variant printed
+the same conv figures, and tests/test_attribution.py holds the same claim on
+single devices and on the sized block's operating point.
+
+The groups are found from each device's nets and model, so that the same
+rules serve the schematic and the renumbered extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+   * - transconductor
+     - NMOS with its gate on gp or gn
+   * - switch
+     - NMOS with its gate on gia, gib, gqa or gqb, one terminal on vss and
+       the other on a source node (sia, sib, sqa, sqb)
+   * - lift
+     - NMOS with drain and source both on source nodes
+   * - load
+     - resistor on if_ip, if_in, if_qp or if_qn
+   * - lo_coupling
+     - PMOS with its gate on a switch gate, and resistor on a switch gate
+   * - bias
+     - every other device on none of those nets: the RF coupling, the gate
+       bias and the generator, which I and Q share
+
+A device that fits two groups, or that sits on a channel net and fits none,
+stops the study. The table below was written by ``nickel-sizer attribution``
+(``make attribution``) on the design of commit c4b2d3f, whose sized netlist
+is unchanged at commit 69c2ae8, with 16 samples at tt. Sigma and the mean
+are those of iq_imbalance_db over the samples, and the share is the group's
+variance over that of the run with every group on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices, schematic / extracted
+     - Sigma, schematic (dB)
+     - Share, schematic
+     - Sigma, extracted (dB)
+     - Share, extracted
+     - Mean, schematic / extracted (dB)
+   * - transconductor
+     - 8 / 8
+     - 0.0993
+     - 90.0 %
+     - 0.1153
+     - 74.8 %
+     - +0.032 / -0.006
+   * - switch
+     - 4 / 4
+     - 0.0116
+     - 1.2 %
+     - 0.0137
+     - 1.1 %
+     - +0.013 / +0.013
+   * - lift
+     - 4 / 4
+     - 0.0017
+     - 0.0 %
+     - 0.0026
+     - 0.0 %
+     - +0.010 / +0.016
+   * - load
+     - 4 / 8
+     - 0.0588
+     - 31.5 %
+     - 0.0761
+     - 32.6 %
+     - -0.013 / -0.005
+   * - lo_coupling
+     - 8 / 8
+     - 0.0001
+     - 0.0 %
+     - 0.0002
+     - 0.0 %
+     - +0.010 / +0.015
+   * - bias
+     - 34 / 38
+     - 0.0020
+     - 0.0 %
+     - 0.0037
+     - 0.1 %
+     - +0.010 / +0.015
+   * - sum of groups
+     - 62 / 70
+     - 0.1160
+     - 122.8 %
+     - 0.1389
+     - 108.5 %
+     -
+   * - all groups
+     - 62 / 70
+     - 0.1047
+     - 100 %
+     - 0.1333
+     - 100 %
+     - +0.012 / -0.028
+
+The all-group runs give 3 sigma spans of -0.302 dB to +0.326 dB on the
+schematic and -0.427 dB to +0.372 dB on the extraction, equal to those of
+``signoff sim signoff/qmixer_sky130.toml conv --corner tt --samples 16``
+(with ``--schematic`` for the first). The transconductors and the load legs
+hold nearly all of the variance on both netlists, and every other group
+holds less than 2 %. Section 1.8 gives the transconductors 0.121 dB of sigma
+at tt, the switches 0.021 dB and the lift devices 0.001 dB, against 0.099 dB
+to 0.115 dB, 0.012 dB to 0.014 dB and 0.002 dB to 0.003 dB here. The load
+legs are not among the roles counted there, though they hold about a third
+of the variance on both netlists.
+
+The groups add almost linearly. Sample by sample, the all-group value less
+the nominal and the groups' summed shifts has a sigma of 0.003 dB on the
+schematic and 0.006 dB on the extraction. The sum of the group variances
+exceeds the all-group variance mainly because the independent draws of the
+groups happen to covary over 16 samples (by -0.0026 dB² and -0.0009 dB²,
+against differences of +0.0025 dB² and +0.0015 dB²), not because the groups
+interact. The extraction assigns the seeded draws to another device order
+and count than the schematic, so its column holds different samples, and the
+two columns differ by chance as well as through the layout.

@@ -46,7 +46,7 @@ and `make probe-tables` measures the table error at the temperature cell
 centres (doc/tables.rst). `make attribution` reruns the conv bench's 16
 mismatch samples with mismatch in one device group at a time, on the netlists
 that `make` built. It takes about 50 minutes on four cores and is neither part
-of `make` nor of CI (doc/qmixer_sizing.rst, section 1.10). The console script
+of `make` nor of CI (doc/qmixer_sizing.rst, section 1.11). The console script
 `nickel-sizer` is build/venv/bin/nickel-sizer.
 
 ## 2. Sign-off

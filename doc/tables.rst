@@ -266,9 +266,10 @@ on 8 cores (16.2 CPU minutes).
 2. Mismatch
 ===========
 
-The Pelgrom coefficients of each kit's two devices are fitted from a Monte
-Carlo of unit pairs and kept in a generated section at the end of the kit
-file, which the kit loader reads (``kit.mismatch_of("nmos")``). The section
+The Pelgrom coefficients of each kit's two MOS devices and its resistor are
+fitted from a Monte Carlo of unit pairs and kept in a generated section at
+the end of the kit file, which the kit loader reads
+(``kit.mismatch_of("nmos")``, ``kit.mismatch_of("resistor")``). The section
 is written by ``make mismatch`` (``nickel-sizer mismatch --kit KIT``) and is
 committed. Rerunning it with the same seed gives the same text.
 
@@ -494,3 +495,158 @@ sg13g2_moslv_mismatch.lib alone would give 5.515 mV·um (NMOS) and
 length draw does not scale with the area, so the 0.13 um coefficients
 differ from the longer ones, most of all the PMOS A_beta (1.40 %·um at
 0.13 um against 0.77 and 0.84 %·um).
+
+2.3 Resistors
+=============
+
+The kit resistor is run in pairs in a second ngspice deck, with the seed and
+pair count of the MOS run. Every resistor has 0.1 V across it from a source
+of its own, and its resistance is that voltage over the source current.
+ΔR/R is the difference of a pair over the pair's mean, and A_R follows
+σ(ΔR/R) = A_R/sqrt(WL), fitted through the origin over the sizes with the
+interval of section 2.1. The run is refused when two resistors draw the same
+value, when a size has no spread, or when the mean of a size lies more than
+25 % from the sheet resistance times L/W, which catches a width given in the
+wrong unit. The bench is set by the resistor keys of ``[spice.mismatch]``, as
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Setting
+     - SKY130
+     - SG13G2
+   * - Model section
+     - tt_mm of sky130.lib.spice
+     - res_typ_mismatch of cornerRES.lib
+   * - Device
+     - sky130_fd_pr__res_xhigh_po
+     - rppd
+   * - Instance
+     - w and l in um, m=1 mult=1, as the netlist writes it
+     - w and l in metres, m=1, mm_ok left at its default of 1
+   * - W x L (um)
+     - 0.69 x 5, 0.69 x 19, 1.41 x 19, 2.85 x 19
+     - 0.5 x 5, 1 x 5, 2 x 20, 4 x 20
+   * - Voltage, temperature
+     - 0.1 V, 27 C
+     - 0.1 V, 27 C
+   * - Run time
+     - about 12 s
+     - about 2 s
+
+The 0.69 x 19 um size is that of the mixer's IF load legs. The table below
+holds the mean resistance, σ(ΔR/R) and own coefficient (σ·sqrt(WL)) of each
+size, and the fit over the four sizes with its 95 % interval in parentheses.
+It was made by the same ``make mismatch`` run as section 2.2, with
+ngspice-45 and the command lines given there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 28 12 8 12 12 18
+
+   * - Kit
+     - Device
+     - W x L (um)
+     - Pairs
+     - R (ohm)
+     - σ(ΔR/R) (%)
+     - A_R (%·um)
+   * - SKY130
+     - sky130_fd_pr__res_xhigh_po
+     - 0.69 x 5
+     - 250
+     - 15798
+     - 3.7172
+     - 6.9044
+   * - SKY130
+     -
+     - 0.69 x 19
+     - 250
+     - 59989
+     - 1.8143
+     - 6.5693
+   * - SKY130
+     -
+     - 1.41 x 19
+     - 250
+     - 28123
+     - 1.2359
+     - 6.3968
+   * - SKY130
+     -
+     - 2.85 x 19
+     - 250
+     - 13646
+     - 0.8756
+     - 6.4434
+   * - SKY130
+     -
+     - fit
+     - 1000
+     -
+     -
+     - 6.7787 (6.3773 to 7.2345)
+   * - SG13G2
+     - rppd
+     - 0.5 x 5
+     - 250
+     - 2689
+     - 1.8645
+     - 2.9480
+   * - SG13G2
+     -
+     - 1 x 5
+     - 250
+     - 1360
+     - 1.0669
+     - 2.3857
+   * - SG13G2
+     -
+     - 2 x 20
+     - 250
+     - 2624
+     - 0.3649
+     - 2.3080
+   * - SG13G2
+     -
+     - 4 x 20
+     - 250
+     - 1315
+     - 0.2543
+     - 2.2744
+   * - SG13G2
+     -
+     - fit
+     - 1000
+     -
+     -
+     - 2.7333 (2.5745 to 2.9131)
+
+The SKY130 body draws sw_mm_sky130_fd_pr__res_xhigh_po·AGAUSS/sqrt(w·l·mult)
+in models_resistors.spice, so the expected A_R of a pair is
+sqrt(2) × 4.640e-2, or 6.562 %·um. Each head draws
+sw_mm_sky130_fd_pr__res_generic_po_head (6.3e-2) over sqrt(w·mult) alone,
+but the two heads hold only 0.3 % to 1.2 % of R at these sizes. Their share
+dilutes the body draw by 0.9 % and their own draw adds 0.05 %, so the model
+gives 6.504 %·um over these sizes. The fit lies 3.3 % above 6.562 %·um and
+4.2 % above 6.504 %·um, both inside its interval, and the rerun test holds it
+within 10 % of 6.562 %·um.
+
+The SG13G2 rppd is an r3_cmc resistor. It draws the sheet resistance by
+smm_rsh = 1.5 %·um over sqrt(m·w·l), and also its width and length by
+smm_w = smm_l = 0.01 um^1.5 over sqrt(m·l) and sqrt(m·w). The sheet term
+alone gives sqrt(2) × 1.5 = 2.121 %·um, which is the value kept in the kit
+file. With the width and length draws, each size's coefficient becomes
+sqrt(2.121² + 2/W + 2/L), and the fit of these over the four sizes is
+2.833 %·um. The measured fit lies 3.5 % below that, because the contact
+resistance has no draw, and 29 % above the sheet term alone. The rerun test
+holds it within 10 % of 2.833 %·um. The width draw does not scale with the
+area, so the SG13G2 A_R grows for narrow resistors (2.95 %·um at 0.5 um wide
+against 2.27 %·um at 4 um) and holds only near the sizes it was fitted at.
+
+Each draw of the SG13G2 mismatch section is gauss(1, 1, 1), a normal number
+of mean 1 rather than 0. Every resistor therefore moves by one sigma of its
+own draw, which cancels in a pair but moves the mean resistance (by +0.4 %
+at 0.5 x 5 um against res_typ).

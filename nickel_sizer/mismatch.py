@@ -23,6 +23,7 @@ TOLERANCE         = 0.10
 OVERDRIVE_V       = 0.3
 OVERDRIVE_SLACK_V = 0.05
 READ_QUANTITIES   = ("id", "gm", "vth")
+RESISTANCE_SLACK  = 0.25
 VERSION_LINE      = re.compile(r"^(ngspice-\S+) done", re.MULTILINE)
 
 
@@ -101,7 +102,7 @@ class Fit:
     interval: tuple
 
 
-def fit(samples):
+def fit(samples, part="gate"):
     """Pelgrom coefficient through the origin from (width_um, length_um, differences).
 
     Each geometry gives sigma of its pair differences. The coefficient is the
@@ -134,7 +135,7 @@ def fit(samples):
 
     areas = {round(geometry.width_um * geometry.length_um, 9) for geometry in geometries}
     if len(areas) < 2:
-        raise SizerError(f"a Pelgrom fit needs at least 2 gate areas, not {len(areas)}")
+        raise SizerError(f"a Pelgrom fit needs at least 2 {part} areas, not {len(areas)}")
 
     scale = numpy.array([1 / math.sqrt(g.width_um * g.length_um) for g in geometries])
     sigmas = numpy.array([g.sigma for g in geometries])
@@ -218,6 +219,7 @@ class Result:
     seed: int
     ngspice: str
     devices: dict
+    resistor: "ResistorResult"
 
 
 @dataclass(frozen=True)
@@ -292,19 +294,44 @@ def differences(values, l_index):
     return delta_vt * 1e3, (delta_id + gm_over_id * delta_vt) * 100
 
 
-def measure(kit, pairs, seed, folder):
-    """One ngspice run of all pairs of the kit, fitted into a Result."""
-    check_pairs(pairs)
+def check_seed(seed):
     if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
         raise SizerError(f"the seed must be a whole number above 0, not {seed!r}")
-    bench = bench_of(kit)
+
+
+def run_deck(kit, folder, text):
+    """Run one deck in a fresh folder; return the ngspice version it names."""
     folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
-    output = spice.run(kit, folder, deck(kit, pairs, seed))
-    spice.check_temperatures(output, [bench.temperature_c], folder)
+    output = spice.run(kit, folder, text)
+    spice.check_temperatures(output, [bench_of(kit).temperature_c], folder)
     version = VERSION_LINE.search(output)
     if version is None:
         raise SizerError(f"{folder}: ngspice did not name its version")
+    return version.group(1)
+
+
+def measure(kit, pairs, seed, folder):
+    """The MOS and resistor runs of the kit, fitted into a Result."""
+    check_pairs(pairs)
+    check_seed(seed)
+    bench_of(kit)
+    folder = Path(folder)
+    version, devices = measure_devices(kit, pairs, seed, folder)
+    resistor_version, resistor = measure_resistor(kit, pairs, seed, folder / "resistor")
+    if resistor_version != version:
+        raise SizerError(f"{folder}: the MOS run named {version} and the resistor run "
+                         f"{resistor_version}")
+    return Result(kit.name, pairs, seed, version, devices, resistor)
+
+
+def measure_devices(kit, pairs, seed, folder):
+    """One ngspice run of all MOS pairs; the version and a DeviceResult of each kind."""
+    check_pairs(pairs)
+    check_seed(seed)
+    bench = bench_of(kit)
+    folder = Path(folder)
+    version = run_deck(kit, folder, deck(kit, pairs, seed))
 
     arrays = collect(kit, pairs, folder)
     check_draws(kit, arrays, folder)
@@ -322,7 +349,123 @@ def measure(kit, pairs, seed, folder):
         devices[kind] = DeviceResult(kind, kit.device_name(kind), vt_mv, tuple(correlation),
                                      fit(vt_samples), fit(beta_samples))
     (folder / "pairs.raw").unlink()
-    return Result(kit.name, pairs, seed, version.group(1), devices)
+    return version, devices
+
+
+# ----------------------------------------------------------------------
+# Resistor pairs
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class ResistorResult:
+    device: str
+    resistance_ohm: tuple
+    fit: Fit
+
+
+def resistor_bench(kit):
+    return bench_of(kit).resistor
+
+
+def resistor_names(size, pair, side):
+    """Instance, top node and source of one resistor."""
+    stem = f"r{size}_{pair}{side}"
+    return f"x{stem}", f"t{stem}", f"v{stem}"
+
+
+def resistor_deck(kit, pairs, seed):
+    """Every resistor pair of every size in one operating point.
+
+    Each resistor has its own source, whose branch current gives its
+    resistance, and draws its own mismatch from the seeded generator."""
+    bench = bench_of(kit)
+    resistor = resistor_bench(kit)
+    lines = [f"* resistor pairs of kit {kit.name}, {pairs} pairs at each size, seed {seed}",
+             f".lib {resistor.library_path()} {resistor.section}",
+             f".option seed={seed}",
+             f".temp {bench.temperature_c:g}"]
+    saves = []
+    for size, (width, length) in enumerate(zip(resistor.widths_um, resistor.lengths_um)):
+        for pair in range(pairs):
+            for side in "ab":
+                name, top, source = resistor_names(size, pair, side)
+                lines.append(f"{source} {top} 0 {resistor.voltage_v:g}")
+                lines.append(resistor.instance.format(name=name, top=top, bottom="0", bulk="0",
+                                                      device=kit.resistor, w=f"{width:g}",
+                                                      l=f"{length:g}"))
+                saves.append(f"save {source}#branch")
+    lines += [".control"] + saves + ["op", "write pairs.raw", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def collect_resistors(kit, pairs, folder):
+    """Array [size, pair, side] of resistances in ohms."""
+    resistor = resistor_bench(kit)
+    path = Path(folder) / "pairs.raw"
+    plot = rawfile.read(path)[-1]
+    resistance = numpy.empty((len(resistor.widths_um), pairs, 2))
+    for size in range(resistance.shape[0]):
+        for pair in range(pairs):
+            for s_index, side in enumerate("ab"):
+                vector = f"i({resistor_names(size, pair, side)[2]})"
+                if vector not in plot:
+                    raise SizerError(f"{path}: ngspice wrote no vector {vector}")
+                if len(plot[vector]) != 1:
+                    raise SizerError(f"{path}: {len(plot[vector])} points, one expected")
+
+                # The source's branch current flows into its positive node, so it is negative.
+                with numpy.errstate(divide="ignore"):
+                    resistance[size, pair, s_index] = -resistor.voltage_v / plot[vector][0]
+    return resistance
+
+
+def check_resistor_draws(kit, resistance, folder):
+    """Every resistor must have drawn its own mismatch, near its nominal value."""
+    resistor = resistor_bench(kit)
+    if not numpy.all(numpy.isfinite(resistance)) or numpy.any(resistance <= 0):
+        raise SizerError(f"{folder}: {kit.resistor} has resistors without a finite, "
+                         f"positive resistance")
+    for size, (width, length) in enumerate(zip(resistor.widths_um, resistor.lengths_um)):
+        values = resistance[size]
+        if numpy.ptp(values) == 0:
+            raise SizerError(f"{folder}: {kit.resistor} at {width:g} x {length:g} um has one "
+                             f"resistance for every resistor, so nothing follows the mismatch "
+                             f"draw of section {resistor.section}")
+
+        # Held to the sheet value, because a width in the wrong unit still runs cleanly.
+        nominal = kit.resistor_sheet_ohm * length / width
+        mean = float(numpy.mean(values))
+        if abs(mean / nominal - 1) > RESISTANCE_SLACK:
+            raise SizerError(f"kit {kit.name}: {kit.resistor} at {width:g} x {length:g} um "
+                             f"averages {mean:.4g} ohm, more than {RESISTANCE_SLACK * 100:g} % "
+                             f"from the {nominal:.4g} ohm of its sheet resistance; check "
+                             f"spice.mismatch.resistor_line")
+    count = len(numpy.unique(resistance))
+    if count != resistance.size:
+        raise SizerError(f"{folder}: {kit.resistor} mismatch draws repeat, {count} distinct "
+                         f"resistances among {resistance.size} resistors")
+
+
+def resistor_differences(resistance, size):
+    """Pair differences of R in % of the pair's mean."""
+    values = resistance[size]
+    return (values[:, 0] - values[:, 1]) / values.mean(axis=1) * 100
+
+
+def measure_resistor(kit, pairs, seed, folder):
+    """One ngspice run of all resistor pairs; the version and a ResistorResult."""
+    check_pairs(pairs)
+    check_seed(seed)
+    resistor = resistor_bench(kit)
+    version = run_deck(kit, folder, resistor_deck(kit, pairs, seed))
+
+    resistance = collect_resistors(kit, pairs, folder)
+    check_resistor_draws(kit, resistance, folder)
+    samples = [(width, length, resistor_differences(resistance, size))
+               for size, (width, length) in enumerate(zip(resistor.widths_um, resistor.lengths_um))]
+    means = tuple(float(numpy.mean(resistance[size])) for size in range(len(samples)))
+    (Path(folder) / "pairs.raw").unlink()
+    return version, ResistorResult(kit.resistor, means, fit(samples, part="resistor"))
 
 
 # ----------------------------------------------------------------------
@@ -386,7 +529,37 @@ def section(kit, result):
             f"a_beta_pct_um   = {beta.coefficient:.4f}",
             f"a_beta_interval = {listing(beta.interval, 4)}",
         ]
+    lines += resistor_block(kit, result.resistor).splitlines()
     lines.append(GENERATED_END)
+    return "\n".join(lines) + "\n"
+
+
+def exact_listing(values):
+    return "[" + ", ".join(repr(float(value)) for value in values) + "]"
+
+
+def resistor_block(kit, resistor_result):
+    """Lines of the [mismatch.resistor] table, from the blank line before it."""
+    resistor = resistor_bench(kit)
+    found = resistor_result.fit
+    lines = [
+        "",
+        f"# The resistor pairs run in a deck of their own, with {resistor.voltage_v:g} V across",
+        f"# each resistor and model section {resistor.section}. dR/R is taken against",
+        "# the mean of the pair, and A_R is in % um, fitted through the origin",
+        "# against 1/sqrt(WL) with its 95 % interval.",
+        "[mismatch.resistor]",
+        f'device         = "{resistor_result.device}"',
+        f'section        = "{resistor.section}"',
+        f"voltage_v      = {resistor.voltage_v!r}",
+        f"widths_um      = {exact_listing(resistor.widths_um)}",
+        f"lengths_um     = {exact_listing(resistor.lengths_um)}",
+        f"resistance_ohm = {listing(resistor_result.resistance_ohm, 1)}",
+        f"sigma_pct      = {listing([g.sigma for g in found.geometries], 4)}",
+        f"a_r_each       = {listing([g.coefficient for g in found.geometries], 4)}",
+        f"a_r_pct_um     = {found.coefficient:.4f}",
+        f"a_r_interval   = {listing(found.interval, 4)}",
+    ]
     return "\n".join(lines) + "\n"
 
 
@@ -431,6 +604,10 @@ def summary(kit, result):
                      f"[{vt.interval[0]:.3f}, {vt.interval[1]:.3f}] (model "
                      f"{bench.model_a_vt_mv_um[kind]:g}), A_beta {beta.coefficient:.4f} % um "
                      f"[{beta.interval[0]:.4f}, {beta.interval[1]:.4f}]")
+    found = result.resistor.fit
+    lines.append(f"{kit.name} {kit.resistor}: A_R {found.coefficient:.4f} % um "
+                 f"[{found.interval[0]:.4f}, {found.interval[1]:.4f}] (model "
+                 f"{bench.resistor.model_a_r_pct_um:g})")
     return lines
 
 

@@ -9,7 +9,7 @@ import numpy
 import pytest
 
 from conftest import FIGURES, ROOT
-from nickel_sizer import cli, kits, mismatch
+from nickel_sizer import cli, kits, mismatch, netlist
 from nickel_sizer.errors import SizerError
 
 HAND_TOLERANCE = 0.10
@@ -54,7 +54,31 @@ def synthetic_result(kit, pairs=250, seed=5):
         beta = mismatch.fit(pelgrom_samples(0.5 + index, shapes, pairs, seed + 10))
         devices[kind] = mismatch.DeviceResult(kind, kit.device_name(kind), (400.0, 380.0, 370.0),
                                               (0.1, -0.2, 0.05), vt, beta)
-    return mismatch.Result(kit.name, pairs, seed, "ngspice-45", devices)
+    return mismatch.Result(kit.name, pairs, seed, "ngspice-45", devices,
+                           synthetic_resistor(kit, 3.0, pairs, seed + 20))
+
+
+def resistor_shapes(kit):
+    bench = kit.spice.mismatch.resistor
+    return list(zip(bench.widths_um, bench.lengths_um))
+
+
+def synthetic_resistor(kit, coefficient, pairs=250, seed=5):
+    shapes = resistor_shapes(kit)
+    found = mismatch.fit(pelgrom_samples(coefficient, shapes, pairs, seed), part="resistor")
+    nominal = tuple(kit.resistor_sheet_ohm * length / width for width, length in shapes)
+    return mismatch.ResistorResult(kit.resistor, nominal, found)
+
+
+def resistor_array(kit, coefficient, pairs, seed=7):
+    """Resistances [size, pair, side] at the sheet value with pair differences of coefficient."""
+    array = numpy.empty((len(resistor_shapes(kit)), pairs, 2))
+    for size, (width, length) in enumerate(resistor_shapes(kit)):
+        half = exact_differences(coefficient / math.sqrt(width * length), pairs, seed + size) / 200
+        nominal = kit.resistor_sheet_ohm * length / width
+        array[size, :, 0] = nominal * (1 + half)
+        array[size, :, 1] = nominal * (1 - half)
+    return array
 
 
 # ---- Statistics -------------------------------------------------------------
@@ -124,6 +148,100 @@ def test_fit_refuses_missing_or_garbled_input(samples, message):
         mismatch.fit(samples)
 
 
+# ---- Resistor fit -------------------------------------------------------------
+@pytest.mark.parametrize("name", kits.KNOWN_KITS)
+def test_resistor_fit_of_exact_sigmas_returns_the_coefficient(name):
+    kit = kits.load_kit(name)
+    result = synthetic_resistor(kit, 6.5)
+    assert result.fit.coefficient == pytest.approx(6.5, rel=1e-12)
+    for geometry, (width, length) in zip(result.fit.geometries, resistor_shapes(kit)):
+        assert geometry.sigma == pytest.approx(6.5 / math.sqrt(width * length), rel=1e-12)
+    mismatch.check_interval(result.fit.coefficient, *result.fit.interval)
+
+
+@pytest.mark.parametrize("name", kits.KNOWN_KITS)
+def test_resistor_sizes_span_a_factor_of_four(name):
+    areas = [width * length for width, length in resistor_shapes(kits.load_kit(name))]
+    assert max(areas) >= kits.RESISTOR_SPAN * min(areas)
+
+
+def test_resistor_differences_are_relative_to_the_pair():
+    kit = kits.load_kit("sky130")
+    array = resistor_array(kit, 6.5, 250)
+    differences = mismatch.resistor_differences(array, 1)
+    half = (array[1, :, 0] - array[1, :, 1]) / (array[1, :, 0] + array[1, :, 1])
+    assert differences == pytest.approx(200 * half, rel=1e-12)
+    samples = [(width, length, mismatch.resistor_differences(array, size))
+               for size, (width, length) in enumerate(resistor_shapes(kit))]
+    result = mismatch.fit(samples, part="resistor")
+    assert result.coefficient == pytest.approx(6.5, rel=1e-12)
+
+
+@pytest.mark.parametrize("side,low,high", [
+    ("below", 0.8999, 1.05),
+    ("above", 0.95, 1.1001),
+])
+def test_resistor_interval_just_past_ten_percent_is_refused(side, low, high):
+    found = synthetic_resistor(kits.load_kit("sky130"), 6.5).fit
+    coefficient = found.coefficient
+    mismatch.check_interval(coefficient, coefficient * 0.9001, coefficient * 1.0999)
+    with pytest.raises(SizerError, match=r"reaches past the 10 % allowed"):
+        mismatch.check_interval(coefficient, coefficient * low, coefficient * high)
+
+
+def test_resistor_pairs_at_the_edge_of_the_interval():
+    """The per-size rule of the MOS fit holds for the resistor pairs too."""
+    kit = kits.load_kit("sg13g2")
+    fewest = mismatch.fewest_pairs()
+    for pairs in (fewest, fewest - 1):
+        found = synthetic_resistor(kit, 2.5, pairs).fit
+        mismatch.check_interval(found.coefficient, *found.interval)
+        for geometry in found.geometries:
+            low, high = mismatch.sigma_bounds(geometry.pairs - 1)
+            inside = low >= 1 - mismatch.TOLERANCE and high <= 1 + mismatch.TOLERANCE
+            assert inside == (pairs == fewest)
+    with pytest.raises(SizerError, match=rf"{fewest - 1} pairs give"):
+        mismatch.measure_resistor(kit, fewest - 1, 1, "unused")
+
+
+@pytest.mark.parametrize("samples,message", [
+    ([(0.69, 19.0, [0.1, 0.3])], r"at least 2 resistor areas, not 1"),
+    ([(0.69, 19.0, [0.1, 0.3]), (1.41, 19.0)], r"geometry 1: needs a width, a length and the differences"),
+    ([(0.69, 19.0, [0.1, 0.3]), (1.41, 19.0, None)], r"geometry 1: needs at least 2 pair differences"),
+    ([(0.69, 19.0, [0.1, math.inf]), (1.41, 19.0, [0.1, 0.2])], r"geometry 0: 1 pair differences are not finite"),
+    ([(0.0, 19.0, [0.1, 0.3]), (1.41, 19.0, [0.1, 0.2])], r"geometry 0: W 0\.0 and L 19\.0 um must be positive"),
+    ([(0.69, 19.0, "wide"), (1.41, 19.0, [0.1, 0.2])], r"geometry 0: the differences are not numbers"),
+])
+def test_resistor_fit_refuses_missing_or_garbled_input(samples, message):
+    with pytest.raises(SizerError, match=message):
+        mismatch.fit(samples, part="resistor")
+
+
+@pytest.mark.parametrize("change,message", [
+    ("repeat", r"mismatch draws repeat, 999 distinct resistances among 1000"),
+    ("same", r"has one resistance for every resistor"),
+    ("zero", r"without a finite, positive resistance"),
+    ("nan", r"without a finite, positive resistance"),
+    ("metres", r"averages .* more than 25 % from the .* of its sheet resistance"),
+])
+def test_resistor_draws_that_do_not_follow_the_model_are_refused(change, message):
+    kit = kits.load_kit("sky130")
+    array = resistor_array(kit, 6.5, 125)
+    mismatch.check_resistor_draws(kit, array, "run")
+    if change == "repeat":
+        array[2, 7, 1] = array[2, 9, 0]
+    elif change == "same":
+        array[3] = array[3, 0, 0]
+    elif change == "zero":
+        array[0, 0, 0] = 0.0
+    elif change == "nan":
+        array[1, 4, 1] = math.nan
+    else:
+        array[0] *= 1e-6
+    with pytest.raises(SizerError, match=message):
+        mismatch.check_resistor_draws(kit, array, "run")
+
+
 # ---- Interval and pair count ----------------------------------------------------
 @pytest.mark.parametrize("low,high", [(0.9001, 1.0999), (0.95, 1.05), (0.9, 1.1)])
 def test_interval_inside_ten_percent_passes(low, high):
@@ -190,6 +308,39 @@ def test_deck_holds_every_finger_once(name):
     assert len([line for line in text.splitlines() if line.startswith("save ")]) == len(fingers)
 
 
+@pytest.mark.parametrize("name", kits.KNOWN_KITS)
+def test_resistor_deck_holds_every_resistor_once(name):
+    kit = kits.load_kit(name)
+    bench = kit.spice.mismatch.resistor
+    text = mismatch.resistor_deck(kit, 3, 7)
+    assert f".lib {bench.library_path()} {bench.section}\n" in text
+    assert ".option seed=7\n" in text
+    resistors = [line for line in text.splitlines() if line.startswith("x")]
+    sources = [line for line in text.splitlines() if line.startswith("v")]
+    assert len(resistors) == len(sources) == len(bench.widths_um) * 3 * 2
+    assert len({line.split()[0] for line in resistors}) == len(resistors)
+    assert all(f" {kit.resistor} " in line for line in resistors)
+    assert len([line for line in text.splitlines() if line.startswith("save ")]) == len(resistors)
+
+
+def test_sky130_resistor_is_written_as_the_netlist_writes_it():
+    kit = kits.load_kit("sky130")
+    line = mismatch.resistor_deck(kit, 1, 1).splitlines()
+    first = next(text for text in line if text.startswith("x"))
+    device = netlist.Device("r0_0a", "load", "res", ("tr0_0a", "0", "0"),
+                            kit.spice.mismatch.resistor.widths_um[0],
+                            kit.spice.mismatch.resistor.lengths_um[0], 1)
+    assert first == netlist.device_line(device, kit).replace("XR0_0A", "xr0_0a")
+    assert first.endswith(" m=1 mult=1")
+
+
+def test_sg13g2_resistor_is_sized_in_micrometres():
+    kit = kits.load_kit("sg13g2")
+    first = next(text for text in mismatch.resistor_deck(kit, 1, 1).splitlines()
+                 if text.startswith("x"))
+    assert first == "xr0_0a tr0_0a 0 0 rppd w=0.5u l=5u m=1"
+
+
 # ---- Kit file section ---------------------------------------------------------------
 @pytest.mark.parametrize("name", kits.KNOWN_KITS)
 def test_shipped_section_loads(name):
@@ -201,6 +352,12 @@ def test_shipped_section_loads(name):
         assert record.a_vt_interval[0] <= record.a_vt_mv_um <= record.a_vt_interval[1]
         assert record.a_beta_interval[0] <= record.a_beta_pct_um <= record.a_beta_interval[1]
     assert kit.mismatch_of(kit.pmos) is kit.mismatch.pmos
+    resistor = kit.mismatch_of("resistor")
+    assert kit.mismatch_of(kit.resistor) is resistor
+    assert resistor.device == kit.resistor
+    assert resistor.a_r_interval[0] <= resistor.a_r_pct_um <= resistor.a_r_interval[1]
+    assert resistor.widths_um == kit.spice.mismatch.resistor.widths_um
+    assert len(resistor.sigma_pct) == len(resistor.lengths_um) == len(resistor.widths_um)
 
 
 @pytest.mark.parametrize("name", kits.KNOWN_KITS)
@@ -223,8 +380,9 @@ def test_missing_section_loads_as_none(tmp_path):
     (tmp_path / "sky130.toml").write_text(without_section("sky130"))
     kit = kits.load_kit("sky130", folder=tmp_path)
     assert kit.mismatch is None
-    with pytest.raises(SizerError, match=r"kit sky130: .*no mismatch section; run make mismatch"):
-        kit.mismatch_of("nmos")
+    for device in ("nmos", "resistor", kit.resistor):
+        with pytest.raises(SizerError, match=r"kit sky130: .*no mismatch section; run make mismatch"):
+            kit.mismatch_of(device)
 
 
 def test_unknown_device_is_refused_before_the_section():
@@ -253,6 +411,49 @@ def test_garbled_section_is_refused_with_its_line(tmp_path, old, new, message):
     with pytest.raises(SizerError, match=rf"sky130\.toml: (line \d+: )?.*{message}"):
         kits.load_kit("sky130", folder=folder)
     kits.load_kit("sky130", folder=folder, generated=False)
+
+
+@pytest.mark.parametrize("old,new,message", [
+    (r"^a_r_pct_um     = .*$", 'a_r_pct_um     = "wide"', r"mismatch\.resistor\.a_r_pct_um must be a number"),
+    (r"^a_r_pct_um     = .*$", "a_r_pct_um     = 0.0", r"mismatch\.resistor\.a_r_pct_um must be positive"),
+    (r"^a_r_pct_um     = .*$", "a_r_pct_um     = 99.0", r"a_r_interval \[.*\] does not hold its value 99"),
+    (r"^a_r_interval   = .*$", "a_r_interval   = [6.0]", r"a_r_interval must be a list of 2 numbers"),
+    (r"^sigma_pct      = .*$", "sigma_pct      = [1.0, 2.0]", r"sigma_pct must be a list of 4 numbers"),
+    (r"^sigma_pct      = .*$", "sigma_pct      = [1.0, 2.0, -3.0, 4.0]", r"sigma_pct must be positive"),
+    (r"^a_r_each       = .*$", "a_r_each       = [1.0, 2.0, 3.0, 0.0]", r"a_r_each must be positive"),
+    (r"^resistance_ohm = .*$", "", r"missing key mismatch\.resistor\.resistance_ohm"),
+    (r"^device         = .*$", 'device         = "rppd"', r"mismatch\.resistor\.device must be sky130_fd_pr__res_xhigh_po"),
+    (r"^widths_um      = .*$", "widths_um      = [0.69, 0.69, 1.41, 5.73]", r"widths_um differs from spice\.mismatch\.resistor_w_um"),
+    (r"^lengths_um     = .*$", "lengths_um     = [5.0, 19.0, 19.0]", r"lengths_um must be a list of 4 numbers"),
+    (r"^voltage_v      = .*$", "voltage_v      = 0.2", r"voltage_v is 0\.2 but the kit file asks for 0\.1; run make mismatch"),
+    (r"^section        = .*$", 'section        = "tt"', r"mismatch\.resistor\.section is tt but the kit file asks for tt_mm"),
+    (r"^a_r_each       = .*$", "a_r_each       = [1.0, 2.0, 3.0, 4.0]\ncolour         = 2", r"mismatch\.resistor\.colour is not a key"),
+])
+def test_garbled_resistor_section_is_refused_with_its_line(tmp_path, old, new, message):
+    folder = kit_copy(tmp_path, "sky130", old, new)
+    with pytest.raises(SizerError, match=rf"sky130\.toml: (line \d+: )?.*{message}"):
+        kits.load_kit("sky130", folder=folder)
+    kits.load_kit("sky130", folder=folder, generated=False)
+
+
+def test_garbled_resistor_value_names_its_line(tmp_path):
+    folder = kit_copy(tmp_path, "sg13g2", r"^a_r_pct_um     = .*$", 'a_r_pct_um     = "x"')
+    line = 1 + (folder / "sg13g2.toml").read_text().splitlines().index('a_r_pct_um     = "x"')
+    with pytest.raises(SizerError, match=rf"sg13g2\.toml: line {line}: mismatch\.resistor\.a_r_pct_um"):
+        kits.load_kit("sg13g2", folder=folder)
+
+
+@pytest.mark.parametrize("name", kits.KNOWN_KITS)
+def test_section_without_the_resistor_is_refused(tmp_path, name):
+    text = (ROOT / "kits" / f"{name}.toml").read_text()
+    cut, found = re.subn(r"\n(# .*\n)*\[mismatch\.resistor\]\n(.+\n)*?(?=# ==== END)", "\n", text)
+    assert found == 1 and "[mismatch.pmos]" in cut
+    (tmp_path / f"{name}.toml").write_text(cut)
+    header = 1 + cut.splitlines().index("[mismatch]")
+    with pytest.raises(SizerError, match=rf"{name}\.toml: line {header}: the generated section "
+                                         rf"holds no \[mismatch\.resistor\] table; run make mismatch"):
+        kits.load_kit(name, folder=tmp_path)
+    assert kits.load_kit(name, folder=tmp_path, generated=False).mismatch is None
 
 
 def test_section_that_is_not_toml_is_refused_with_its_line(tmp_path):
@@ -315,11 +516,35 @@ def test_section_outside_the_markers_is_refused(tmp_path):
     (r"^drain_v          = .*$", "drain_v          = 0.0", r"spice\.mismatch\.drain_v must lie between"),
     (r"^model_a_vt_mv_um = .*$", "model_a_vt_mv_um = { nmos = 7.716, pmos = -1 }",
      r"spice\.mismatch\.model_a_vt_mv_um must give a positive number"),
+    (r"^resistor_w_um    = .*$", "resistor_w_um    = [0.69]",
+     r"spice\.mismatch\.resistor_w_um must be a list of at least 2 positive numbers"),
+    (r"^resistor_w_um    = .*$", "resistor_w_um    = [0.69, 0.69, 1.41, -2.85]",
+     r"spice\.mismatch\.resistor_w_um must be a list of at least 2 positive numbers"),
+    (r"^resistor_l_um    = .*$", "resistor_l_um    = [5.0, 19.0, 19.0]",
+     r"spice\.mismatch\.resistor_l_um must give one length to each of the 4 widths"),
+    (r"^resistor_l_um    = .*$", "resistor_l_um    = [19.0, 19.0, 12.0, 5.0]",
+     r"spice\.mismatch\.resistor_l_um gives areas W\*L from 13\.11 to 16\.92 um2, which must span a factor of 4"),
+    (r"^resistor_w_um    = .*$", "resistor_w_um    = [0.69, 0.69, 2.85, 2.85]",
+     r"spice\.mismatch\.resistor_l_um repeats a size"),
+    (r"^resistor_line    = .*$", 'resistor_line    = "{name} {top} {bottom} {device} w={width} l={l}"',
+     r"spice\.mismatch\.resistor_line may only use the fields"),
+    (r"^resistor_line    = .*$", 'resistor_line    = "{name} {top} {device} w={w} l={l}"',
+     r"spice\.mismatch\.resistor_line must hold \{bottom\}"),
+    (r"^resistor_v       = .*$", "resistor_v       = 0.0", r"spice\.mismatch\.resistor_v must lie above 0"),
+    (r"^model_a_r_pct_um = .*$", "model_a_r_pct_um = -6.5", r"spice\.mismatch\.model_a_r_pct_um must be positive"),
 ])
 def test_garbled_bench_is_refused_with_its_line(tmp_path, old, new, message):
     folder = kit_copy(tmp_path, "sky130", old, new)
     with pytest.raises(SizerError, match=rf"sky130\.toml: line \d+: {message}"):
         kits.load_kit("sky130", folder=folder, generated=False)
+
+
+@pytest.mark.parametrize("key", ["resistor_library", "resistor_section", "resistor_line",
+                                 "resistor_l_um", "model_a_r_pct_um"])
+def test_missing_resistor_bench_key_is_named(tmp_path, key):
+    folder = kit_copy(tmp_path, "sg13g2", rf"^{key} +=.*\n", "")
+    with pytest.raises(SizerError, match=rf"sg13g2\.toml: missing key spice\.mismatch\.{key}$"):
+        kits.load_kit("sg13g2", folder=folder, generated=False)
 
 
 def test_kit_without_bench_cannot_run_pairs(tmp_path):
@@ -329,6 +554,8 @@ def test_kit_without_bench_cannot_run_pairs(tmp_path):
     assert kit.spice.mismatch is None
     with pytest.raises(SizerError, match=r"kit sky130: the kit file has no spice\.mismatch table"):
         mismatch.deck(kit, 250, 1)
+    with pytest.raises(SizerError, match=r"kit sky130: the kit file has no spice\.mismatch table"):
+        mismatch.resistor_deck(kit, 250, 1)
 
 
 @pytest.mark.parametrize("name", kits.KNOWN_KITS)
@@ -343,6 +570,7 @@ def test_written_section_replaces_only_its_own_lines(tmp_path, name):
     assert first.startswith(without_section(name))
     loaded = kits.load_kit(name, folder=tmp_path)
     assert loaded.mismatch_of("pmos").a_vt_mv_um == pytest.approx(5.0, abs=5e-4)
+    assert loaded.mismatch_of("resistor").a_r_pct_um == pytest.approx(3.0, abs=5e-5)
     assert loaded.mismatch.seed == 5 and loaded.mismatch.pairs == 250
 
 
@@ -391,8 +619,34 @@ def reruns(tmp_path_factory):
                                f"{unit}, 95 % interval [{found.interval[0]:.3f}, "
                                f"{found.interval[1]:.3f}]")
         fingers = 2 * len(kits.KINDS) * len(kit.spice.mismatch.lengths_um) * kit.mismatch.pairs
-        FIGURES.append(f"mismatch {name}: {fingers} fingers in one ngspice run, {seconds:.0f} s")
+        FIGURES.append(f"mismatch {name}: {fingers} fingers and the resistor pairs in two "
+                       f"ngspice runs, {seconds:.0f} s")
         done[name] = kit, result
+        return done[name]
+
+    return rerun
+
+
+@pytest.fixture(scope="module")
+def resistor_reruns(tmp_path_factory):
+    """The recorded resistor run of a kit again, apart from its MOS pairs."""
+    done = {}
+
+    def rerun(name):
+        if name in done:
+            return done[name]
+        kit = kits.load_kit(name)
+        assert kit.mismatch is not None, f"kits/{name}.toml has no generated section; run make mismatch"
+        started = time.monotonic()
+        version, result = mismatch.measure_resistor(kit, kit.mismatch.pairs, kit.mismatch.seed,
+                                                    tmp_path_factory.mktemp(f"resistor_{name}"))
+        seconds = time.monotonic() - started
+        found = result.fit
+        FIGURES.append(f"mismatch {name} {kit.resistor}: A_R {found.coefficient:.4f} % um, "
+                       f"95 % interval [{found.interval[0]:.4f}, {found.interval[1]:.4f}]")
+        count = 2 * len(kit.spice.mismatch.resistor.widths_um) * kit.mismatch.pairs
+        FIGURES.append(f"mismatch {name}: {count} resistors in one ngspice run, {seconds:.0f} s")
+        done[name] = kit, version, result
         return done[name]
 
     return rerun
@@ -428,3 +682,50 @@ def test_sky130_a_vt_is_the_hand_value(reruns, kind):
     FIGURES.append(f"mismatch sky130 {kind}: A_VT {found:.3f} mV um against sqrt(2) sw_mm_vth0 "
                    f"{hand:.3f} mV um, {(found / hand - 1) * 100:+.1f} %")
     assert found == pytest.approx(hand, rel=HAND_TOLERANCE)
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("name", kits.KNOWN_KITS)
+def test_resistor_rerun_gives_the_recorded_table(resistor_reruns, name):
+    kit, version, result = resistor_reruns(name)
+    record = kit.mismatch_of("resistor")
+    assert version == kit.mismatch.ngspice
+    assert round(result.fit.coefficient, 4) == record.a_r_pct_um
+    assert tuple(round(value, 4) for value in result.fit.interval) == record.a_r_interval
+    recorded = mismatch.recorded_section(ROOT / "kits" / f"{name}.toml")
+    assert mismatch.resistor_block(kit, result) + kits.GENERATED_END + "\n" in recorded
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("name", kits.KNOWN_KITS)
+def test_resistor_rerun_interval_is_within_ten_percent(resistor_reruns, name):
+    kit, version, result = resistor_reruns(name)
+    mismatch.check_interval(result.fit.coefficient, *result.fit.interval)
+
+
+@pytest.mark.spice
+def test_sky130_a_r_is_the_model_value(resistor_reruns):
+    kit, version, result = resistor_reruns("sky130")
+    model = kit.spice.mismatch.resistor.model_a_r_pct_um
+    found = result.fit.coefficient
+    FIGURES.append(f"mismatch sky130 {kit.resistor}: A_R {found:.4f} % um against sqrt(2) "
+                   f"sw_mm {model:.3f} % um, {(found / model - 1) * 100:+.1f} %")
+    assert found == pytest.approx(model, rel=HAND_TOLERANCE)
+
+
+@pytest.mark.spice
+def test_sg13g2_a_r_follows_the_rppd_draws(resistor_reruns):
+    """The r3_cmc model of rppd also draws w and l by smm_w and smm_l (0.01 um^1.5),
+    which add 1/w + 1/l (% um)^2 to the square of the sheet term. The contacts have
+    no draw, so the fit may lie below this."""
+    kit, version, result = resistor_reruns("sg13g2")
+    sheet = kit.spice.mismatch.resistor.model_a_r_pct_um
+    shapes = resistor_shapes(kit)
+    scale = [1 / math.sqrt(width * length) for width, length in shapes]
+    each = [math.sqrt(sheet ** 2 + 2 / width + 2 / length) for width, length in shapes]
+    model = sum(a * s * s for a, s in zip(each, scale)) / sum(s * s for s in scale)
+    found = result.fit.coefficient
+    FIGURES.append(f"mismatch sg13g2 {kit.resistor}: A_R {found:.4f} % um against "
+                   f"{model:.3f} % um from smm_rsh, smm_w and smm_l ({(found / model - 1) * 100:+.1f} %) "
+                   f"and {sheet:.3f} % um from smm_rsh alone ({(found / sheet - 1) * 100:+.1f} %)")
+    assert found == pytest.approx(model, rel=HAND_TOLERANCE)

@@ -62,7 +62,7 @@ The command line has one verb per step.
 | Command | Writes |
 | ------- | ------ |
 | `nickel-sizer sweep --kit KIT` | build/tables/KIT/DEVICE/CORNER.npz for both devices and every corner |
-| `nickel-sizer mismatch --kit KIT` | the generated mismatch section of kits/KIT.toml: Pelgrom coefficients fitted to a Monte Carlo of unit pairs (`make mismatch` runs both kits) |
+| `nickel-sizer mismatch --kit KIT` | the generated mismatch section of kits/KIT.toml: Pelgrom coefficients of the MOS devices and the resistor, fitted to a Monte Carlo of unit pairs (`make mismatch` runs both kits) |
 | `nickel-sizer lookup --kit KIT --device DEV --vgs V --vds V --vsb V --l L --temp T --corner C` | ID, gm, gds, gm/ID and the capacitances of one finger, on standard output |
 | `nickel-sizer size designs/qmixer.toml --kit sky130` | build/sky130/qmixer/sizes.json, build/sky130/qmixer/qmixer_prediction.csv and views/sky130/qmixer.spice, after checking every device at each corner of the design file |
 | `nickel-sizer netlist SIZES --kit sky130 -o FILE` | the sized netlist from a sizes.json |

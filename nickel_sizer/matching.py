@@ -12,7 +12,8 @@ SHIFT_V = 1e-3
 
 # Devices of one role in one channel. The RF coupling, the gate bias and the
 # bias generator are shared by I and Q, so they move both gains alike.
-CHANNEL_COUNTS = {"transconductor": 4, "switch": 2, "lift": 2}
+CHANNEL_COUNTS = {"transconductor": 4, "switch": 2, "lift": 2, "load": 2}
+MOS_ROLES = ("transconductor", "switch", "lift")
 SIZED = ("transconductor", "switch")
 
 
@@ -31,12 +32,20 @@ class Coefficients:
     a_beta: float
 
 
+@dataclass(frozen=True)
+class Relative:
+    a_r: float
+
+
 def unit_variance(coefficients, gm_id):
-    """Gate-referred variance of one device times its gate area, in V2 um2.
+    """Variance of one device times its area (um2): gate-referred in V2 for a
+    MOS device, relative for a resistor.
 
     The Pelgrom coefficients are for a pair's difference, so one device has
-    half the variance, and the current factor's part is referred to the gate
-    through the device's own gm/ID."""
+    half the variance, and a MOS current factor's part is referred to the
+    gate through the device's own gm/ID."""
+    if isinstance(coefficients, Relative):
+        return (coefficients.a_r * 1e-2) ** 2 / 2
     a_vt = coefficients.a_vt * 1e-3
     a_beta = coefficients.a_beta * 1e-2
     return (a_vt ** 2 + (a_beta / gm_id) ** 2) / 2
@@ -105,13 +114,13 @@ def target_areas(groups, coefficients, target_db, floors=("switch",)):
             return areas
 
 
-def length_and_fingers(lengths, fingers_of, width, needed):
+def length_and_fingers(lengths, fingers_of, width, needed, step=1):
     """Transconductor length and fingers for a gate area of needed um2.
 
     The shortest tabulated length whose area, at the fingers that its current
     needs (fingers_of), reaches needed is taken, unless the length below it
-    with fingers added up to needed gives less area, so the grid's step
-    costs at most one length's worth of extra fingers."""
+    with fingers added up to needed, in whole steps, gives less area, so the
+    grid's step costs at most one length's worth of extra fingers."""
     ordered = sorted(lengths)
     for index, length in enumerate(ordered):
         fingers = fingers_of(length)
@@ -125,7 +134,8 @@ def length_and_fingers(lengths, fingers_of, width, needed):
     if index == 0:
         return length, fingers
     shorter = ordered[index - 1]
-    added = max(fingers_of(shorter), math.ceil(needed / (width * shorter) * (1 - 1e-9)))
+    added = math.ceil(needed / (width * shorter) * (1 - 1e-9) / step) * step
+    added = max(fingers_of(shorter), added)
     if added * width * shorter < fingers * width * length:
         return shorter, added
     return length, fingers

@@ -867,18 +867,27 @@ def report_lines(checks):
 # ---- I/Q matching -----------------------------------------------------------------
 MATCHING_PASSES = 4
 
+# Fingers added for matching come in pairs. The layout's quad islands hold
+# two transconductors' fingers in pairs, and an odd count ends an island,
+# which widened the block from 147.8 um to 174.5 um at 17 fingers.
+FINGER_STEP = 2
+
 
 def mismatch_coefficients(kit):
-    """Pelgrom coefficients of the roles that set the I/Q balance, all NMOS.
-    Only the current factor's own part adds to the threshold's."""
+    """Pelgrom coefficients of the roles that set the I/Q balance: NMOS, and
+    the kit's resistor for the loads. Only the current factor's own part adds
+    to the threshold's."""
     device = kit.mismatch_of("nmos")
     found = matching.Coefficients(device.a_vt_mv_um, device.a_beta_own_pct_um)
-    return {role: found for role in matching.CHANNEL_COUNTS}
+    coefficients = {role: found for role in matching.MOS_ROLES}
+    coefficients["load"] = matching.Relative(kit.mismatch_of("resistor").a_r_pct_um)
+    return coefficients
 
 
 def matching_groups(devices, sizes, plan, corner, bias, prediction):
-    """Each channel role's slope of log gain against one device's threshold,
-    its gm/ID in the on phase and its gate area, at one corner."""
+    """Each channel role's slope of log gain against one device's threshold
+    (a load leg's relative resistance), its gm/ID in the on phase and its
+    area, at one corner."""
     def gain_of(shift):
         return fundamental(running_state(devices, sizes, plan, corner, bias, shift))
 
@@ -889,11 +898,19 @@ def matching_groups(devices, sizes, plan, corner, bias, prediction):
               "switch": (top, max(source, LIFT_VDS), 0.0),
               "lift": (bias.vsw - source, LIFT_VDS, source)}
     groups = []
-    for role, count in matching.CHANNEL_COUNTS.items():
+    for role in matching.MOS_ROLES:
         size = sizes[role]
         gm_id = float(devices.evaluate(size, "n", corner, *points[role])["gm_id"])
-        groups.append(matching.Group(role, count, matching.common_shift_gain(gain_of, role),
+        groups.append(matching.Group(role, matching.CHANNEL_COUNTS[role],
+                                     matching.common_shift_gain(gain_of, role),
                                      gm_id, size.w * size.l * size.m))
+
+    # Each leg carries half the differential gain, and the IF pole takes back
+    # the part of a longer leg's gain that its slower pole loses.
+    pole = (plan.targets.f_if / prediction.if_pole) ** 2
+    load = sizes["load"]
+    groups.append(matching.Group("load", matching.CHANNEL_COUNTS["load"], 0.5 / (1 + pole),
+                                 math.nan, load.w * load.l * load.m))
     return groups
 
 
@@ -934,7 +951,8 @@ def matching_length(devices, plan, kit, sizes, corner_groups, coefficients):
     def fingers_of(length):
         return transconductor_fingers(devices, plan, replace(sizes["transconductor"], l=length, m=1))[2]
 
-    return needed, matching.length_and_fingers(lengths, fingers_of, width, needed["transconductor"])
+    return needed, matching.length_and_fingers(lengths, fingers_of, width, needed["transconductor"],
+                                               FINGER_STEP)
 
 
 def balance_document(plan, corner_groups, predictions, needed, coefficients):
@@ -945,7 +963,8 @@ def balance_document(plan, corner_groups, predictions, needed, coefficients):
         "corners": {corner.name: {
             "sigma_db": prediction.imbalance / matching.SIGMAS,
             "groups": {group.role: {
-                "count": group.count, "slope_per_v": group.sensitivity, "gm_id": group.gm_id,
+                "count": group.count, "slope": group.sensitivity,
+                "gm_id": group.gm_id if math.isfinite(group.gm_id) else None,
                 "area_um2": group.area,
                 "sigma_db": matching.sigma_db([group], coefficients)} for group in groups}}
             for corner, groups, prediction in zip(plan.corners, corner_groups, predictions)},

@@ -27,6 +27,15 @@ def test_sigma_matches_hand_value():
     assert matching.sigma_db(groups(), COEFFICIENTS) == pytest.approx(0.1284, rel=0.005)
 
 
+def test_resistor_variance_is_relative():
+    """A leg of 26.3 um2 at A_R 6.56 %um (a pair) draws 0.905 % alone; at a
+    slope of 0.4, two legs a channel and two channels give 8.6859 x 0.4 x
+    2 x 0.905 % = 0.0629 dB."""
+    coefficients = {"load": matching.Relative(6.56)}
+    leg = matching.Group("load", 2, 0.4, math.nan, 26.3)
+    assert matching.sigma_db([leg], coefficients) == pytest.approx(0.0629, rel=0.005)
+
+
 def test_current_factor_adds_through_gm_id():
     """A_beta of 12.5 %um at gm/ID 25 /V counts as 5 mV um of threshold."""
     plain = matching.unit_variance(matching.Coefficients(7.72, 0.0), 25.0)
@@ -115,6 +124,11 @@ def test_just_above_a_length_adds_fingers():
     """49.1 um2: 1.0 um gives 100 um2 at its 20 fingers, and 0.7 um with 15
     fingers gives 52.5 um2, so the shorter length is kept."""
     assert matching.length_and_fingers(LENGTHS, square_law, WIDTH, 49.1) == (0.7, 15)
+
+
+def test_added_fingers_come_in_whole_steps():
+    """49.1 um2 at 0.7 um needs 15 fingers, so pairs give 16 (56 um2)."""
+    assert matching.length_and_fingers(LENGTHS, square_law, WIDTH, 49.1, step=2) == (0.7, 16)
 
 
 def test_just_below_a_length_keeps_it():

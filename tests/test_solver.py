@@ -263,6 +263,16 @@ def test_transconductor_slope_below_its_gm_id(context):
     assert abs(groups["switch"].sensitivity) < abs(transconductor.sensitivity)
 
 
+def test_load_slope_follows_the_if_pole(context):
+    """A leg carries half the differential gain; the IF pole takes back
+    (f/fp)^2 / (1 + (f/fp)^2) of a longer leg's gain."""
+    prediction = predict_at(context, "tt")
+    load = {group.role: group for group in groups_at(context, "tt")}["load"]
+    ratio = (context["plan"].targets.f_if / prediction.if_pole) ** 2
+    assert load.sensitivity == pytest.approx(0.5 / (1 + ratio), rel=1e-9)
+    assert 0.3 < load.sensitivity < 0.5
+
+
 def test_imbalance_larger_at_cold(context):
     rows = {row["corner"]: row["imbalance"] for row in context["document"]["prediction"]}
     assert rows["ss_cold"] > rows["tt"] > rows["ff_hot"]

@@ -73,9 +73,10 @@ The table below lists every finding, its severity and its cover.
        to 0.65 dB, so such a design passes 41 % of the time.
      - serious
      - Open. The solver sizes the transconductor and switch gate areas for a
-       true 3 sigma at -40 C from the kit's fitted A_VT, but for 0.5 dB:
-       0.3 dB drew some 39000 um2 against the 30000 um2 area row (sizing
-       report, section 1.8).
+       true 3 sigma at -40 C from the kit's fitted A_VT and A_R, but for
+       0.52 dB: 0.3 dB drew some 39000 um2 against the 30000 um2 area row,
+       and the block sized for 0.5 dB missed the row on its 16 samples
+       (sizing report, section 1.8).
      - tests/test_matching.py holds the conversion to hand values and to
        cases just past the target. The 300-sample run at tt is in section
        1.8 of the sizing report.

@@ -919,14 +919,18 @@ def matching_corners(plan):
             if abs(corner.temp - plan.targets.matching_temp_c) < 1e-9]
 
 
-def balance_at_corners(devices, sizes, plan, biases, predictions, coefficients):
-    """Groups and predicted 3 sigma imbalance of every corner; sets each
-    prediction's imbalance."""
-    found = []
-    for corner, bias, prediction in zip(plan.corners, biases, predictions):
-        groups = matching_groups(devices, sizes, plan, corner, bias, prediction)
-        prediction.imbalance = matching.SIGMAS * matching.sigma_db(groups, coefficients)
-        found.append(groups)
+def balance_at_corners(devices, sizes, plan, biases, predictions, coefficients, found=None,
+                       indices=None):
+    """Groups and predicted 3 sigma imbalance of the corners at indices (every
+    corner without them), kept in found; sets each prediction's imbalance."""
+    found = found or [None] * len(plan.corners)
+    for index in range(len(plan.corners)) if indices is None else indices:
+        if found[index] is not None:
+            continue
+        groups = matching_groups(devices, sizes, plan, plan.corners[index], biases[index],
+                                 predictions[index])
+        predictions[index].imbalance = matching.SIGMAS * matching.sigma_db(groups, coefficients)
+        found[index] = groups
     return found
 
 
@@ -1056,8 +1060,10 @@ def solve(design, kit, tables=TABLE_ROOT, folder=None, netlist_path=None, jobs=N
     for _ in range(MATCHING_PASSES):
         sizing = size_devices(design, kit, plan, devices, folder, length, least)
         biases, predictions = size_lift(design, kit, plan, devices, sizing, draft, folder, jobs)
+        # Each slope takes six stepped LO cycles, so the other corners wait
+        # until the sizes have settled.
         corner_groups = balance_at_corners(devices, sizing.sizes, plan, biases, predictions,
-                                           coefficients)
+                                           coefficients, indices=matching_corners(plan))
         needed, (length, least) = matching_length(devices, plan, kit, sizing.sizes,
                                                   corner_groups, coefficients)
         tc = sizing.sizes["transconductor"]
@@ -1069,6 +1075,8 @@ def solve(design, kit, tables=TABLE_ROOT, folder=None, netlist_path=None, jobs=N
                          f"{MATCHING_PASSES} passes (" + ", ".join(
                              f"{fingers} fingers at {have:g} um for {area:.1f} um2"
                              for have, fingers, area in passes) + ")")
+    corner_groups = balance_at_corners(devices, sizing.sizes, plan, biases, predictions,
+                                       coefficients, corner_groups)
     tc, switch = sizing.sizes["transconductor"], sizing.sizes["switch"]
     sizing.notes.append(
         f"transconductor {tc.m} fingers at L {tc.l:g} um: {tc.w * tc.l * tc.m:.1f} um2 of gate, "

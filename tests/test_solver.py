@@ -12,7 +12,7 @@ import numpy
 import pytest
 
 from conftest import FIGURES, ROOT
-from nickel_sizer import solver
+from nickel_sizer import matching, solver
 from nickel_sizer.design import load_design
 from nickel_sizer.errors import SizerError
 from nickel_sizer.kits import load_kit
@@ -244,16 +244,32 @@ def test_reference_regime_is_reported_not_refused(context, ratio, margin_sign):
 
 
 # ---- I/Q matching ---------------------------------------------------------------------
-def groups_at(context, name):
-    prediction = predict_at(context, name)
+@pytest.fixture(scope="module")
+def tt_groups(context):
+    """The slopes at tt, found again from the stepped LO cycle."""
+    prediction = predict_at(context, "tt")
     return solver.matching_groups(context["devices"], context["sizes"], context["plan"],
-                                  context["corners"][name], context["biases"][name], prediction)
+                                  context["corners"]["tt"], context["biases"]["tt"], prediction)
 
 
-def test_transconductor_slope_below_its_gm_id(context):
+def recorded_groups(context, name):
+    """The groups of one corner as the solver run recorded them."""
+    groups = context["document"]["matching"]["corners"][name]["groups"]
+    return [matching.Group(role, entry["count"], entry["slope"],
+                           math.nan if entry["gm_id"] is None else entry["gm_id"],
+                           entry["area_um2"]) for role, entry in groups.items()]
+
+
+def test_recorded_slopes_are_found_again(context, tt_groups):
+    recorded = {group.role: group for group in recorded_groups(context, "tt")}
+    for group in tt_groups:
+        assert group.sensitivity == pytest.approx(recorded[group.role].sensitivity, rel=1e-9)
+
+
+def test_transconductor_slope_below_its_gm_id(tt_groups):
     """Each transconductor carries a quarter of its channel's gain, so its
     slope is at most gm/ID over four; the source node's rise takes some back."""
-    groups = {group.role: group for group in groups_at(context, "tt")}
+    groups = {group.role: group for group in tt_groups}
     transconductor = groups["transconductor"]
     FIGURES.append(f"log gain slope a device at tt: transconductor "
                    f"{transconductor.sensitivity:.2f} /V (gm/ID over four "
@@ -263,11 +279,11 @@ def test_transconductor_slope_below_its_gm_id(context):
     assert abs(groups["switch"].sensitivity) < abs(transconductor.sensitivity)
 
 
-def test_load_slope_follows_the_if_pole(context):
+def test_load_slope_follows_the_if_pole(context, tt_groups):
     """A leg carries half the differential gain; the IF pole takes back
     (f/fp)^2 / (1 + (f/fp)^2) of a longer leg's gain."""
     prediction = predict_at(context, "tt")
-    load = {group.role: group for group in groups_at(context, "tt")}["load"]
+    load = {group.role: group for group in tt_groups}["load"]
     ratio = (context["plan"].targets.f_if / prediction.if_pole) ** 2
     assert load.sensitivity == pytest.approx(0.5 / (1 + ratio), rel=1e-9)
     assert 0.3 < load.sensitivity < 0.5
@@ -296,7 +312,7 @@ def test_tighter_target_needs_a_longer_transconductor(context):
     because the switches, lift devices and loads keep their share."""
     plan = context["plan"]
     coefficients = solver.mismatch_coefficients(context["kit"])
-    groups = [groups_at(context, corner.name) for corner in plan.corners]
+    groups = [recorded_groups(context, corner.name) for corner in plan.corners]
     target = plan.targets.iq_imbalance_db
     tighter = replace(plan, targets=replace(plan.targets, iq_imbalance_db=0.8 * target))
     loose, (loose_length, _) = solver.matching_length(context["devices"], plan, context["kit"],
@@ -398,7 +414,7 @@ def test_missing_target_refused_with_line(tmp_path):
 
 
 def test_garbled_target_refused_with_line(tmp_path):
-    design = variant(tmp_path, "if_load_ohm       = 31000.0", "if_load_ohm       = \"33k\"")
+    design = variant(tmp_path, "if_load_ohm       = 30000.0", "if_load_ohm       = \"33k\"")
     message = size_refused(tmp_path, design)
     line = next(number for number, text in enumerate(design.read_text().splitlines(), 1)
                 if text.startswith("if_load_ohm"))
@@ -522,9 +538,6 @@ def test_stepped_lift_against_transient(stepped_node):
 
 
 @pytest.mark.spice
-@pytest.mark.xfail(strict=False, reason=(
-    "listed miss: with 18 transconductor fingers the stepped pair current at tt is "
-    "2.576 uA against 2.742 uA in the transient, 6.1 % low (4.6 % with 16 fingers)"))
 def test_stepped_current_against_transient(stepped_node):
     _, _, predicted, simulated = stepped_node
     assert predicted == pytest.approx(simulated, rel=0.05)

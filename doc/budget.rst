@@ -53,6 +53,26 @@ Each figure names the command that made it.
      - ``nickel-sizer size designs/qmixer.toml --kit sky130`` under
        ``taskset -c 0,1``, timed with GNU time at the commit that added the
        lift device's search
+   * - one solver run with the I/Q matching slopes at five corners (one
+       pass of the transconductor's gate area)
+     - 62.8 s wall, 65.7 s CPU
+     - ``nickel-sizer size designs/qmixer.toml --kit sky130`` under
+       ``taskset -c 4,5``, timed with GNU time at commit 0960e7b. The
+       slopes take six stepped LO cycles a role and corner, about 1.7 s
+       each.
+   * - Monte Carlo of unit pairs, SKY130 (MOS and resistor decks)
+     - 189 s
+     - the SKY130 spice test of tests/test_mismatch.py, which reruns
+       ``nickel-sizer mismatch --kit sky130`` with the recorded seed; nearly
+       all of it is ngspice expanding 3000 device subcircuits
+   * - attribution study, schematic and extraction, 16 samples each
+     - 53.7 min wall, 204 CPU minutes
+     - ``make attribution`` at commit b9563e2, four runs at a time on a
+       shared machine
+   * - 300 conv samples on the extraction at tt
+     - about 77 min wall on 8 cores shared with other runs
+     - ``signoff sim signoff/qmixer_sky130.toml conv --corner tt --samples
+       300`` on the build of commit a7ac056
    * - disk taken by the tables of both kits
      - 1.1 GB (SKY130 502 MB, with VGS to 0.8 V; SG13G2 555 MB)
      - ``du -sh build/tables`` and its kit folders, with the lift devices'
@@ -83,6 +103,18 @@ Each figure names the command that made it.
        faults)
      - ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty HOME, at
        commit 04af18d, while other work used the remaining cores
+   * - the tests alone, 2 cores, block with the I/Q matching sizing
+     - 627 s, of which the SKY130 Monte Carlo rerun takes 203 s and the
+       solver fixture 65 s
+     - ``taskset -c 2,3 build/venv/bin/python -m pytest -q -rx --durations=30
+       tests`` at commit 0960e7b, while other work used the remaining cores
+   * - whole CI run, clean clone, 2 cores, block of 18 transconductor
+       fingers
+     - 2948 s (tables 575 s, tests 752 s, sign-off 1466 s, of which the
+       faults 1038 s)
+     - ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty HOME, at
+       commit 2baa976, where both tail faults' builds stopped at the solver's
+       gain check, since made a reported check
    * - whole CI run, clean clone, 8 cores
      - 290 s (19.1 CPU minutes)
      - ``bash .ci/run`` in a fresh clone with an empty HOME, at commit
@@ -142,7 +174,8 @@ which the coherent DFT needs, and this accounts for most of the difference.
      - 35
      - 21.5 us
      - 15 min
-     - 2.4 min for tail_missized (3 conv runs), the others not built
+     - 2.4 min for tail_missized (3 conv runs); q_switch_halved takes 16
+       conv runs on the extraction, the others are not built
    * - DRC, LVS, extraction
      -
      -

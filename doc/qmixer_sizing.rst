@@ -223,7 +223,10 @@ marked there.
 
 The solver checks every device at the five corners of designs/qmixer.toml
 (tt, ss_cold, ff_hot, ss_hot and ff_cold) and refuses a design that has no
-margin in any check but the last. The bias voltages, the reference current,
+margin in any check but the gain and the reference regime. The gain is
+reported only, because a planted fault's build sizes with its own faulty
+block, and the tail faults' builds would then stop before sign-off sees
+them. The bias voltages, the reference current,
 the LO swing at the switch gates and the RF at the transconductor gates come
 from one ngspice operating point and AC run of the sized block at each
 corner; the currents and capacitances come from the tables. The switch's
@@ -305,7 +308,7 @@ The worst margin of each check is listed below.
      - ss_hot
      - 4.255 dB
      - 4.000 dB
-     - 0.255 dB
+     - 0.255 dB (reported, not refused)
    * - predicted 3 sigma I/Q imbalance at -40 C (section 1.8)
      - transconductors and switches
      - ss_cold
@@ -707,7 +710,7 @@ committed.
      - target 0.3 dB, tail kept at 0.35 um, so 22 fingers at 0.7 um; load
        36 kohm and a 0.30 V load share
      - predicted 0.286 dB at ss_cold
-     - predicted gain 3.64 dB at ss_hot, which the solver refuses
+     - predicted gain 3.64 dB at ss_hot, below the gain row
    * - 5
      - as 4, with a 40 kohm load and a 0.33 V load share
      - predicted 0.284 dB at ss_cold, gain 4.14 dB or more
@@ -719,7 +722,7 @@ committed.
    * - 7
      - target 0.5 dB with the loads counted, 30 kohm loads
      - predicted 0.489 dB at ss_cold, 18 fingers
-     - predicted gain 3.92 dB at ss_hot, which the solver refuses
+     - predicted gain 3.92 dB at ss_hot, below the gain row
    * - 8
      - as 7, with 31 kohm loads (commit e769639)
      - predicted 0.489 dB at ss_cold; -0.514 to 0.485 dB (extraction, tt,

@@ -733,7 +733,7 @@ def corner_checks(plan, corner, bias, prediction):
         Check("core current", "block", corner.name, prediction.core_current,
               plan.core_current_max, plan.core_current_max - prediction.core_current, "A"),
         Check("conversion gain", "block", corner.name, prediction.gain_db, plan.gain_min,
-              prediction.gain_db - plan.gain_min, "dB"),
+              prediction.gain_db - plan.gain_min, "dB", refuses=False),
         Check("reference regime", "ref_res", corner.name, prediction.reference_ratio,
               1 - REFERENCE_BAND, REFERENCE_BAND - abs(prediction.reference_ratio - 1), "",
               refuses=False),

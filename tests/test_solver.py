@@ -224,7 +224,6 @@ def test_tail_vds_floor_at_cold(context, tail, refused):
     ("switch_drop", "switch drop", "switch", 0.029, 0.031),
     ("if_pole", "if pole", "transconductor drains and load", 4.31e6, 4.29e6),
     ("core_current", "core current", "block", 199e-6, 201e-6),
-    ("gain_db", "conversion gain", "block", 4.01, 3.99),
 ])
 def test_limit_both_sides(context, field, name, device, inside, outside):
     corner, bias, prediction = baseline(context)
@@ -232,6 +231,17 @@ def test_limit_both_sides(context, field, name, device, inside, outside):
         changed = replace(prediction, **{field: value})
         _, keys = margin_of(context, name, device, corner, bias, changed)
         assert ((name, device, "tt") in keys) == refused, value
+
+
+@pytest.mark.parametrize("gain, margin_sign", [(3.99, -1), (4.01, 1)])
+def test_gain_is_reported_not_refused(context, gain, margin_sign):
+    """A faulty build sizes with its own drawn block, so a refusal here would
+    stop the build instead of letting sign-off catch the fault."""
+    corner, bias, prediction = baseline(context)
+    check, keys = margin_of(context, "conversion gain", "block", corner, bias,
+                            replace(prediction, gain_db=gain))
+    assert math.copysign(1, check.margin) == margin_sign
+    assert not check.refuses and keys == set()
 
 
 @pytest.mark.parametrize("ratio, margin_sign", [(0.89, -1), (0.91, 1), (1.11, -1), (1.09, 1)])

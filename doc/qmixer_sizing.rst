@@ -322,8 +322,8 @@ The worst margin of each check is listed below.
      - 0.9
      - 0.036 (reported, not refused)
 
-The gain and imbalance rows come from ``make netlists`` at the commit that
-added section 1.8, with the same sizes as the rest of the table.
+The gain and imbalance rows come from ``make netlists`` at commit 0960e7b,
+with the same sizes as the rest of the table.
 
 The reference regime (rule 4 of the plan's running operating point) now
 holds at all five corners, from 0.936 (ss_cold) to 1.057 (ff_cold), and is
@@ -524,7 +524,8 @@ differential gain, and the IF pole takes back the share (f/fp)^2 / (1 +
 resistance is 0.5 / (1 + (f/fp)^2). One device of area WLm adds
 2 n S^2 A^2 / (2 WLm) to the variance of I minus Q, with n devices a channel
 and both channels counted. The table gives the slopes and each role's part of
-sigma at tt and at ss_cold.
+sigma at tt and at ss_cold, from build/sky130/qmixer/sizes.json of ``make
+netlists`` at commit 0960e7b.
 
 .. list-table::
    :header-rows: 1
@@ -585,7 +586,7 @@ shortest length with the 16 fingers of the current target (28.0 um2) is
 taken. Fingers are added in pairs because the quad's islands hold them in
 pairs: at 17 fingers the block drew 174.50 um by 202.57 um, at 18 fingers
 147.76 um by 202.57 um. The predicted true 3 sigma at each corner is the
-iq_imbalance_3s_db column of the prediction view.
+iq_imbalance_3s_db column of the prediction view, from the same run.
 
 .. list-table::
    :header-rows: 1

@@ -21,8 +21,12 @@ ROLES = {
 }
 
 
-# Keys that the solver sets; the design file gives the others of each role.
-SOLVED = {"transconductor": ("m", "l"), "lift": ("m",), "load": ("l",), "ref_res": ("l",)}
+# Keys that the solver sets; the design file gives the others of each role,
+# and no entry at all for a role whose every key is solved.
+CORE_ROLES = ("transconductor", "switch", "lift", "load", "lo_coupling", "lo_bias_res",
+              "coupling", "bias_res")
+WHOLE = ("w", "l", "m")
+SOLVED = {**{role: WHOLE for role in CORE_ROLES}, "ref_res": WHOLE, "tail": ("l",)}
 
 
 @dataclass(frozen=True)
@@ -30,6 +34,15 @@ class Size:
     w: float
     l: float
     m: int
+
+
+def draft_value(kit, kind, key):
+    """A solved key's value before the solver has set it."""
+    if key == "m":
+        return 1
+    if kind == "res":
+        return kit.resistor_widths_um[0] * (2 if key == "l" else 1) if kit.resistor_widths_um else 1.0
+    return kit.min_l_um if key == "l" else kit.grid.finger_w_um
 
 
 @dataclass
@@ -41,10 +54,9 @@ class Design:
     text: str
 
     def sizes(self, kit, solved=None):
-        """Every role's size: the design file's fixed sizes, with the solver's values
-        in the keys of SOLVED. solved maps a role to its value, or to a dict of
-        values where the solver sets two keys. Without it, a solved length is the
-        kit's shortest and a solved count is 1."""
+        """Every role's size: the design file's fixed keys, with the solver's
+        values in the keys of SOLVED. solved maps a role to a dict of its
+        solved keys; without it each solved key takes a draft value."""
         check_name(kit.name)
         table = self.data.get("sizes", {}).get(kit.name)
         if table is None:
@@ -52,27 +64,31 @@ class Design:
                              f"{kit.name} has no sizes yet")
         sizes = {}
         for role, kind in ROLES.items():
+            keys = SOLVED.get(role, ())
             entry = table.get(role)
             line = tomlfile.key_line(self.text, role, table=f"sizes.{kit.name}")
-            if not isinstance(entry, dict):
+            if keys == WHOLE:
+                if entry is not None:
+                    raise SizerError(f"{self.path}: line {line}: every size of {role} is set by "
+                                     f"the solver, so the design file must not give it")
+                entry = {}
+            elif not isinstance(entry, dict):
                 raise SizerError(f"{self.path}: line {line}: sizes.{kit.name}.{role} is missing")
             entry = dict(entry)
-            for key in SOLVED.get(role, ()):
+            for key in keys:
                 if key in entry:
                     raise SizerError(f"{self.path}: line {line}: {role} {key} is set by the "
                                      f"solver, so the design file must not give it")
                 if solved is None:
-                    entry[key] = kit.min_l_um if key == "l" and kind != "res" else 1
-                elif isinstance(solved[role], dict):
-                    entry[key] = solved[role][key]
-                elif len(SOLVED[role]) == 1:
-                    entry[key] = solved[role]
-                else:
-                    raise SizerError(f"{role}: the solver sets {' and '.join(SOLVED[role])}, "
+                    entry[key] = draft_value(kit, kind, key)
+                elif not isinstance(solved.get(role), dict) or key not in solved[role]:
+                    raise SizerError(f"{role}: the solver sets {' and '.join(keys)}, "
                                      f"so it needs a value for each")
+                else:
+                    entry[key] = solved[role][key]
             if isinstance(entry.get("m"), bool):
                 raise SizerError(f"{self.path}: line {line}: {role} m must be a whole number of at least 1")
-            numbers = [entry.get(key) for key in ("w", "l", "m")]
+            numbers = [entry.get(key) for key in WHOLE]
             if any(isinstance(value, bool) or not isinstance(value, (int, float)) for value in numbers):
                 raise SizerError(f"{self.path}: line {line}: {role} needs numbers w, l and m")
             size = Size(float(entry["w"]), float(entry["l"]), int(entry["m"]))

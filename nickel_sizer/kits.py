@@ -133,6 +133,9 @@ class Kit:
     min_finger_w_um: float
     mult_follows_m: bool
     resistor_sheet_ohm: float
+    resistor_widths_um: tuple = ()
+    resistor_max_l_um: float = None
+    capacitor_finger_um: tuple = None
     corners: tuple = ()
     spice: Spice = None
     grid: Grid = None
@@ -346,6 +349,21 @@ def load_kit(name, folder=KIT_FOLDER, generated=True):
         if not 0 < spice.mismatch.drain_v < 5:
             refuse("spice.mismatch.drain_v", "must lie between 0 and 5 V")
 
+    # ---- Core sizing rules ----------------------------------------------------
+    # A kit without these can still be swept; the solver refuses to size on it.
+    rules = need("rules", dict)
+
+    def capacitor_finger(rules):
+        if "capacitor_finger_um" not in rules:
+            return None
+        finger = need("rules.capacitor_finger_um", dict)
+        if set(finger) != {"w", "l"}:
+            refuse("rules.capacitor_finger_um", "must hold exactly w and l")
+        sides = (need("rules.capacitor_finger_um.w", float), need("rules.capacitor_finger_um.l", float))
+        if min(sides) <= 0:
+            refuse("rules.capacitor_finger_um", "needs a positive w and l")
+        return sides
+
     grid = Grid(
         finger_w_um=need("grid.finger_w_um", float),
         vgs_ranges=ranges("grid.vgs_v"),
@@ -382,6 +400,10 @@ def load_kit(name, folder=KIT_FOLDER, generated=True):
         min_finger_w_um=need("rules.min_finger_w_um", float),
         mult_follows_m=need("rules.mult_follows_m", bool),
         resistor_sheet_ohm=need("rules.resistor_sheet_ohm", float),
+        resistor_widths_um=numbers("rules.resistor_widths_um") if "resistor_widths_um" in rules else (),
+        resistor_max_l_um=(need("rules.resistor_max_l_um", float)
+                           if "resistor_max_l_um" in rules else None),
+        capacitor_finger_um=capacitor_finger(rules),
         corners=tuple(corners),
         spice=spice,
         grid=grid,
@@ -389,6 +411,12 @@ def load_kit(name, folder=KIT_FOLDER, generated=True):
     )
     if grid.finger_w_um < kit.min_finger_w_um:
         refuse("grid.finger_w_um", f"is below the {kit.min_finger_w_um} um minimum finger")
+    if kit.resistor_widths_um and kit.resistor_widths_um[0] <= 0:
+        refuse("rules.resistor_widths_um", "must be positive")
+    if kit.resistor_max_l_um is not None and not kit.resistor_max_l_um > 0:
+        refuse("rules.resistor_max_l_um", "must be positive")
+    if kit.capacitor_finger_um and kit.capacitor_finger_um[0] < kit.min_finger_w_um:
+        refuse("rules.capacitor_finger_um", f"is narrower than the {kit.min_finger_w_um} um minimum finger")
     if grid.l_um[0] < kit.min_l_um - 1e-9:
         refuse("grid.l_um", f"starts below the {kit.min_l_um} um minimum length")
     bench = spice.mismatch

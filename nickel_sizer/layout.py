@@ -6,7 +6,7 @@ from .design import ROLES
 from .errors import SizerError
 from .kits import load_kit
 from .netlist import devices
-from .solver import read_sizes
+from .sizes_file import read_sizes
 
 
 def number(value):

@@ -14,7 +14,7 @@ SHIFT_V = 1e-3
 # bias generator are shared by I and Q, so they move both gains alike.
 CHANNEL_COUNTS = {"transconductor": 4, "switch": 2, "lift": 2, "load": 2}
 MOS_ROLES = ("transconductor", "switch", "lift")
-SIZED = ("transconductor", "switch")
+SIZED = ("transconductor", "switch", "load")
 
 
 @dataclass(frozen=True)

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from . import files
 from .design import ROLES
+from .sizes_file import read_sizes
 
 CHANNELS = (("i", "lo_ip", "lo_in"), ("q", "lo_qp", "lo_qn"))
 TRIM_BITS = 4
@@ -128,7 +129,6 @@ def render_sizes(name, ports, design_path, kit, sizes):
 
 def write(sizes_path, kit, path):
     """Netlist from the sizes file that nickel-sizer size wrote."""
-    from .solver import read_sizes
     document, sizes = read_sizes(sizes_path, kit)
     return files.write_text(path, render_sizes(document["name"], document["ports"],
                                                document["design"], kit, sizes))

@@ -10,8 +10,10 @@ from . import netlist, spice
 from .design import load_design
 from .errors import SizerError
 from .kits import load_kit
-from .solver import (Bias, Devices, echo_lines, figures, read_plan, read_sizes, running_state,
-                     terminals, trim_bits)
+from .operating import Bias, echo_lines, figures, trim_bits
+from .stepped import Devices, running_state, terminals
+from .targets import read_plan
+from .sizes_file import read_sizes
 
 # Devices of the I channel that the bench reads, with the role, the pair side
 # and the terminals (drain, gate, source) as the solver sees them.

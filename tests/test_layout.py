@@ -14,7 +14,7 @@ from nickel_sizer.design import ROLES, load_design
 from nickel_sizer.errors import SizerError
 from nickel_sizer.kits import load_kit
 from nickel_sizer.netlist import devices
-from nickel_sizer.solver import read_sizes
+from nickel_sizer.sizes_file import read_sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "qmixer.toml"

@@ -12,7 +12,7 @@ from conftest import CASES, ROOT
 from nickel_sizer import kits, netlist
 from nickel_sizer.design import load_design
 from nickel_sizer.errors import SizerError
-from nickel_sizer.solver import read_sizes
+from nickel_sizer.sizes_file import read_sizes
 
 DESIGN = ROOT / "designs" / "qmixer.toml"
 PORTS = ("vdd vss rf_p rf_n lo_ip lo_in lo_qp lo_qn "

@@ -7,7 +7,9 @@ from conftest import FIGURES, ROOT
 from nickel_sizer import sizing_bench
 from nickel_sizer.design import load_design
 from nickel_sizer.kits import load_kit
-from nickel_sizer.solver import Bias, read_plan, read_sizes
+from nickel_sizer.operating import Bias
+from nickel_sizer.targets import read_plan
+from nickel_sizer.sizes_file import read_sizes
 
 TOLERANCE = {"id": 0.05, "gm": 0.05, "gds": 0.10}
 LIFT_TOLERANCE = {"cgg": 0.05}

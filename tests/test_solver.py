@@ -12,11 +12,14 @@ import numpy
 import pytest
 
 from conftest import FIGURES, ROOT
-from nickel_sizer import matching, solver
-from nickel_sizer.design import load_design
+from nickel_sizer import matching, operating, rules, solver, stepped, targets
+from nickel_sizer.design import SOLVED, load_design
 from nickel_sizer.errors import SizerError
 from nickel_sizer.kits import load_kit
-from nickel_sizer.solver import Bias, Check, Prediction, corner_checks, read_sizes, refusals, worst
+from nickel_sizer.operating import Bias
+from nickel_sizer.checks import Check, corner_checks, matching_checks, refusals, worst
+from nickel_sizer.stepped import Prediction
+from nickel_sizer.sizes_file import read_sizes
 from nickel_sizer.table import thermal_voltage
 
 DESIGN = ROOT / "designs" / "qmixer.toml"
@@ -29,16 +32,16 @@ VDS_STEP = 0.01
 def context(solved):
     design = load_design(DESIGN)
     kit = load_kit("sky130")
-    plan = solver.read_plan(design, kit)
+    plan = targets.read_plan(design, kit)
     document, sizes = read_sizes(solved["sizes"])
     biases = {name: Bias(**values) for name, values in document["bias"].items()}
     corners = {corner.name: corner for corner in plan.corners}
     return {"design": design, "kit": kit, "plan": plan, "document": document, "sizes": sizes,
-            "biases": biases, "corners": corners, "devices": solver.Devices(kit, TABLES)}
+            "biases": biases, "corners": corners, "devices": stepped.Devices(kit, TABLES)}
 
 
 def predict_at(context, name, plan=None, sizes=None, bias=None):
-    return solver.predict(context["devices"], sizes or context["sizes"], plan or context["plan"],
+    return stepped.predict(context["devices"], sizes or context["sizes"], plan or context["plan"],
                           context["corners"][name], bias or context["biases"][name])
 
 
@@ -64,7 +67,7 @@ def test_shipped_design_has_margin_at_every_corner(context, solved):
 
 def test_sizes_marked_fixed_or_solved(context):
     marks = {role: entry["set_by"] for role, entry in context["document"]["sizes"].items()}
-    assert {role for role, mark in marks.items() if mark.startswith("solver")} == set(solver.SOLVED)
+    assert {role for role, mark in marks.items() if mark.startswith("solver")} == set(SOLVED)
     assert marks["transconductor"] == "solver (m, l)"
     assert marks["coupling"] == marks["bias_cap"] == marks["lo_coupling"] == "design file"
 
@@ -137,9 +140,9 @@ def test_lift_sizing_is_the_fewest_fingers(context):
     biases = [context["biases"][corner.name] for corner in corners]
     predictions = [predict_at(context, corner.name) for corner in corners]
     fingers = sizes["lift"].m
-    assert solver.lift_met(context["devices"], sizes, plan, corners, biases, predictions, fingers)
-    assert not solver.lift_met(context["devices"], sizes, plan, corners, biases, predictions,
-                               fingers - solver.LIFT_STEP)
+    assert rules.lift_met(context["devices"], sizes, plan, corners, biases, predictions, fingers)
+    assert not rules.lift_met(context["devices"], sizes, plan, corners, biases, predictions,
+                               fingers - rules.LIFT_STEP)
 
 
 @pytest.mark.parametrize("lift, refused", [(0.99, True), (1.01, False)])
@@ -258,7 +261,7 @@ def test_reference_regime_is_reported_not_refused(context, ratio, margin_sign):
 def tt_groups(context):
     """The slopes at tt, found again from the stepped LO cycle."""
     prediction = predict_at(context, "tt")
-    return solver.matching_groups(context["devices"], context["sizes"], context["plan"],
+    return rules.matching_groups(context["devices"], context["sizes"], context["plan"],
                                   context["corners"]["tt"], context["biases"]["tt"], prediction)
 
 
@@ -310,7 +313,7 @@ def test_imbalance_target_both_sides(context, offset, refused):
     predictions = [replace(predict_at(context, name), imbalance=math.nan)
                    for name in ("tt", "ss_cold")]
     predictions[1].imbalance = plan.targets.iq_imbalance_db + offset
-    checks = solver.matching_checks(replace(plan, corners=tuple(
+    checks = matching_checks(replace(plan, corners=tuple(
         context["corners"][name] for name in ("tt", "ss_cold"))), predictions)
     assert [check.corner for check in checks] == ["ss_cold"]
     assert (("iq imbalance", "transconductors and switches", "ss_cold")
@@ -321,13 +324,13 @@ def test_tighter_target_needs_a_longer_transconductor(context):
     """Four fifths of the target need at least (5/4)^2 times the gate area,
     because the switches, lift devices and loads keep their share."""
     plan = context["plan"]
-    coefficients = solver.mismatch_coefficients(context["kit"])
+    coefficients = rules.mismatch_coefficients(context["kit"])
     groups = [recorded_groups(context, corner.name) for corner in plan.corners]
     target = plan.targets.iq_imbalance_db
     tighter = replace(plan, targets=replace(plan.targets, iq_imbalance_db=0.8 * target))
-    loose, (loose_length, _) = solver.matching_length(context["devices"], plan, context["kit"],
+    loose, (loose_length, _) = rules.matching_length(context["devices"], plan, context["kit"],
                                                       context["sizes"], groups, coefficients)
-    tight, (length, fingers) = solver.matching_length(context["devices"], tighter, context["kit"],
+    tight, (length, fingers) = rules.matching_length(context["devices"], tighter, context["kit"],
                                                       context["sizes"], groups, coefficients)
     FIGURES.append(f"transconductor gate for {target:g} dB: {loose['transconductor']:.1f} um2 at "
                    f"{loose_length:g} um; for {0.8 * target:g} dB: {tight['transconductor']:.1f} um2, "
@@ -367,7 +370,7 @@ def test_transconductor_current_follows_weak_inversion_law(context):
     corner = context["corners"]["tt"]
     size = context["sizes"]["transconductor"]
     vds = corner.vdd - plan.stack.load_v - plan.stack.switch_v
-    gate = solver.gate_for_gm_id(devices, replace(size, m=1), corner, plan.targets.gm_id, vds, 0.0)
+    gate = rules.gate_for_gm_id(devices, replace(size, m=1), corner, plan.targets.gm_id, vds, 0.0)
     anchor = devices.evaluate(size, "n", corner, gate, vds, 0.0)
     predicted = float(devices.current(size, corner, gate + 0.06, vds, 0.0))
     slope = 1 / (float(anchor["gm_id"]) * float(thermal_voltage(corner.temp)))
@@ -382,7 +385,7 @@ def test_gm_id_target_met_at_tt(context):
     corner = context["corners"]["tt"]
     size = replace(context["sizes"]["transconductor"], m=1)
     vds = corner.vdd - plan.stack.load_v - plan.stack.switch_v
-    gate = solver.gate_for_gm_id(devices, size, corner, plan.targets.gm_id, vds, 0.0)
+    gate = rules.gate_for_gm_id(devices, size, corner, plan.targets.gm_id, vds, 0.0)
     values = devices.evaluate(size, "n", corner, gate, vds, 0.0)
     assert float(values["gm_id"]) == pytest.approx(plan.targets.gm_id, rel=0.01)
 
@@ -453,9 +456,9 @@ def test_generator_outside_normal_state_refused(context, tmp_path, ratio, refuse
     bias = replace(context["biases"]["tt"], nr=ratio * target)
     if refused:
         with pytest.raises(SizerError, match="not in its normal state"):
-            solver.check_generator(corner, bias, 4, tmp_path)
+            operating.check_generator(corner, bias, 4, tmp_path)
     else:
-        solver.check_generator(corner, bias, 4, tmp_path)
+        operating.check_generator(corner, bias, 4, tmp_path)
 
 
 @pytest.mark.parametrize("vds, refused", [(0.119, True), (0.121, False)])
@@ -506,7 +509,7 @@ def stepped_node(context, tmp_path_factory):
     corner, bias = context["corners"]["tt"], context["biases"]["tt"]
     prediction = predict_at(context, "tt")
     drain = corner.vdd - prediction.load_drop
-    _, nodes = solver.side_a(context["devices"], sizes, plan, corner, bias, drain)
+    _, nodes = stepped.side_a(context["devices"], sizes, plan, corner, bias, drain)
     amplitude = bias.gate_ratio * corner.vdd / 2
     period = 1 / plan.targets.f_lo
 
@@ -559,6 +562,6 @@ def test_lo_steps_multiple_of_four(steps, refused):
     design.data["targets"]["lo_steps"] = steps
     if refused:
         with pytest.raises(SizerError, match="lo_steps must be a multiple of 4"):
-            solver.read_plan(design, load_kit("sky130"))
+            targets.read_plan(design, load_kit("sky130"))
     else:
-        assert solver.read_plan(design, load_kit("sky130")).targets.lo_steps == steps
+        assert targets.read_plan(design, load_kit("sky130")).targets.lo_steps == steps

@@ -136,5 +136,13 @@ signoff: all
 attribution: $(VENV_STAMP)
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIZER) attribution --cores 4
 
+# The design-space study sizes the core at each point of the default grid,
+# three points at a time because the machine is shared. Its table and plot
+# are committed, so it is run only on request and is kept out of all and CI.
+EXPLORE_JOBS ?= 3
+.PHONY: explore
+explore: build/tables/sky130/swept | $(VENV_STAMP)
+	$(SIZER) explore $(DESIGN) --kit sky130 --jobs $(EXPLORE_JOBS) -o doc/explore
+
 clean:
 	rm -rf build

@@ -50,6 +50,11 @@ def attribution_command(args):
     attribution.command(args)
 
 
+def explore_command(args):
+    from . import explore
+    explore.command(args)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="nickel-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -120,6 +125,23 @@ def main(argv=None):
     attribution.add_argument("--cores", type=int, default=4, help="cores in all (default 4)")
     attribution.add_argument("--out", default="build/attribution", help="folder of the runs")
     attribution.set_defaults(run=attribution_command)
+
+    from .explore import DRAWN_AREA
+    explore = commands.add_parser(
+        "explore", help="size the core over a grid of gm/ID and L at constant core current")
+    explore.add_argument("design")
+    explore.add_argument("--kit", required=True)
+    explore.add_argument("--gm-id", nargs="*", metavar="GM_ID",
+                         help="transconductor gm/ID values in 1/V (default 8 11 14 17 20 22 24 26)")
+    explore.add_argument("--lengths", nargs="*", metavar="L",
+                         help="transconductor lengths in um, from the kit's tables "
+                              "(default the tabulated lengths up to 1 um)")
+    explore.add_argument("--jobs", type=int, help="points sized at once (default: the cores)")
+    explore.add_argument("--drawn-um2", type=float, default=DRAWN_AREA,
+                         help=f"area of the drawn block, marked on the plot (default {DRAWN_AREA:g})")
+    explore.add_argument("-o", "--output", help="folder of the table and the plot "
+                                                "(default build/KIT/NAME/explore)")
+    explore.set_defaults(run=explore_command)
 
     args = parser.parse_args(argv)
     try:

@@ -46,7 +46,11 @@ and `make probe-tables` measures the table error at the temperature cell
 centres (doc/tables.rst). `make attribution` reruns the conv bench's 16
 mismatch samples with mismatch in one device group at a time, on the netlists
 that `make` built. It takes about 50 minutes on four cores and is neither part
-of `make` nor of CI (doc/qmixer_sizing.rst, section 1.11). The console script
+of `make` nor of CI (doc/qmixer_sizing.rst, section 1.11). `make explore`
+sizes the mixer core over a grid of the transconductor's gm/ID and L at the
+design file's core current, three points at a time, and writes
+doc/explore/qmixer_sky130.csv and doc/explore/qmixer_sky130.png. It is a study
+like the attribution and is kept out of `make` and CI. The console script
 `nickel-sizer` is build/venv/bin/nickel-sizer.
 
 ## 2. Sign-off
@@ -71,6 +75,7 @@ The command line has one verb per step.
 | `nickel-sizer netlist SIZES --kit sky130 -o FILE` | the sized netlist from a sizes.json |
 | `nickel-sizer layout SIZES --kit sky130 -o FILE` | the sizes file that layout/magic/qmixer.tcl reads |
 | `nickel-sizer extract MAGIC.spice --kit sky130 --schematic SCH -o OUT` | the finger-merged extraction that sign-off simulates |
+| `nickel-sizer explore designs/qmixer.toml --kit sky130 [--gm-id ...] [--lengths ...] [--jobs N] [-o DIR]` | DIR/qmixer_sky130.csv and DIR/qmixer_sky130.png (DIR defaults to build/sky130/qmixer/explore, which also holds one folder a point): predicted gain, area estimate and each check's worst margin at every point, with refused and crashed points marked; a crashed point makes it exit non-zero |
 | `nickel-sizer attribution` | build/attribution/attribution.md, the I/Q imbalance's mismatch variance split by device group, on the schematic and the extraction |
 
 ## 4. Layout of the repository

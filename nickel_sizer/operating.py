@@ -156,7 +156,8 @@ def check_generator(corner, bias, area, folder):
     """A generator found outside its normal state gives no prediction at all."""
     ratio = reference_regime(corner, bias, area)
     if not GENERATOR_GUARD[0] <= ratio <= GENERATOR_GUARD[1]:
-        raise SizerError(f"{corner.name}: the generator's operating point in {folder} puts "
+        raise SizerError(f"reference band at {corner.name}: the generator's operating point "
+                         f"in {folder} puts "
                          f"{ratio:.3g} of UT ln K across the reference resistor, outside "
                          f"{GENERATOR_GUARD[0]} to {GENERATOR_GUARD[1]}, so it is not in "
                          f"its normal state")

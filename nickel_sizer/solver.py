@@ -137,7 +137,8 @@ def block_area(context, sizes):
     """Area estimate of the block with its ring, and the area row's limit."""
     found = area.estimate(sizes, context.kit)
     ring = context.plan.targets.ring_um
-    return (found.width + 2 * ring) * (found.height + 2 * ring), context.plan.area_max, found
+    width = found.area_um2 / found.height_um
+    return (width + 2 * ring) * (found.height_um + 2 * ring), context.plan.area_max, found
 
 
 def area_check(context, sizes):
@@ -238,6 +239,31 @@ def size_core(context, core, floors):
             return sizing, biases, predictions
 
 
+def matching_length(context, core, lengths, fingers_of, needed):
+    """Transconductor length and fingers for needed um2 of gate, among the
+    lengths whose block still fits the area row."""
+    def fits(length):
+        trial = dict(core, transconductor=replace(core["transconductor"], l=length,
+                                                  m=fingers_of(length)))
+        return area_check(context, compose(context, trial).sizes).margin >= 0
+
+    fitting = [length for length in lengths if fits(length)]
+    if not fitting:
+        raise Refusal(f"area: no transconductor length fits the area row at "
+                      f"{core['transconductor'].m} fingers")
+    try:
+        return matching.length_and_fingers(fitting, fingers_of, context.kit.grid.finger_w_um,
+                                           needed, FINGER_STEP)
+    except SizerError:
+        if len(fitting) == len(lengths):
+            raise
+        longest = max(fitting)
+        area = fingers_of(longest) * context.kit.grid.finger_w_um * longest
+        raise Refusal(f"area: the imbalance target needs {needed:.1f} um2 of transconductor "
+                      f"gate, and the longest length whose block fits the area row, "
+                      f"{longest:g} um, gives {area:.1f} um2") from None
+
+
 def current_fingers(transconductor, typical, targets):
     """Transconductor fingers that bring the predicted core current at tt to
     its target; the bias branches do not scale with them."""
@@ -322,8 +348,8 @@ def solve(design, kit, tables=TABLE_ROOT, folder=None, netlist_path=None, jobs=N
         if point is not None:
             length, fingers = point.length, fingers_of(point.length)
         else:
-            length, fingers = matching.length_and_fingers(lengths, fingers_of, finger,
-                                                          needed["transconductor"], FINGER_STEP)
+            length, fingers = matching_length(context, core, lengths, fingers_of,
+                                              needed["transconductor"])
         switch_floor = math.ceil(needed["switch"] / (switch.w * switch.l) / FINGER_STEP
                                  * (1 - 1e-9)) * FINGER_STEP
         load = resistor_size(kit, context.rates, plan.targets.if_load_ohm,
@@ -358,8 +384,9 @@ def solve(design, kit, tables=TABLE_ROOT, folder=None, netlist_path=None, jobs=N
     balance = balance_document(plan, corner_groups, predictions, needed, coefficients)
     document = sizes_document(design, kit, sizing, plan, biases, predictions, checks, balance)
     estimate, limit, found = block_area(context, sizing.sizes)
-    document["area"] = {"estimate_um2": estimate, "limit_um2": limit, "width_um": found.width,
-                        "height_um": found.height, "ring_um": plan.targets.ring_um}
+    document["area"] = {"estimate_um2": estimate, "limit_um2": limit,
+                        "block_um2": found.area_um2, "width_um": found.area_um2 / found.height_um,
+                        "height_um": found.height_um, "ring_um": plan.targets.ring_um}
     return document, sizing, predictions, checks, context.draft
 
 

@@ -58,7 +58,7 @@ def sizer(*args):
 # ---- The shipped design ---------------------------------------------------------
 def test_shipped_design_has_margin_at_every_corner(context, solved):
     checks = [Check(**values) for values in context["document"]["checks"]]
-    assert {check.corner for check in checks} == set(context["corners"])
+    assert {check.corner for check in checks} == set(context["corners"]) | {"layout"}
     assert refusals(checks) == []
     for name in ("gate bias", "gate drive", "vds floor", "load drop", "switch drop", "lift",
                  "if pole", "core current", "conversion gain", "reference regime", "iq imbalance"):
@@ -68,8 +68,10 @@ def test_shipped_design_has_margin_at_every_corner(context, solved):
 def test_sizes_marked_fixed_or_solved(context):
     marks = {role: entry["set_by"] for role, entry in context["document"]["sizes"].items()}
     assert {role for role, mark in marks.items() if mark.startswith("solver")} == set(SOLVED)
-    assert marks["transconductor"] == "solver (m, l)"
-    assert marks["coupling"] == marks["bias_cap"] == marks["lo_coupling"] == "design file"
+    assert marks["transconductor"] == marks["coupling"] == marks["lo_coupling"] == "solver (w, l, m)"
+    assert marks["tail"] == "solver (l)"
+    assert marks["bias_cap"] == marks["ref_n1"] == "design file"
+    assert context["sizes"]["tail"].l == context["sizes"]["transconductor"].l
 
 
 def test_prediction_view_rows(context, solved):
@@ -133,16 +135,34 @@ def test_channels_past_budget_refused(context):
 
 
 # ---- The lift device ---------------------------------------------------------------------
+def node_search(context):
+    sizes, plan = context["sizes"], context["plan"]
+    biases = [context["biases"][corner.name] for corner in plan.corners]
+    drains = [corner.vdd - predict_at(context, corner.name).load_drop for corner in plan.corners]
+    fixed = rules.node_fixed(context["devices"], sizes, plan, plan.corners, biases)
+    return sizes, plan, biases, drains, fixed
+
+
 def test_lift_sizing_is_the_fewest_fingers(context):
     """The solver's lift fingers meet lift_ut at every corner and four fewer do not."""
-    sizes, plan = context["sizes"], context["plan"]
-    corners = plan.corners
-    biases = [context["biases"][corner.name] for corner in corners]
-    predictions = [predict_at(context, corner.name) for corner in corners]
+    sizes, plan, biases, drains, fixed = node_search(context)
     fingers = sizes["lift"].m
-    assert rules.lift_met(context["devices"], sizes, plan, corners, biases, predictions, fingers)
-    assert not rules.lift_met(context["devices"], sizes, plan, corners, biases, predictions,
-                               fingers - rules.LIFT_STEP)
+    assert not rules.lift_shortfalls(context["devices"], sizes, plan, biases, drains, fingers, fixed)
+    assert rules.lift_shortfalls(context["devices"], sizes, plan, biases, drains,
+                                 fingers - rules.LIFT_STEP, fixed)
+
+
+def test_switch_sizing_is_the_fewest_fingers(context):
+    """The solver's switch holds its drop and the transconductor's gate drive at
+    every corner, and two fingers fewer do not, unless matching set it."""
+    sizes, plan, biases, drains, fixed = node_search(context)
+    fingers = sizes["switch"].m
+    assert not rules.switch_shortfalls(context["devices"], sizes, plan, biases, drains, fingers, fixed)
+    needed = context["document"]["matching"]["needed_area_um2"]["switch"]
+    switch = sizes["switch"]
+    if (fingers - rules.FINGER_STEP) * switch.w * switch.l >= needed:
+        assert rules.switch_shortfalls(context["devices"], sizes, plan, biases, drains,
+                                       fingers - rules.FINGER_STEP, fixed)
 
 
 @pytest.mark.parametrize("lift, refused", [(0.99, True), (1.01, False)])
@@ -565,3 +585,59 @@ def test_lo_steps_multiple_of_four(steps, refused):
             targets.read_plan(design, load_kit("sky130"))
     else:
         assert targets.read_plan(design, load_kit("sky130")).targets.lo_steps == steps
+
+
+# ---- Findings R17 and R18: a refusal names a block limit ------------------------------
+# The limits a refusal may name, as the solver words them
+BLOCK_LIMITS = ("gate bias", "gate drive", "vds floor", "vds share", "load drop", "switch drop",
+                "lift", "if pole", "core current", "reference band", "settling", "bias corner",
+                "iq imbalance", "area")
+
+
+def outcome(gm_id, length, tmp_path, design=DESIGN):
+    """'sized', or the block limit that the refusal names, with its text."""
+    plan_design = load_design(design)
+    kit = load_kit("sky130")
+    try:
+        _, _, _, checks, _ = solver.solve(plan_design, kit, tables=TABLES, folder=tmp_path / "size",
+                                          netlist_path=tmp_path / "qmixer.spice",
+                                          point=solver.Point(gm_id, length))
+    except SizerError as error:
+        text = str(error)
+        return next((name for name in BLOCK_LIMITS if text.startswith(name)), None), text
+    refused = refusals(checks)
+    if not refused:
+        return "sized", ""
+    return refused[0].name, "; ".join(f"{check.name} at {check.corner}" for check in refused)
+
+
+# The cases of the core-sizes issue, from the design file at 24.5 /V and the
+# kit's shortest length. Each is sized or refused by a limit of the block.
+@pytest.mark.parametrize("gm_id", [24.0, 22.0, 20.0, 8.0])
+def test_design_space_points_sized_or_refused_by_a_block_limit(gm_id, tmp_path):
+    limit, text = outcome(gm_id, 0.35, tmp_path)
+    FIGURES.append(f"gm/ID {gm_id:g} /V at 0.35 um: {limit} {text}")
+    assert limit in BLOCK_LIMITS + ("sized",), text
+    assert "outside the tables" not in text and "leaves the tables" not in text
+
+
+def test_strong_inversion_end_closed_by_gate_bias(tmp_path):
+    """At 20 /V the replica's gate sits above VDD - 50 mV at ss_cold."""
+    limit, text = outcome(20.0, 0.35, tmp_path)
+    assert limit == "gate bias" and "ss_cold" in text, text
+
+
+def test_matching_past_the_area_row_refused_by_name(tmp_path):
+    """A fifth of the imbalance target needs 25 times the gate areas, which no
+    length of the tables fits in the area row."""
+    text = DESIGN.read_text().replace("iq_imbalance_db   = 0.52", "iq_imbalance_db   = 0.104")
+    assert "0.104" in text
+    path = tmp_path / "tight.toml"
+    path.write_text(text)
+    design = load_design(path)
+    kit = load_kit("sky130")
+    with pytest.raises(SizerError) as refusal:
+        solver.solve(design, kit, tables=TABLES, folder=tmp_path / "size",
+                     netlist_path=tmp_path / "qmixer.spice")
+    assert str(refusal.value).startswith(("area", "iq imbalance")), str(refusal.value)
+    FIGURES.append(f"0.104 dB of imbalance: {refusal.value}")

@@ -104,7 +104,7 @@ sizing-bench: $(SIZES)
 # ---- Layout ---------------------------------------------------------------
 layout: $(BUILD)/qmixer.gds
 
-$(BUILD)/sizes.tcl: $(SIZES) | $(VENV_STAMP)
+$(BUILD)/sizes.tcl: $(SIZES) kits/sky130.toml | $(VENV_STAMP)
 	$(SIZER) layout $(SIZES) --kit sky130 -o $@
 
 $(BUILD)/qmixer.gds: $(BUILD)/sizes.tcl $(filter-out layout/magic/extract.tcl,$(wildcard layout/magic/*.tcl))
@@ -135,6 +135,12 @@ signoff: all
 .PHONY: attribution
 attribution: $(VENV_STAMP)
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIZER) attribution --cores 4
+
+# The area trials draw each size set of the case file in build/trials/NAME,
+# one Magic run at a time, and set its outline beside the area estimate.
+.PHONY: area-trials
+area-trials: $(VENV_STAMP)
+	$(PYTHON) -m nickel_sizer.area_trials tests/cases/area_trials.toml --out build/trials
 
 clean:
 	rm -rf build

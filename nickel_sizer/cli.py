@@ -25,6 +25,11 @@ def layout_command(args):
     layout.command(args)
 
 
+def area_command(args):
+    from . import area
+    area.command(args)
+
+
 def extract_command(args):
     from . import extract
     extract.command(args)
@@ -73,6 +78,11 @@ def main(argv=None):
     layout.add_argument("--kit", required=True)
     layout.add_argument("-o", "--output", required=True)
     layout.set_defaults(run=layout_command)
+
+    area = commands.add_parser("area", help="estimate the drawn block's area from a sizes file")
+    area.add_argument("sizes", help="sizes.json written by nickel-sizer size")
+    area.add_argument("--kit", required=True)
+    area.set_defaults(run=area_command)
 
     extract = commands.add_parser("extract", help="merge the fingers of an extracted netlist")
     extract.add_argument("netlist", help="flat netlist that Magic wrote")

@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from nickel_sizer import layout
+from nickel_sizer.area import layout_rules
 from nickel_sizer.design import ROLES, load_design
 from nickel_sizer.errors import SizerError
 from nickel_sizer.kits import load_kit
@@ -20,6 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "qmixer.toml"
 DEVICE_LINE = re.compile(r"^dict set devices (\S+)\s+\{role (\S+) kind (\S+) w (\S+) l (\S+) m (\d+) nets \{([^}]*)\}\}$")
 ROLE_LINE = re.compile(r"^dict set sizes (\S+)\s+\{w (\S+) l (\S+) m (\d+)\}$")
+RULE_LINE = re.compile(r"^dict set layout (\S+)\s+(\S+)$")
 
 
 def run(kit, output, sizes):
@@ -96,6 +98,17 @@ def test_every_role_and_the_ports(sizes_text):
     roles = [match.group(1) for match in map(ROLE_LINE.match, sizes_text.splitlines()) if match]
     assert roles == list(ROLES)
     assert f"set ports {{{' '.join(design.ports)}}}" in sizes_text.splitlines()
+
+
+def test_layout_rules_of_the_kit_file(sizes_text):
+    rules = layout_rules("sky130")
+    found = {}
+    for line in sizes_text.splitlines():
+        match = RULE_LINE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    assert found == rules
+    assert sizes_text.index("set layout") < sizes_text.index("set sizes")
 
 
 def test_file_is_read_by_tcl(tmp_path, sizes_text, solved):

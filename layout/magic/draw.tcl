@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------
 # Lengths are in um. Shapes go through draw::rect, which snaps them to
 # the 5 nm grid and mirrors them about draw::axis when draw::mirror is set.
+# The rules come from the kit file's [layout] section, which sizes.tcl
+# holds as the dict layout, so sizes.tcl must be read first.
 
 namespace eval draw {
     variable mirror 0
@@ -17,25 +19,33 @@ namespace eval draw {
     variable count  0
 
     # ---- Rules in use ---------------------------------------------------
-    variable CD  0.29   ;# source or drain column between gates
-    variable CE  0.06   ;# diffusion around a contact
-    variable CAP 0.15   ;# poly end cap
-    variable GB  0.65   ;# diffusion edge to gate strap
-    variable SH  0.50   ;# gate strap height
-    variable IG  0.30   ;# island to island
-    variable TW  0.30   ;# metal2 track width
-    variable TP  0.56   ;# metal2 track pitch
-    variable KW  0.40   ;# metal3 trunk width
-    variable KP  0.80   ;# metal3 trunk pitch
-    variable BW  0.50   ;# metal4 bar width
-    variable BP  0.90   ;# metal4 bar pitch
-    variable HL  2.16   ;# poly resistor head length
-    variable RS  0.48   ;# poly resistor spacing
-    variable RM  0.60   ;# contents to ring
-    variable RT  0.17   ;# ring tap width
-    variable RW  0.30   ;# ring metal1 width
-    variable NE  0.18   ;# n-well around its tap
-    variable SPAN 18.0  ;# transistor rows between taps, at most
+    if {![info exists ::layout]} {
+        error "draw.tcl: no layout rules; read sizes.tcl first"
+    }
+    variable CD   [dict get $::layout column_um]
+    variable CE   [dict get $::layout contact_margin_um]
+    variable CAP  [dict get $::layout end_cap_um]
+    variable GB   [dict get $::layout strap_gap_um]
+    variable SH   [dict get $::layout strap_um]
+    variable IG   [dict get $::layout island_gap_um]
+    variable RE   [dict get $::layout row_end_um]
+    variable RG   [dict get $::layout row_gap_um]
+    variable TR   [dict get $::layout tap_row_um]
+    variable SPAN [dict get $::layout tap_span_um]
+    variable TW   [dict get $::layout track_um]
+    variable TP   [dict get $::layout track_pitch_um]
+    variable KW   [dict get $::layout trunk_um]
+    variable KP   [dict get $::layout trunk_pitch_um]
+    variable BW   [dict get $::layout bar_um]
+    variable BP   [dict get $::layout bar_pitch_um]
+    variable HL   [dict get $::layout head_um]
+    variable HS   [dict get $::layout body_short_um]
+    variable RS   [dict get $::layout resistor_gap_um]
+    variable RM   [dict get $::layout ring_clearance_um]
+    variable RT   [dict get $::layout ring_tap_um]
+    variable RW   [dict get $::layout ring_metal_um]
+    variable NE   [dict get $::layout well_margin_um]
+    variable RO   [dict get $::layout ring_outside_um]
 }
 
 # ======================================================================
@@ -374,11 +384,12 @@ proc draw::mos_plan {row} {
     variable TP
     variable TW
     variable CAP
+    variable RE
     set top [dict get $row top]
     set bottom [dict get $row bottom]
 
     # Islands from left to right
-    set margin 0.35
+    set margin $RE
     set x $margin
     set places {}
     set high_w 0.0
@@ -598,6 +609,7 @@ proc draw::res_dummy {w l} {
 
 proc draw::res_plan {row} {
     variable HL
+    variable HS
     variable RS
     variable TP
     set count [llength [dict get $row segments]]
@@ -606,7 +618,7 @@ proc draw::res_plan {row} {
     set top_nets {}
     set bottom_nets {}
     foreach segment [dict get $row segments] {
-        set body [expr {max($body, [snap [expr {[dict get $segment l] - 0.16}]])}]
+        set body [expr {max($body, [snap [expr {[dict get $segment l] - $HS}]])}]
         set width [expr {$width + [dict get $segment w]}]
         if {[dict get $segment dummy]} {
             continue
@@ -639,6 +651,7 @@ proc draw::res_plan {row} {
 
 proc draw::res_paint {row plan x0 y0} {
     variable HL
+    variable HS
     variable RS
     set tracks [dict get $plan tracks]
     set high [expr {$y0 + [dict get $plan high]}]
@@ -647,7 +660,7 @@ proc draw::res_paint {row plan x0 y0} {
     foreach segment [dict get $row segments] {
         set w [dict get $segment w]
         set centre [expr {$x + $w / 2.0}]
-        set body [snap [expr {[dict get $segment l] - 0.16}]]
+        set body [snap [expr {[dict get $segment l] - $HS}]]
         set heads [list [list $y0 [expr {$y0 + $HL}]] \
             [list [expr {$y0 + $HL + $body}] [expr {$y0 + 2 * $HL + $body}]]]
         rect xpres $x [expr {$y0 + $HL}] [expr {$x + $w}] [expr {$y0 + $HL + $body}]
@@ -737,7 +750,8 @@ proc draw::group_margin {type} {
     variable RT
     variable NE
     variable RM
-    set outside [expr {$type eq "p" ? $RT / 2 + $NE : 0.2}]
+    variable RO
+    set outside [expr {$type eq "p" ? $RT / 2 + $NE : $RO}]
     return [list $outside [expr {$outside + $RM}]]
 }
 
@@ -745,6 +759,8 @@ proc draw::group_margin {type} {
 # diffusion would otherwise lie too far from a tap (15 um, LU.2 and LU.3).
 proc draw::group_plans {spec} {
     variable SPAN
+    variable RG
+    variable TR
     set plans {}
     set since 0.0
     foreach row [dict get $spec rows] {
@@ -755,16 +771,18 @@ proc draw::group_plans {spec} {
         }
         set height [expr {[dict get $plan high] - [dict get $plan low]}]
         if {[dict get $row kind] eq "mos" && $since > 0 && $since + $height > $SPAN} {
-            lappend plans [dict create kind tap] [dict create width 0.0 low -0.35 high 0.35]
+            set half [expr {$TR / 2}]
+            lappend plans [dict create kind tap] [dict create width 0.0 low -$half high $half]
             set since 0.0
         }
         lappend plans $row $plan
-        set since [expr {$since + $height + 0.5}]
+        set since [expr {$since + $height + $RG}]
     }
     return $plans
 }
 
 proc draw::group_size {spec} {
+    variable RG
     set plans [group_plans $spec]
     lassign [group_margin [dict get $spec type]] outside inside
     set width 0.0
@@ -773,7 +791,7 @@ proc draw::group_size {spec} {
         set width [expr {max($width, [dict get $plan width])}]
         set height [expr {$height + [dict get $plan high] - [dict get $plan low]}]
     }
-    set height [expr {$height + 0.5 * ([llength $plans] / 2 - 1)}]
+    set height [expr {$height + $RG * ([llength $plans] / 2 - 1)}]
     if {[dict exists $spec width]} {
         set width [expr {max($width, [dict get $spec width])}]
     }
@@ -782,6 +800,7 @@ proc draw::group_size {spec} {
 
 # Rows are painted, or with tracks 0 only measured for their dummies' ties.
 proc draw::group_rows {spec x0 y0 tracks} {
+    variable RG
     set net [dict get $spec ring]
     set plans [group_plans $spec]
     lassign [group_margin [dict get $spec type]] outside inside
@@ -817,7 +836,7 @@ proc draw::group_rows {spec x0 y0 tracks} {
                 }
             }
         }
-        set top [expr {$base + [dict get $plan low] - 0.5}]
+        set top [expr {$base + [dict get $plan low] - $RG}]
     }
     return $ties
 }

@@ -5,8 +5,8 @@
 # qmixer.mag and qmixer.gds beside it.
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here draw.tcl]
 source sizes.tcl
+source [file join $here draw.tcl]
 
 # ======================================================================
 # Devices
@@ -133,12 +133,13 @@ proc pack_rows {islands width} {
 
 # The switching quad: units of one finger of each transconductor, in the
 # order 1 2 3 4 and back, so every transconductor has the same centroid.
-# An even finger count gives two rows. The second row starts from the
-# other drain and holds the sources in swapped places, so that both
-# outputs and both source nodes see the same columns and track lengths.
-# The tracks are centred between the straps, and the two rows give each
-# source node an output track of either polarity for a neighbour.
-proc quad_rows {channel} {
+# An even finger count gives rows in pairs, each pair holding the same
+# units. The second row of a pair starts from the other drain and holds
+# the sources in swapped places, so that both outputs and both source
+# nodes see the same columns and track lengths. The tracks are centred
+# between the straps, and the two rows give each source node an output
+# track of either polarity for a neighbour. An odd count gives one row.
+proc quad_rows {channel pairs} {
     set names [lmap k {1 2 3 4} {string cat mt $channel $k}]
     lassign [part [lindex $names 0] nets] d1 g1 s1
     lassign [part [lindex $names 1] nets] d2 g2 s2
@@ -154,28 +155,51 @@ proc quad_rows {channel} {
             [list $d1 $s1 $s3 $d2]] \
         [list $d2 [list $g3 $s3 $g4 $d1 $g1 $s1 $g2 $d2] [list $g2 $s1 $g1 $d1 $g4 $s3 $g3 $d2] \
             [list $d2 $s1 $s3 $d1]]]
-    if {$m % 2 == 0} {
-        set counts [list [expr {$m / 2}] [expr {$m / 2}]]
-    } else {
-        set counts [list $m]
+    if {$m % 2} {
+        return [list [quad_row $w $l $g1 $g2 [lindex $blocks 0] $m]]
     }
+    set half [expr {$m / 2}]
     set rows {}
-    foreach count $counts block $blocks {
-        lassign $block start forward backward order
-        set nets [list $start]
-        for {set k 0} {$k < $count} {incr k} {
-            lappend nets {*}[expr {$k % 2 ? $backward : $forward}]
+    for {set k 0} {$k < $pairs} {incr k} {
+        set count [expr {($half * ($k + 1)) / $pairs - ($half * $k) / $pairs}]
+        foreach block $blocks {
+            lappend rows [quad_row $w $l $g1 $g2 $block $count]
         }
-        set islands [list [draw::dummy $w $l] [draw::island $w $l $nets] [draw::dummy $w $l]]
-        set row [draw::mos_row n $islands [list $g1] [list $g2] $order]
-        lappend rows [dict replace $row centred 1]
     }
     return $rows
 }
 
-proc quad_group {channel} {
+# Fewest pairs of quad rows that fit the width
+proc quad_fit {channel width} {
+    set m [part mt${channel}1 m]
+    if {$m % 2} {
+        return 1
+    }
+    for {set pairs 1} {$pairs < $m / 2} {incr pairs} {
+        set rows [quad_rows $channel $pairs]
+        set widest [tcl::mathfunc::max {*}[lmap row $rows {dict get [draw::mos_plan $row] width}]]
+        if {$widest <= $width} {
+            break
+        }
+    }
+    return $pairs
+}
+
+# One row of count units between end dummies
+proc quad_row {w l top bottom block count} {
+    lassign $block start forward backward order
+    set nets [list $start]
+    for {set k 0} {$k < $count} {incr k} {
+        lappend nets {*}[expr {$k % 2 ? $backward : $forward}]
+    }
+    set islands [list [draw::dummy $w $l] [draw::island $w $l $nets] [draw::dummy $w $l]]
+    set row [draw::mos_row n $islands [list $top] [list $bottom] $order]
+    return [dict replace $row centred 1]
+}
+
+proc quad_group {channel pairs} {
     set bulk [lindex [part mt${channel}1 nets] 3]
-    return [dict create type n ring $bulk guard 0 rows [quad_rows $channel]]
+    return [dict create type n ring $bulk guard 0 rows [quad_rows $channel $pairs]]
 }
 
 # The quad's guard ring is drawn on its own, so a variant can leave it out.
@@ -233,6 +257,7 @@ proc lift_rows {channel width} {
     }
 }
 
+# The lift rows are packed to the switch row or to width, whichever is wider.
 proc switch_group {channel width} {
     set a ms${channel}a
     set b ms${channel}b
@@ -241,6 +266,7 @@ proc switch_group {channel width} {
     lassign [part $b nets] src_b gate_b
     set switches [draw::mos_row n [shared_islands $ground [list $a $b]] \
         {} [list $gate_a $gate_b] [list $src_a $src_b $ground]]
+    set width [expr {max($width, [dict get [draw::mos_plan $switches] width])}]
     set rows [lift_rows $channel $width]
     lappend rows $switches
     return [dict create type n ring $ground rows $rows]
@@ -284,7 +310,7 @@ proc segments {names} {
 proc resistor_group {} {
     set ground [lindex [part rbp nets] 2]
     set row [dict create kind res segments [segments {rbp rr rbn}]]
-    return [dict create type r ring $ground width 5.0 rows [list $row]]
+    return [dict create type r ring $ground width [dict get $::layout bias_res_width_um] rows [list $row]]
 }
 
 proc coupling_group {name width} {
@@ -389,17 +415,25 @@ proc sense_group {} {
     return [dict create type n ring $ground rows $rows]
 }
 
-# Gate bias resistors of one channel's switches
+# Gate bias resistors of one channel's switches, their parallel segments
+# interleaved as the load legs are
 proc switch_resistor_group {channel} {
-    set names [list rk${channel}a rk${channel}b]
-    set ground [lindex [part [lindex $names 0] nets] 2]
-    set segments {}
-    foreach name $names {
+    set a rk${channel}a
+    set b rk${channel}b
+    require {[part $a m] == [part $b m]} "switch resistors $channel differ in segments"
+    set ground [lindex [part $a nets] 2]
+    set legs {}
+    foreach name [list $a $b] {
         lassign [part $name nets] bias gate
-        lappend segments [draw::segment [part $name w] [part $name l] $gate $bias]
+        lappend legs [draw::segment [part $name w] [part $name l] $gate $bias]
+    }
+    lassign $legs leg_a leg_b
+    set segments {}
+    for {set k 0} {$k < [part $a m]} {incr k} {
+        lappend segments {*}[expr {$k % 2 ? [list $leg_b $leg_a] : [list $leg_a $leg_b]}]
     }
     set row [dict create kind res segments $segments]
-    return [dict create type r ring $ground width 3.0 rows [list $row]]
+    return [dict create type r ring $ground width [dict get $::layout lo_bias_res_width_um] rows [list $row]]
 }
 
 # ======================================================================
@@ -512,35 +546,67 @@ proc mirror_box {box} {
 # first tiers of all three columns share the top band. The I channel is
 # drawn on the left, and the Q channel is its mirror image.
 
-set gap          2.0
-set edge         1.0
-set band         3.0
-set centre_width 75.0
-set cap_width    70.0
-set lo_width     11.0
+set gap          [dict get $layout group_gap_um]
+set edge         [dict get $layout edge_um]
+set band         [dict get $layout band_um]
+set centre_width [dict get $layout centre_width_um]
+set cap_width    [dict get $layout cap_width_um]
+set lo_width     [dict get $layout lo_width_um]
 
-# The lift rows are packed to the width of the LO tier below them.
-proc channel_tiers {channel} {
+proc lo_tier {channel} {
     global lo_width
-    set lo [list [list lo_a $channel] [coupling_group mk${channel}a $lo_width] \
+    return [list [list lo_a $channel] [coupling_group mk${channel}a $lo_width] \
         [list lo_res $channel] [switch_resistor_group $channel] \
         [list lo_b $channel] [coupling_group mk${channel}b $lo_width]]
-    lassign [tier_size $lo] lo_span
+}
+
+# Width of the LO tier or of the load, whichever is wider
+proc channel_span {channel} {
+    lassign [tier_size [lo_tier $channel]] span
+    return [expr {max($span, [lindex [draw::group_size [load_group $channel]] 0])}]
+}
+
+# The lift rows are packed to the channel's span or to the quad, whichever
+# is wider.
+proc channel_tiers {channel pairs} {
     lassign [draw::group_margin n] outside inside
-    set switch [switch_group $channel [expr {$lo_span - 2 * $inside}]]
+    set quad [quad_group $channel $pairs]
+    set span [expr {max([channel_span $channel], [lindex [draw::group_size $quad] 0])}]
+    set switch [switch_group $channel [expr {$span - 2 * $inside}]]
     return [list \
         [list [list load $channel] [load_group $channel]] \
-        [list [list quad $channel] [quad_group $channel]] \
+        [list [list quad $channel] $quad] \
         [list [list switch $channel] $switch] \
-        $lo]
+        [lo_tier $channel]]
+}
+
+# The quad takes the row pairs that give the smallest outline, from one
+# pair up to the fewest that fit the span, and the fewer on a tie. A quad
+# a little wider than the span then widens the column rather than adding
+# a pair of rows to every channel.
+proc quad_pairs {centre} {
+    lassign [draw::group_margin n] outside inside
+    set most [quad_fit i [expr {[channel_span i] - 2 * $inside}]]
+    set best 1
+    for {set pairs 1} {$pairs <= $most} {incr pairs} {
+        lassign [outline [channel_tiers i $pairs] $centre] width height
+        set area [expr {$width * $height}]
+        if {$pairs == 1 || $area < $least} {
+            set best $pairs
+            set least $area
+        }
+    }
+    return $best
 }
 
 # The resistors, the vdd well and the start-up sense share the top band.
 # The trim, start-up and supply trunks all pass through the vdd well, so
-# it is drawn wider than its rows.
+# it is drawn wider than its rows, with room for its lanes wherever the
+# band puts it against the lane grid.
 proc centre_tiers {} {
     global centre_width cap_width
-    set trims [dict replace [vdd_well_group $centre_width] width 15.0]
+    set lanes [expr {[dict get $::layout vdd_well_lanes] * $draw::KP}]
+    set trims [dict replace [vdd_well_group $centre_width] width $lanes]
     return [list \
         [list res [resistor_group] vdd_well $trims sense [sense_group]] \
         [list cap_p [coupling_group mcp $cap_width]] \
@@ -559,6 +625,18 @@ proc tier_size {tier} {
         set height [expr {max($height, $h)}]
     }
     return [list $width $height]
+}
+
+# Width, height, top band and lower height of the cell
+proc outline {tiers centre} {
+    global edge gap band
+    lassign [column_size $tiers] channel_width channel_top channel_lower
+    lassign [column_size $centre] centre_width centre_top centre_lower
+    set top [expr {max($channel_top, $centre_top)}]
+    set lower [expr {max($channel_lower, $centre_lower)}]
+    set width [draw::snap [expr {2 * $edge + 2 * $channel_width + 2 * $gap + $centre_width}]]
+    set height [draw::snap [expr {2 * $band + $top + $band + $lower}]]
+    return [list $width $height $top $lower]
 }
 
 proc column_size {tiers} {
@@ -667,15 +745,12 @@ file delete -force qmixer.mag qmixer.gds
 if {[catch {
 
     # ---- Outline --------------------------------------------------------
-    set tiers_i [channel_tiers i]
-    set tiers_q [channel_tiers q]
     set tiers_c [centre_tiers]
-    lassign [column_size $tiers_i] channel_width channel_top channel_lower
-    lassign [column_size $tiers_c] centre centre_top centre_lower
-    set top_height [expr {max($channel_top, $centre_top)}]
-    set lower_height [expr {max($channel_lower, $centre_lower)}]
-    set width [draw::snap [expr {2 * $edge + 2 * $channel_width + 2 * $gap + $centre}]]
-    set height [draw::snap [expr {2 * $band + $top_height + $band + $lower_height}]]
+    set pairs [quad_pairs $tiers_c]
+    set tiers_i [channel_tiers i $pairs]
+    set tiers_q [channel_tiers q $pairs]
+    lassign [column_size $tiers_i] channel_width
+    lassign [outline $tiers_i $tiers_c] width height top_height lower_height
     set draw::axis [draw::snap [expr {$width / 2.0}]]
     set axis $draw::axis
     set lane_origin $axis

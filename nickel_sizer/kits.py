@@ -135,7 +135,7 @@ class Kit:
     resistor_sheet_ohm: float
     resistor_widths_um: tuple = ()
     resistor_max_l_um: float = None
-    capacitor_finger_um: tuple = None
+    capacitor_finger_um: dict = None
     corners: tuple = ()
     spice: Spice = None
     grid: Grid = None
@@ -354,15 +354,20 @@ def load_kit(name, folder=KIT_FOLDER, generated=True):
     rules = need("rules", dict)
 
     def capacitor_finger(rules):
+        """Finger of each coupling capacitor, w and l in um, by role."""
         if "capacitor_finger_um" not in rules:
             return None
-        finger = need("rules.capacitor_finger_um", dict)
-        if set(finger) != {"w", "l"}:
-            refuse("rules.capacitor_finger_um", "must hold exactly w and l")
-        sides = (need("rules.capacitor_finger_um.w", float), need("rules.capacitor_finger_um.l", float))
-        if min(sides) <= 0:
-            refuse("rules.capacitor_finger_um", "needs a positive w and l")
-        return sides
+        fingers = need("rules.capacitor_finger_um", dict)
+        if set(fingers) != {"lo_coupling", "coupling"}:
+            refuse("rules.capacitor_finger_um", "must hold exactly lo_coupling and coupling")
+        out = {}
+        for role, sides in fingers.items():
+            if (not isinstance(sides, list) or len(sides) != 2
+                    or any(isinstance(side, bool) or not isinstance(side, (int, float)) or not side > 0
+                           for side in sides)):
+                refuse("rules.capacitor_finger_um", f"{role} must be [w, l], both positive")
+            out[role] = (float(sides[0]), float(sides[1]))
+        return out
 
     grid = Grid(
         finger_w_um=need("grid.finger_w_um", float),
@@ -415,8 +420,10 @@ def load_kit(name, folder=KIT_FOLDER, generated=True):
         refuse("rules.resistor_widths_um", "must be positive")
     if kit.resistor_max_l_um is not None and not kit.resistor_max_l_um > 0:
         refuse("rules.resistor_max_l_um", "must be positive")
-    if kit.capacitor_finger_um and kit.capacitor_finger_um[0] < kit.min_finger_w_um:
-        refuse("rules.capacitor_finger_um", f"is narrower than the {kit.min_finger_w_um} um minimum finger")
+    for role, (width, _) in (kit.capacitor_finger_um or {}).items():
+        if width < kit.min_finger_w_um:
+            refuse("rules.capacitor_finger_um", f"{role} is narrower than the "
+                   f"{kit.min_finger_w_um} um minimum finger")
     if grid.l_um[0] < kit.min_l_um - 1e-9:
         refuse("grid.l_um", f"starts below the {kit.min_l_um} um minimum length")
     bench = spice.mismatch

@@ -311,15 +311,15 @@ def solve(design, kit, tables=TABLE_ROOT, folder=None, netlist_path=None, jobs=N
                          f"({', '.join(f'{length:g}' for length in lengths)})")
 
     finger = kit.grid.finger_w_um
-    capacitor = Size(*kit.capacitor_finger_um, FIRST_CAPACITOR)
+    capacitor = {role: Size(*finger, FIRST_CAPACITOR) for role, finger in kit.capacitor_finger_um.items()}
     length = point.length if point is not None else kit.min_l_um
     core = {
         "transconductor": Size(finger, length, first_fingers(devices, plan, Size(finger, length, 1))),
         "switch": Size(finger, kit.min_l_um, FINGER_STEP),
         "lift": Size(finger, kit.min_l_um, LIFT_STEP),
         "load": resistor_size(kit, context.rates, plan.targets.if_load_ohm, name="load"),
-        "lo_coupling": capacitor,
-        "coupling": capacitor,
+        "lo_coupling": capacitor["lo_coupling"],
+        "coupling": capacitor["coupling"],
         "lo_bias_res": resistor_size(kit, context.rates, FIRST_BIAS_OHM, name="lo_bias_res"),
         "bias_res": resistor_size(kit, context.rates, FIRST_BIAS_OHM, name="bias_res"),
     }

@@ -66,14 +66,14 @@ edq1  cdq1  0  if_qp     0  1
 edq2  cdq2  0  if_qn     0  1
 edq3  cdq3  0  if_qn     0  1
 edq4  cdq4  0  if_qp     0  1
-xci1  cdi1  cgp  csia  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=16 mult=16 ad=0.7703 as=0.7703 pd=10.31 ps=10.31
-xci2  cdi2  cgn  csia  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=16 mult=16 ad=0.7703 as=0.7703 pd=10.31 ps=10.31
-xci3  cdi3  cgp  csib  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=16 mult=16 ad=0.7703 as=0.7703 pd=10.31 ps=10.31
-xci4  cdi4  cgn  csib  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=16 mult=16 ad=0.7703 as=0.7703 pd=10.31 ps=10.31
-xcq1  cdq1  cgp  csqa  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=16 mult=16 ad=0.7703 as=0.7703 pd=10.31 ps=10.31
-xcq2  cdq2  cgn  csqa  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=16 mult=16 ad=0.7703 as=0.7703 pd=10.31 ps=10.31
-xcq3  cdq3  cgp  csqb  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=16 mult=16 ad=0.7703 as=0.7703 pd=10.31 ps=10.31
-xcq4  cdq4  cgn  csqb  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=16 mult=16 ad=0.7703 as=0.7703 pd=10.31 ps=10.31
+xci1  cdi1  cgp  csia  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=20 mult=20 ad=0.7612 as=0.7612 pd=10.3 ps=10.3
+xci2  cdi2  cgn  csia  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=20 mult=20 ad=0.7612 as=0.7612 pd=10.3 ps=10.3
+xci3  cdi3  cgp  csib  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=20 mult=20 ad=0.7612 as=0.7612 pd=10.3 ps=10.3
+xci4  cdi4  cgn  csib  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=20 mult=20 ad=0.7612 as=0.7612 pd=10.3 ps=10.3
+xcq1  cdq1  cgp  csqa  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=20 mult=20 ad=0.7612 as=0.7612 pd=10.3 ps=10.3
+xcq2  cdq2  cgn  csqa  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=20 mult=20 ad=0.7612 as=0.7612 pd=10.3 ps=10.3
+xcq3  cdq3  cgp  csqb  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=20 mult=20 ad=0.7612 as=0.7612 pd=10.3 ps=10.3
+xcq4  cdq4  cgn  csqb  0  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=20 mult=20 ad=0.7612 as=0.7612 pd=10.3 ps=10.3
 
 .control
 tran 28.388p 615.1163n 150n

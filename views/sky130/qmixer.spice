@@ -1,37 +1,37 @@
 * qmixer.spice  written by nickel-sizer size from designs/qmixer.toml, kit sky130
 .subckt qmixer vdd vss rf_p rf_n lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn trim0 trim1 trim2 trim3
-XMTI1 if_ip gp sia vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=16 mult=16 ad=0.7703 as=0.7703 pd=10.31 ps=10.31
-XMTI2 if_in gn sia vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=16 mult=16 ad=0.7703 as=0.7703 pd=10.31 ps=10.31
-XMTI3 if_in gp sib vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=16 mult=16 ad=0.7703 as=0.7703 pd=10.31 ps=10.31
-XMTI4 if_ip gn sib vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=16 mult=16 ad=0.7703 as=0.7703 pd=10.31 ps=10.31
-XMSIA sia gia vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=12 mult=12 ad=0.7854 as=0.7854 pd=10.31 ps=10.31
-XMSIB sib gib vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=12 mult=12 ad=0.7854 as=0.7854 pd=10.31 ps=10.31
-XMLIA sia gib sia vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=24 mult=24 ad=0.7552 as=0.7552 pd=10.3 ps=10.3
-XMLIB sib gia sib vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=24 mult=24 ad=0.7552 as=0.7552 pd=10.3 ps=10.3
-XRLIP vdd if_ip vss sky130_fd_pr__res_xhigh_po w=0.69 l=19.03 m=2 mult=2
-XRLIN vdd if_in vss sky130_fd_pr__res_xhigh_po w=0.69 l=19.03 m=2 mult=2
-XMKIA lo_ip gia lo_ip lo_ip sky130_fd_pr__pfet_01v8_lvt w=5 l=5 m=32 mult=32 ad=0.7477 as=0.7477 pd=10.3 ps=10.3
-XMKIB lo_in gib lo_in lo_in sky130_fd_pr__pfet_01v8_lvt w=5 l=5 m=32 mult=32 ad=0.7477 as=0.7477 pd=10.3 ps=10.3
-XRKIA vsw gia vss sky130_fd_pr__res_xhigh_po w=0.35 l=20 m=1 mult=1
-XRKIB vsw gib vss sky130_fd_pr__res_xhigh_po w=0.35 l=20 m=1 mult=1
-XMTQ1 if_qp gp sqa vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=16 mult=16 ad=0.7703 as=0.7703 pd=10.31 ps=10.31
-XMTQ2 if_qn gn sqa vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=16 mult=16 ad=0.7703 as=0.7703 pd=10.31 ps=10.31
-XMTQ3 if_qn gp sqb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=16 mult=16 ad=0.7703 as=0.7703 pd=10.31 ps=10.31
-XMTQ4 if_qp gn sqb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=16 mult=16 ad=0.7703 as=0.7703 pd=10.31 ps=10.31
-XMSQA sqa gqa vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=12 mult=12 ad=0.7854 as=0.7854 pd=10.31 ps=10.31
-XMSQB sqb gqb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=12 mult=12 ad=0.7854 as=0.7854 pd=10.31 ps=10.31
-XMLQA sqa gqb sqa vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=24 mult=24 ad=0.7552 as=0.7552 pd=10.3 ps=10.3
-XMLQB sqb gqa sqb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=24 mult=24 ad=0.7552 as=0.7552 pd=10.3 ps=10.3
-XRLQP vdd if_qp vss sky130_fd_pr__res_xhigh_po w=0.69 l=19.03 m=2 mult=2
-XRLQN vdd if_qn vss sky130_fd_pr__res_xhigh_po w=0.69 l=19.03 m=2 mult=2
-XMKQA lo_qp gqa lo_qp lo_qp sky130_fd_pr__pfet_01v8_lvt w=5 l=5 m=32 mult=32 ad=0.7477 as=0.7477 pd=10.3 ps=10.3
-XMKQB lo_qn gqb lo_qn lo_qn sky130_fd_pr__pfet_01v8_lvt w=5 l=5 m=32 mult=32 ad=0.7477 as=0.7477 pd=10.3 ps=10.3
-XRKQA vsw gqa vss sky130_fd_pr__res_xhigh_po w=0.35 l=20 m=1 mult=1
-XRKQB vsw gqb vss sky130_fd_pr__res_xhigh_po w=0.35 l=20 m=1 mult=1
-XMCP rf_p gp rf_p rf_p sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=32 mult=32 ad=1.196 as=1.196 pd=16.3 ps=16.3
-XMCN rf_n gn rf_n rf_n sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=32 mult=32 ad=1.196 as=1.196 pd=16.3 ps=16.3
-XRBP vb gp vss sky130_fd_pr__res_xhigh_po w=0.35 l=4 m=1 mult=1
-XRBN vb gn vss sky130_fd_pr__res_xhigh_po w=0.35 l=4 m=1 mult=1
+XMTI1 if_ip gp sia vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=20 mult=20 ad=0.7612 as=0.7612 pd=10.3 ps=10.3
+XMTI2 if_in gn sia vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=20 mult=20 ad=0.7612 as=0.7612 pd=10.3 ps=10.3
+XMTI3 if_in gp sib vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=20 mult=20 ad=0.7612 as=0.7612 pd=10.3 ps=10.3
+XMTI4 if_ip gn sib vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=20 mult=20 ad=0.7612 as=0.7612 pd=10.3 ps=10.3
+XMSIA sia gia vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=6 mult=6 ad=0.8458 as=0.8458 pd=10.34 ps=10.34
+XMSIB sib gib vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=6 mult=6 ad=0.8458 as=0.8458 pd=10.34 ps=10.34
+XMLIA sia gib sia vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=36 mult=36 ad=0.7451 as=0.7451 pd=10.3 ps=10.3
+XMLIB sib gia sib vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=36 mult=36 ad=0.7451 as=0.7451 pd=10.3 ps=10.3
+XRLIP vdd if_ip vss sky130_fd_pr__res_xhigh_po w=0.35 l=12.23 m=3 mult=3
+XRLIN vdd if_in vss sky130_fd_pr__res_xhigh_po w=0.35 l=12.23 m=3 mult=3
+XMKIA lo_ip gia lo_ip lo_ip sky130_fd_pr__pfet_01v8_lvt w=5 l=4 m=28 mult=28 ad=0.7509 as=0.7509 pd=10.3 ps=10.3
+XMKIB lo_in gib lo_in lo_in sky130_fd_pr__pfet_01v8_lvt w=5 l=4 m=28 mult=28 ad=0.7509 as=0.7509 pd=10.3 ps=10.3
+XRKIA vsw gia vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.88 m=2 mult=2
+XRKIB vsw gib vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.88 m=2 mult=2
+XMTQ1 if_qp gp sqa vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=20 mult=20 ad=0.7612 as=0.7612 pd=10.3 ps=10.3
+XMTQ2 if_qn gn sqa vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=20 mult=20 ad=0.7612 as=0.7612 pd=10.3 ps=10.3
+XMTQ3 if_qn gp sqb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=20 mult=20 ad=0.7612 as=0.7612 pd=10.3 ps=10.3
+XMTQ4 if_qp gn sqb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=20 mult=20 ad=0.7612 as=0.7612 pd=10.3 ps=10.3
+XMSQA sqa gqa vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=6 mult=6 ad=0.8458 as=0.8458 pd=10.34 ps=10.34
+XMSQB sqb gqb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=6 mult=6 ad=0.8458 as=0.8458 pd=10.34 ps=10.34
+XMLQA sqa gqb sqa vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=36 mult=36 ad=0.7451 as=0.7451 pd=10.3 ps=10.3
+XMLQB sqb gqa sqb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=36 mult=36 ad=0.7451 as=0.7451 pd=10.3 ps=10.3
+XRLQP vdd if_qp vss sky130_fd_pr__res_xhigh_po w=0.35 l=12.23 m=3 mult=3
+XRLQN vdd if_qn vss sky130_fd_pr__res_xhigh_po w=0.35 l=12.23 m=3 mult=3
+XMKQA lo_qp gqa lo_qp lo_qp sky130_fd_pr__pfet_01v8_lvt w=5 l=4 m=28 mult=28 ad=0.7509 as=0.7509 pd=10.3 ps=10.3
+XMKQB lo_qn gqb lo_qn lo_qn sky130_fd_pr__pfet_01v8_lvt w=5 l=4 m=28 mult=28 ad=0.7509 as=0.7509 pd=10.3 ps=10.3
+XRKQA vsw gqa vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.88 m=2 mult=2
+XRKQB vsw gqb vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.88 m=2 mult=2
+XMCP rf_p gp rf_p rf_p sky130_fd_pr__pfet_01v8_lvt w=10 l=4 m=30 mult=30 ad=1.498 as=1.498 pd=20.3 ps=20.3
+XMCN rf_n gn rf_n rf_n sky130_fd_pr__pfet_01v8_lvt w=10 l=4 m=30 mult=30 ad=1.498 as=1.498 pd=20.3 ps=20.3
+XRBP vb gp vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.81 m=5 mult=5
+XRBN vb gn vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.81 m=5 mult=5
 XMR vb vb sr vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=2 mult=2 ad=1.087 as=1.087 pd=10.44 ps=10.44
 XMRS sr vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=2 mult=2 ad=1.087 as=1.087 pd=10.44 ps=10.44
 XMCB vss vb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=5 m=2 mult=2 ad=1.087 as=1.087 pd=10.44 ps=10.44
@@ -39,7 +39,7 @@ XMWB vsw vsw vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=1 mult=1 ad=1.45 a
 XMWP vsw pb vdd pb sky130_fd_pr__pfet_01v8_lvt w=4 l=3.1 m=16 mult=16 ad=0.6162 as=0.6162 pd=8.308 ps=8.308
 XMN1 nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=4.6 m=4 mult=4 ad=4.531 as=4.531 pd=50.36 ps=50.36
 XMN2 pb nb nr vss sky130_fd_pr__nfet_01v8_lvt w=25 l=4.6 m=16 mult=16 ad=3.852 as=3.852 pd=50.31 ps=50.31
-XRR nr vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.81 m=1 mult=1
+XRR nr vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.65 m=1 mult=1
 XMP1 nb pb vdd pb sky130_fd_pr__pfet_01v8_lvt w=4 l=3.1 m=27 mult=27 ad=0.6015 as=0.6015 pd=8.301 ps=8.301
 XMP2 pb pb vdd pb sky130_fd_pr__pfet_01v8_lvt w=4 l=3.1 m=32 mult=32 ad=0.5981 as=0.5981 pd=8.299 ps=8.299
 XMSU1 su nb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

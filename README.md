@@ -46,7 +46,9 @@ and `make probe-tables` measures the table error at the temperature cell
 centres (doc/tables.rst). `make attribution` reruns the conv bench's 16
 mismatch samples with mismatch in one device group at a time, on the netlists
 that `make` built. It takes about 50 minutes on four cores and is neither part
-of `make` nor of CI (doc/qmixer_sizing.rst, section 1.11). The console script
+of `make` nor of CI (doc/qmixer_sizing.rst, section 1.11). `make area-trials`
+draws the trial size sets of the area estimate's case file in build/trials and
+sets each outline beside the estimate (layout document, section 2.3). The console script
 `nickel-sizer` is build/venv/bin/nickel-sizer.
 
 ## 2. Sign-off
@@ -69,7 +71,8 @@ The command line has one verb per step.
 | `nickel-sizer lookup --kit KIT --device DEV --vgs V --vds V --vsb V --l L --temp T --corner C` | ID, gm, gds, gm/ID and the capacitances of one finger, on standard output |
 | `nickel-sizer size designs/qmixer.toml --kit sky130` | build/sky130/qmixer/sizes.json, build/sky130/qmixer/qmixer_prediction.csv and views/sky130/qmixer.spice, after checking every device at each corner of the design file |
 | `nickel-sizer netlist SIZES --kit sky130 -o FILE` | the sized netlist from a sizes.json |
-| `nickel-sizer layout SIZES --kit sky130 -o FILE` | the sizes file that layout/magic/qmixer.tcl reads |
+| `nickel-sizer layout SIZES --kit sky130 -o FILE` | the sizes file that layout/magic/qmixer.tcl reads, with the kit file's placement rules |
+| `nickel-sizer area SIZES --kit sky130` | the outline and drawn area that the layout script would give, and each group's share, on standard output (layout document, section 2) |
 | `nickel-sizer extract MAGIC.spice --kit sky130 --schematic SCH -o OUT` | the finger-merged extraction that sign-off simulates |
 | `nickel-sizer attribution` | build/attribution/attribution.md, the I/Q imbalance's mismatch variance split by device group, on the schematic and the extraction |
 
@@ -84,5 +87,5 @@ The command line has one verb per step.
 | layout/magic/ | the Magic layout and extraction scripts |
 | views/sky130/ | the sized netlist and the solver's prediction, one row a corner |
 | signoff/ | sign-off configuration, the locked limits and pending |
-| doc/ | sizing notes, design review table, budget |
+| doc/ | sizing notes, design review table, budget, layout and area estimate |
 | tests/ | pytest; tests/cases/ holds inputs written here |

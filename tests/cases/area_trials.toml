@@ -4,7 +4,7 @@
 # Each trial is the base sizes with its own core sizes put in. drawn_um is
 # the outline that qmixer.tcl printed and area_um2 the area row's figure
 # from the drc and lvs checks of sign-off, both on the drawn trial. The
-# figures were drawn by `make area-trials` and checked by
+# figures were drawn by `make area-trials` at commit 8c42992 and checked by
 # `signoff run signoff/qmixer_sky130.toml --only drc,lvs` with the trial
 # in build/sky130/qmixer and its netlist in views/sky130, Magic 8.3.629.
 # tolerance_pct holds the estimate's width, height and area to the drawn

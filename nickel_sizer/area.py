@@ -715,7 +715,7 @@ def report_lines(result):
 
 
 def command(args):
-    from .solver import read_sizes
+    from .sizes_file import read_sizes
     name = kit_name(args.kit)
     document, sizes = read_sizes(args.sizes)
     if document["kit"] != name:

@@ -50,7 +50,10 @@ of `make` nor of CI (doc/qmixer_sizing.rst, section 1.11). `make explore`
 sizes the mixer core over a grid of the transconductor's gm/ID and L at the
 design file's core current, three points at a time, and writes
 doc/explore/qmixer_sky130.csv and doc/explore/qmixer_sky130.png. It is a study
-like the attribution and is kept out of `make` and CI. The console script
+like the attribution and is kept out of `make` and CI. `make area-trials`
+draws the trial size sets of the area estimate's case file in build/trials and
+sets each outline beside the estimate (layout document, section 2.3). The
+console script
 `nickel-sizer` is build/venv/bin/nickel-sizer.
 
 ## 2. Sign-off
@@ -73,7 +76,8 @@ The command line has one verb per step.
 | `nickel-sizer lookup --kit KIT --device DEV --vgs V --vds V --vsb V --l L --temp T --corner C` | ID, gm, gds, gm/ID and the capacitances of one finger, on standard output |
 | `nickel-sizer size designs/qmixer.toml --kit sky130` | build/sky130/qmixer/sizes.json, build/sky130/qmixer/qmixer_prediction.csv and views/sky130/qmixer.spice, after checking every device at each corner of the design file |
 | `nickel-sizer netlist SIZES --kit sky130 -o FILE` | the sized netlist from a sizes.json |
-| `nickel-sizer layout SIZES --kit sky130 -o FILE` | the sizes file that layout/magic/qmixer.tcl reads |
+| `nickel-sizer layout SIZES --kit sky130 -o FILE` | the sizes file that layout/magic/qmixer.tcl reads, with the kit file's placement rules |
+| `nickel-sizer area SIZES --kit sky130` | the outline and drawn area that the layout script would give, and each group's share, on standard output (layout document, section 2) |
 | `nickel-sizer extract MAGIC.spice --kit sky130 --schematic SCH -o OUT` | the finger-merged extraction that sign-off simulates |
 | `nickel-sizer explore designs/qmixer.toml --kit sky130 [--gm-id ...] [--lengths ...] [--jobs N] [-o DIR]` | DIR/qmixer_sky130.csv and DIR/qmixer_sky130.png (DIR defaults to build/sky130/qmixer/explore, which also holds one folder a point): predicted gain, area estimate and each check's worst margin at every point, with refused and crashed points marked; a crashed point makes it exit non-zero |
 | `nickel-sizer attribution` | build/attribution/attribution.md, the I/Q imbalance's mismatch variance split by device group, on the schematic and the extraction |
@@ -89,5 +93,5 @@ The command line has one verb per step.
 | layout/magic/ | the Magic layout and extraction scripts |
 | views/sky130/ | the sized netlist and the solver's prediction, one row a corner |
 | signoff/ | sign-off configuration, the locked limits and pending |
-| doc/ | sizing notes, design review table, budget |
+| doc/ | sizing notes, design review table, budget, layout and area estimate |
 | tests/ | pytest; tests/cases/ holds inputs written here |

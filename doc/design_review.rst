@@ -510,3 +510,138 @@ mismatch and well capacitance.
        review ran.
      - startup on the extraction at three corners ends at the operating
        point (bias_ratio).
+
+1.8 Findings of the review of the core sizing rules
+===================================================
+
+The solver was changed to size every device of the mixer core from targets:
+the transconductor's fingers from the core current and its length from the
+imbalance target, the switch from its drop and the transconductor's gate
+drive, the lift device from its lift, both coupling capacitors from their
+swing fractions, the loads from their share of the imbalance and the gate
+bias resistors from their nodes' settling. The change was written into a
+copy of the plan, and one reviewer who had no part in it worked cases
+through it for about ten minutes before it was built, with short ngspice runs
+of single SKY130 fingers and a one-capacitor transient of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - K1
+     - The first block's source nodes swung to -98 mV at tt and -117 mV at
+       ss_cold, and a switch gate at its VDD - 50 mV bias with a swing ratio
+       of 0.77 peaks at 0.74 V at ss_cold, past a 0.70 V VGS axis.
+     - serious
+     - As built before the change: the node grid starts at -50 mV with the
+       switch's terminals swapped below ground and VSB held at zero there
+       (section 1.4, S1), the SKY130 VGS axis runs to 0.80 V, and a gate
+       above it is taken as fully on. The NMOS VSB axis now runs to 0.7 V.
+       A search counts a candidate whose node leaves the grid as not met.
+     - tests/test_solver.py holds the stepped node to a transient at tt;
+       the table agreement test of tests/test_tables.py draws over the
+       longer VSB axis.
+   * - K2
+     - A lift from a reference, predicted quasi-statically, reached 87 mV
+       where the solver would accept 103 mV, and its charge (3.4 uA a
+       finger at 1.57 GHz) was not counted.
+     - serious
+     - Not applicable to this block: the lift is capacitive, the node's
+       charge is carried from step to step, and the lift's charge comes from
+       the LO drive and leaves through the switch, not from vdd (R12).
+     - tests/test_solver.py, stepped node and current against a transient.
+   * - K3
+     - A replica at 0.35 um biasing a 1.0 um quad carries 0.95, 1.23 and
+       1.99 of its current at ff_hot, tt and ss_cold, which would take the
+       load drop from 0.25 V to 0.40 V at ss_cold.
+     - serious
+     - The tail takes the transconductor's length (it is solved with it),
+       so the replica is a finger of the transconductor at every length of
+       the study. The resistor widths come from the kit file.
+     - tests/test_solver.py, sizes marked solved and the tail's length.
+   * - K4
+     - A switch's gate capacitance is 8.0 fF at 0.52 V and 11.1 fF at
+       0.74 V, so a capacitor sized on the small-signal ratio (0.77) passed
+       only 0.70 of the upward swing, and the switch's mean current fell by
+       13 %.
+     - minor
+     - Open. The coupling fingers are sized on the AC ratio at the bias, and
+       the stepped prediction uses the same ratio.
+     - The three schematic conv runs beside the prediction
+       (doc/qmixer_sizing.rst, section 1.12).
+   * - K5
+     - The shares of the imbalance, the current target's step, the stopping
+       rule and two corners' passives were not defined.
+     - minor
+     - The shares are the least-area split of the imbalance budget, with the
+       transconductor and the switch held at the areas that their current
+       and drop give. The transconductor's fingers come in pairs, so the
+       core current sits within one pair of its target. The whole core is
+       sized again after each change of the transconductor or the switch's
+       floor, until neither moves. Every corner of designs/qmixer.toml
+       names its resistor section; ff at 85 C and 0.57 V is a crossing.
+     - tests/test_core_rules.py; qmixer:study:crossings in signoff/pending.
+
+1.9 Findings of the review of the design space
+==============================================
+
+The plan's review of the core sizing and the design space found the
+faults below, with the failing cases of shared design review R17 to R21.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R17
+     - Only 561 um2 of the 30000 um2 area row was free, and neither the
+       solver nor a study would stop a block that grew past it.
+     - serious
+     - The solver estimates the block's outline from the layout's placement
+       rules (nickel_sizer/area.py), keeps room for a guard ring (ring_um)
+       and refuses by the area any search that would grow past the row.
+     - tests/test_solver.py, a fifth of the imbalance target refused by the
+       area; tests/test_area.py, the estimate against drawn blocks.
+   * - R18
+     - gm/ID 24 and 22 stopped at the tables' 0.3 V VSB top once the lift
+       search reached 192 fingers, and long devices and capacitors were off
+       the tables.
+     - serious
+     - The NMOS VSB axis reaches 0.7 V, the capacitors are measured in the
+       solver's own ngspice runs, no search has a finger bound but the area,
+       and a refusal names a limit of the block.
+     - tests/test_solver.py, each point of the issue's table sized or refused
+       by a block limit.
+   * - R19
+     - The 114 kohm switch-gate resistors took about 300 ns to clear an
+       offset against the benches' 150 ns of settling.
+     - serious
+     - Every coupled gate's bias resistor is the largest value whose node
+       settles to 1 % within a fifth of settle_ns at every corner, and its
+       high-pass corner sits at least corner_ratio below the signal.
+     - tests/test_core_rules.py, the range by hand and its limits; the
+       settling check at every corner of the sizing report.
+   * - R20
+     - Nothing chose L, and repeating the choice in CI would cost about
+       10 CPU minutes.
+     - serious
+     - The transconductor's length is the shortest tabulated one whose gate
+       area meets the imbalance target; the design space study is kept out
+       of CI (make explore).
+     - tests/test_solver.py, a tighter target gives the longer length by
+       the square-root law, checked by hand at one point.
+   * - R21
+     - The reference's band under mismatch at every corner would take 2.3 to
+       3.3 times its area.
+     - serious
+     - Open: the bias generator is sized in a later step.
+     - None yet (review:R21 in signoff/pending).

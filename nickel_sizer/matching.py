@@ -14,7 +14,7 @@ SHIFT_V = 1e-3
 # bias generator are shared by I and Q, so they move both gains alike.
 CHANNEL_COUNTS = {"transconductor": 4, "switch": 2, "lift": 2, "load": 2}
 MOS_ROLES = ("transconductor", "switch", "lift")
-SIZED = ("transconductor", "switch", "load")
+SIZED = ("transconductor", "switch")
 
 
 @dataclass(frozen=True)
@@ -70,7 +70,7 @@ def sigma_db(groups, coefficients, areas=None):
     return DB_PER_NEPER * math.sqrt(total)
 
 
-def target_areas(groups, coefficients, target_db, floors=("switch",)):
+def target_areas(groups, coefficients, target_db, floors=("switch",), sized_roles=SIZED):
     """Least total gate area of the sized groups that puts 3 sigma of the
     imbalance at target_db, the other groups at their own areas. A sized
     group named in floors keeps its own area where its share falls below it.
@@ -81,12 +81,12 @@ def target_areas(groups, coefficients, target_db, floors=("switch",)):
     if not target_db > 0:
         raise SizerError(f"iq imbalance target {target_db:g} dB must be positive")
     budget = (target_db / SIGMAS / DB_PER_NEPER) ** 2
-    sized = {group.role: group for group in groups if group.role in SIZED}
-    missing = [role for role in SIZED if role not in sized]
+    sized = {group.role: group for group in groups if group.role in sized_roles}
+    missing = [role for role in sized_roles if role not in sized]
     if missing:
         raise SizerError(f"iq imbalance: no {', '.join(missing)} group to size")
     for group in groups:
-        if group.role not in SIZED:
+        if group.role not in sized_roles:
             budget -= weight(group, coefficients[group.role]) / group.area
     if not budget > 0:
         raise SizerError(f"iq imbalance: the devices that are not sized for matching spend "

@@ -267,7 +267,7 @@ def matching_needs(plan, corner_groups, coefficients, floors):
         groups = [replace(group, area=floors[group.role]) if group.role in floors else group
                   for group in corner_groups[index]]
         areas = matching.target_areas(groups, coefficients, plan.targets.iq_imbalance_db,
-                                      floors=tuple(floors))
+                                      floors=tuple(floors), sized_roles=tuple(floors))
         for role, area in areas.items():
             needed[role] = max(needed.get(role, 0.0), area)
     return needed

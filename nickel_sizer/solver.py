@@ -296,6 +296,7 @@ def solve(design, kit, tables=TABLE_ROOT, folder=None, netlist_path=None, jobs=N
     typical = plan.corners[0]
     if typical.name != "tt":
         raise SizerError(f"{design.path}: the first [[range.corner]] must be tt, not {typical.name}")
+    design.sizes(kit)
     if kit.capacitor_finger_um is None:
         raise SizerError(f"kit {kit.name}: rules.capacitor_finger_um is needed to size the "
                          f"coupling capacitors")

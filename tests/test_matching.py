@@ -80,6 +80,21 @@ def test_groups_in_either_order_give_the_same_areas():
     assert forward == pytest.approx(backward)
 
 
+# With the loads sized too (A_R 6.56 %um, slope 0.4) the loads' weight is
+# 2 x 2 x 0.16 x (6.56e-2)^2 / 2 = 1.3772e-3. At 0.5 dB the budget is
+# 3.6817e-4; with the transconductor held at 28 um2 and the switch at
+# 21 um2 the loads take 1.3772e-3 / (3.6817e-4 - 2.1286e-4 - 5.676e-6)
+# = 9.20 um2.
+def test_target_areas_size_the_loads_from_what_is_left():
+    coefficients = dict(COEFFICIENTS, load=matching.Relative(6.56))
+    with_loads = groups() + [matching.Group("load", 2, 0.4, math.nan, 1.0)]
+    areas = matching.target_areas(with_loads, coefficients, 0.5,
+                                  floors=("transconductor", "switch", "load"),
+                                  sized_roles=("transconductor", "switch", "load"))
+    assert areas["transconductor"] == 28.0 and areas["switch"] == 21.0
+    assert areas["load"] == pytest.approx(9.20, rel=0.01)
+
+
 def test_target_spent_by_unsized_groups_is_refused():
     heavy = [matching.Group("lift", 2, -50.0, 10.0, 1.0)] + groups()[:2]
     with pytest.raises(SizerError, match="not sized for matching"):

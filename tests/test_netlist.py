@@ -192,7 +192,15 @@ def test_missing_kit_file_refused(tmp_path):
 # Size limits of the design file
 # ----------------------------------------------------------------------
 
-SOLVED_VALUES = {"transconductor": {"m": 2, "l": 0.35}, "lift": 8, "load": 21.0, "ref_res": 8.0}
+def whole(w, l, m):
+    return {"w": w, "l": l, "m": m}
+
+
+SOLVED_VALUES = {"transconductor": whole(5.0, 0.35, 2), "switch": whole(5.0, 0.35, 8),
+                 "lift": whole(5.0, 0.35, 8), "load": whole(0.69, 21.0, 2),
+                 "lo_coupling": whole(5.0, 4.0, 8), "coupling": whole(10.0, 4.0, 8),
+                 "lo_bias_res": whole(0.35, 1.0, 2), "bias_res": whole(0.35, 1.0, 2),
+                 "ref_res": whole(0.35, 8.0, 1), "tail": {"l": 0.35}}
 
 
 def sizes_of(path, kit="sky130"):
@@ -204,24 +212,22 @@ def sizes_of(path, kit="sky130"):
     "{ w = 0.42, l = 0.35, m = 8 }",
 ])
 def test_sizes_at_limit_accepted(tmp_path, new):
-    design, _ = variant(tmp_path, "switch", new)
-    assert sizes_of(design)["switch"].w == float(new.split("=")[1].split(",")[0])
+    design, _ = variant(tmp_path, "switch_bias", new)
+    assert sizes_of(design)["switch_bias"].w == float(new.split("=")[1].split(",")[0])
 
 
 @pytest.mark.parametrize("role, new, words", [
-    ("switch", "{ w = 5.0,  l = 0.34, m = 8 }", "l = 0.34"),
-    ("switch", "{ w = 5.0,  l = 0.3,  m = 8 }", "l = 0.3"),
-    ("switch", "{ w = 0.41, l = 0.35, m = 8 }", "w = 0.41"),
-    ("switch", "{ w = 0.4,  l = 0.35, m = 8 }", "w = 0.4"),
-    ("switch", "{ w = 5.0,  l = 0.35, m = 0 }", "m must be"),
-    ("switch", "{ w = 5.0,  l = 0.35, m = 1.5 }", "m must be"),
-    ("switch", "{ w = 5.0,  l = 0.35 }", "needs numbers"),
-    ("switch", "{ w = \"wide\", l = 0.35, m = 8 }", "needs numbers"),
-    ("switch", "{ w = 5.0,  l = 0.35, m = true }", "m must be"),
-    ("transconductor", "{ w = 5.0,  l = 0.35 }", "l is set by the solver"),
-    ("transconductor", "{ w = 5.0,  m = 2 }", "m is set by the solver"),
-    ("transconductor", "{ w = 0.41 }", "w = 0.41"),
-    ("load", "{ w = 0.69, l = 21.0, m = 2 }", "l is set by the solver"),
+    ("switch_bias", "{ w = 5.0,  l = 0.34, m = 8 }", "l = 0.34"),
+    ("switch_bias", "{ w = 5.0,  l = 0.3,  m = 8 }", "l = 0.3"),
+    ("switch_bias", "{ w = 0.41, l = 0.35, m = 8 }", "w = 0.41"),
+    ("switch_bias", "{ w = 0.4,  l = 0.35, m = 8 }", "w = 0.4"),
+    ("switch_bias", "{ w = 5.0,  l = 0.35, m = 0 }", "m must be"),
+    ("switch_bias", "{ w = 5.0,  l = 0.35, m = 1.5 }", "m must be"),
+    ("switch_bias", "{ w = 5.0,  l = 0.35 }", "needs numbers"),
+    ("switch_bias", "{ w = \"wide\", l = 0.35, m = 8 }", "needs numbers"),
+    ("switch_bias", "{ w = 5.0,  l = 0.35, m = true }", "m must be"),
+    ("tail", "{ w = 5.0,  l = 0.35, m = 2 }", "tail l is set by the solver"),
+    ("tail", "{ w = 0.41, m = 2 }", "w = 0.41"),
 ])
 def test_bad_size_refused_with_line(tmp_path, role, new, words):
     design, text = variant(tmp_path, role, new)
@@ -231,8 +237,22 @@ def test_bad_size_refused_with_line(tmp_path, role, new, words):
     assert words in str(error.value)
 
 
+@pytest.mark.parametrize("role", ["transconductor", "switch", "lift", "load", "lo_coupling",
+                                  "coupling", "lo_bias_res", "bias_res", "ref_res"])
+def test_core_role_in_the_design_file_refused(tmp_path, role):
+    """Every size of a core device comes from the solver, so the design file
+    gives none of them."""
+    text = DESIGN.read_text().replace("switch_bias    =", f"{role:<15}= {{ w = 5.0 }}\nswitch_bias    =")
+    design = tmp_path / "design.toml"
+    design.write_text(text)
+    with pytest.raises(SizerError) as error:
+        sizes_of(design)
+    assert f"every size of {role} is set by the solver" in str(error.value)
+    assert f"line {line_of(text, role + ' ')}:" in str(error.value)
+
+
 def test_two_solved_keys_need_two_values():
-    with pytest.raises(SizerError, match="sets m and l"):
+    with pytest.raises(SizerError, match="the solver sets w and l and m"):
         load_design(ROOT / "designs" / "qmixer.toml").sizes(
             kits.load_kit("sky130"), dict(SOLVED_VALUES, transconductor=2))
 
@@ -240,13 +260,13 @@ def test_two_solved_keys_need_two_values():
 def test_solved_length_below_the_kit_refused():
     with pytest.raises(SizerError, match="transconductor l = 0.3 um is below"):
         load_design(ROOT / "designs" / "qmixer.toml").sizes(
-            kits.load_kit("sky130"), dict(SOLVED_VALUES, transconductor={"m": 2, "l": 0.3}))
+            kits.load_kit("sky130"), dict(SOLVED_VALUES, transconductor=whole(5.0, 0.3, 2)))
 
 
-def test_resistor_without_width_refused(tmp_path):
-    design, text = variant(tmp_path, "load", "{ w = 0.0,  m = 2 }")
-    with pytest.raises(SizerError, match=rf"line {line_of(text, 'load ')}:.*positive w and l"):
-        sizes_of(design)
+def test_resistor_without_width_refused():
+    with pytest.raises(SizerError, match="load needs a positive w and l"):
+        load_design(ROOT / "designs" / "qmixer.toml").sizes(
+            kits.load_kit("sky130"), dict(SOLVED_VALUES, load=whole(0.0, 21.0, 2)))
 
 
 def test_missing_role_refused(tmp_path):
@@ -256,7 +276,7 @@ def test_missing_role_refused(tmp_path):
 
 
 def test_error_leaves_existing_output_alone(tmp_path):
-    design, _ = variant(tmp_path, "switch", "{ w = 5.0,  l = 0.3,  m = 8 }")
+    design, _ = variant(tmp_path, "switch_bias", "{ w = 5.0,  l = 0.3,  m = 8 }")
     out = tmp_path / "qmixer.spice"
     out.write_text("* previous netlist\n")
     result = sizer("size", design, "--kit", "sky130", "--out", tmp_path / "build",
@@ -319,13 +339,13 @@ def test_mult_written_on_sky130_only(solved):
 def test_second_kit_error_names_its_own_line(tmp_path):
     text = two_kits()
     split = text.index("[sizes.sg13g2]")
-    short = re.sub(r"(?m)^switch\s*=.*$",
-                   "switch         = { w = 5.0,  l = 0.12, m = 8 }", text[split:], count=1)
+    short = re.sub(r"(?m)^switch_bias\s*=.*$",
+                   "switch_bias    = { w = 5.0,  l = 0.12, m = 8 }", text[split:], count=1)
     text = text[:split] + short
     design = tmp_path / "design.toml"
     design.write_text(text)
     with pytest.raises(SizerError) as error:
         sizes_of(design, "sg13g2")
     assert "l = 0.12" in str(error.value)
-    line = text[:split].count("\n") + line_of(text[split:], "switch ")
+    line = text[:split].count("\n") + line_of(text[split:], "switch_bias ")
     assert f"{design}: line {line}:" in str(error.value)

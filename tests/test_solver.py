@@ -341,23 +341,54 @@ def test_imbalance_target_both_sides(context, offset, refused):
 
 
 def test_tighter_target_needs_a_longer_transconductor(context):
-    """Four fifths of the target need at least (5/4)^2 times the gate area,
-    because the switches, lift devices and loads keep their share."""
-    plan = context["plan"]
-    coefficients = rules.mismatch_coefficients(context["kit"])
+    """Finding R20. With the switch and loads held far from their share, the
+    transconductor alone meets the budget left by the lift devices, so its
+    area is k / B by hand. At a fixed current its area goes with L squared,
+    so 0.8 of the target asks for a length near L0 sqrt(A / A0)."""
+    plan, kit, devices = context["plan"], context["kit"], context["devices"]
+    coefficients = rules.mismatch_coefficients(kit)
     groups = [recorded_groups(context, corner.name) for corner in plan.corners]
-    target = plan.targets.iq_imbalance_db
-    tighter = replace(plan, targets=replace(plan.targets, iq_imbalance_db=0.8 * target))
-    loose, (loose_length, _) = rules.matching_length(context["devices"], plan, context["kit"],
-                                                      context["sizes"], groups, coefficients)
-    tight, (length, fingers) = rules.matching_length(context["devices"], tighter, context["kit"],
-                                                      context["sizes"], groups, coefficients)
-    FIGURES.append(f"transconductor gate for {target:g} dB: {loose['transconductor']:.1f} um2 at "
-                   f"{loose_length:g} um; for {0.8 * target:g} dB: {tight['transconductor']:.1f} um2, "
-                   f"{fingers} fingers at {length:g} um")
-    assert tight["transconductor"] >= 1.25 ** 2 * loose["transconductor"]
-    assert length > loose_length
-    assert fingers * context["sizes"]["transconductor"].w * length >= tight["transconductor"]
+    tc = context["sizes"]["transconductor"]
+    floors = {"transconductor": 0.0, "switch": 1e9, "load": 1e9}
+    cold = targets.matching_corners(plan)
+
+    def by_hand(target):
+        budget = (target / matching.SIGMAS / matching.DB_PER_NEPER) ** 2
+        areas = []
+        for index in cold:
+            found = {group.role: group for group in groups[index]}
+            spent = sum(matching.weight(found[role], coefficients[role]) / area
+                        for role, area in (("lift", found["lift"].area), ("switch", 1e9),
+                                           ("load", 1e9)))
+            areas.append(matching.weight(found["transconductor"], coefficients["transconductor"])
+                         / (budget - spent))
+        return max(areas)
+
+    _, density = rules.transconductor_density(devices, plan, replace(tc, m=1))
+
+    def fingers_of(length):
+        unit = replace(tc, l=length, m=1)
+        return rules.even_fingers(tc.m * density / rules.transconductor_density(devices, plan, unit)[1])
+
+    lengths = rules.tabulated_lengths(devices, plan, kit)
+    found = {}
+    for share in (1.0, 0.8):
+        tighter = replace(plan, targets=replace(plan.targets,
+                                                iq_imbalance_db=share * plan.targets.iq_imbalance_db))
+        needed = rules.matching_needs(tighter, groups, coefficients, floors)["transconductor"]
+        assert needed == pytest.approx(by_hand(share * plan.targets.iq_imbalance_db), rel=1e-6)
+        length, fingers = matching.length_and_fingers(lengths, fingers_of, tc.w, needed,
+                                                      rules.FINGER_STEP)
+        found[share] = (needed, length, fingers)
+    (loose, loose_length, _), (tight, length, fingers) = found[1.0], found[0.8]
+    FIGURES.append(f"transconductor gate for the target alone: {loose:.1f} um2 at {loose_length:g} um; "
+                   f"for 0.8 of it: {tight:.1f} um2, {fingers} fingers at {length:g} um")
+    assert tight >= 1.25 ** 2 * loose * (1 - 1e-9)
+    assert length >= loose_length
+    assert fingers * tc.w * length >= tight * (1 - 1e-9)
+    estimate = tc.l * math.sqrt(tight / (tc.w * tc.l * tc.m))
+    step = max(b - a for a, b in zip(lengths, lengths[1:]) if a < max(length, estimate) + 0.5)
+    assert abs(length - estimate) <= step
 
 
 # ---- Worst margin --------------------------------------------------------------------

@@ -47,6 +47,12 @@ cqn   if_qn 0  0.5p
 xdut vdd vss rf_p rf_n lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn
 +    trim0 trim1 trim2 trim3 qmixer
 
+* The reference resistor's voltage coefficients also let the operating point
+* solve with nr some 100 kV high, where the resistor is open and the
+* generator off. One mismatch sample's op found that state on the extraction
+* in ngspice's hsa mode, so nr starts from its normal level.
+.nodeset v(xdut.nr)=0.035
+
 * ---- Transconductor copies -------------------------------------------------
 * The extraction renumbers the block's devices, so each transconductor is
 * copied here with the block's gate, drain and source voltages, and its

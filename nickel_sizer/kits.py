@@ -13,6 +13,7 @@ KNOWN_KITS = ("sky130", "sg13g2")
 KIT_FOLDER = Path(__file__).resolve().parent.parent / "kits"
 QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "cgg", "cgs", "cgd", "cdd")
 KINDS = ("nmos", "pmos")
+DEVICE_AXES = ("vgs_v", "vsb_v")
 RESISTOR_SPAN = 4.0
 
 # The mismatch command owns the lines between these two markers.
@@ -204,6 +205,8 @@ def load_kit(name, folder=KIT_FOLDER, generated=True):
     def refuse(key, reason):
         table, _, last = key.rpartition(".")
         line = tomlfile.key_line(text, last, table=table or None)
+        if line == "?":
+            line = tomlfile.key_line(text, key)
         raise SizerError(f"{path}: line {line}: {key} {reason}")
 
     def need(key, kind=None):
@@ -354,21 +357,27 @@ def load_kit(name, folder=KIT_FOLDER, generated=True):
         l_um=numbers("grid.l_um"),
         temp_c=numbers("grid.temp_c"),
     )
+    # ---- Device grids ----------------------------------------------------------
     device_grids = []
     for polarity in ("n", "p"):
         key = f"grid.{polarity}mos"
         override = data["grid"].get(f"{polarity}mos")
         if override is None:
             continue
-        if not isinstance(override, dict) or set(override) != {"vgs_v"}:
-            refuse(key, "may only hold vgs_v")
-        device_grids.append((polarity, replace(grid, vgs_ranges=ranges(f"{key}.vgs_v"))))
+        if not isinstance(override, dict) or not override or not set(override) <= set(DEVICE_AXES):
+            refuse(key, f"may only hold {' and '.join(DEVICE_AXES)}")
+        device_grid = grid
+        if "vgs_v" in override:
+            device_grid = replace(device_grid, vgs_ranges=ranges(f"{key}.vgs_v"))
+        if "vsb_v" in override:
+            device_grid = replace(device_grid, vsb=numbers(f"{key}.vsb_v"))
+        device_grids.append((polarity, key, device_grid))
 
     if grid.vds[0] <= 0:
         refuse("grid.vds_v", "must start above 0 V, where the drain current changes sign")
-    for device_grid in [grid] + [override for _, override in device_grids]:
+    for key, device_grid in [("grid", grid)] + [(key, found) for _, key, found in device_grids]:
         if len(device_grid.vgs) < 4 or len(device_grid.vds) < 4 or len(device_grid.vsb) < 4:
-            refuse("grid", "needs at least 4 points on vgs_v, vds_v and vsb_v for cubic interpolation")
+            refuse(key, "needs at least 4 points on vgs_v, vds_v and vsb_v for cubic interpolation")
     if len(grid.temp_c) < 2 or grid.temp_c[0] <= -273.15:
         refuse("grid.temp_c", "needs at least 2 temperatures above absolute zero")
 
@@ -385,7 +394,7 @@ def load_kit(name, folder=KIT_FOLDER, generated=True):
         corners=tuple(corners),
         spice=spice,
         grid=grid,
-        device_grids=tuple(device_grids),
+        device_grids=tuple((polarity, found) for polarity, _, found in device_grids),
     )
     if grid.finger_w_um < kit.min_finger_w_um:
         refuse("grid.finger_w_um", f"is below the {kit.min_finger_w_um} um minimum finger")

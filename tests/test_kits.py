@@ -2,6 +2,7 @@
 # test_kits.py  Kit files: grid, simulation keys and refusals
 # ----------------------------------------------------------------------
 import re
+import tomllib
 
 import pytest
 
@@ -10,8 +11,8 @@ from nickel_sizer import kits
 from nickel_sizer.errors import SizerError
 
 
-def kit_copy(tmp_path, name, old, new, count=1):
-    text = (ROOT / "kits" / f"{name}.toml").read_text()
+def kit_copy(tmp_path, name, old, new, count=1, source=ROOT / "kits"):
+    text = (source / f"{name}.toml").read_text()
     changed, found = re.subn(old, new, text, count=count, flags=re.M)
     assert found == count, f"{old!r} not found in kits/{name}.toml"
     (tmp_path / f"{name}.toml").write_text(changed)
@@ -25,15 +26,27 @@ def test_grid_follows_the_plan(name):
     assert grid.vds[24:27] == (0.05, 0.06, 0.07) and grid.vds[-1] == 0.7
     assert len(grid.vds) == 25 + 65 and min(grid.vds) > 0
     assert grid.vsb == (0.0, 0.1, 0.2, 0.3)
+    assert kits.load_kit(name).grid_of("pmos").vsb == grid.vsb
     assert grid.temp_c == (-40.0, -10.0, 27.0, 55.0, 85.0)
     # SKY130's switch gates reach 0.73 V at ss_cold, so its grid runs further.
     top = {"sky130": 0.8, "sg13g2": 0.7}[name]
     assert grid.vgs[-1] == top and grid.vgs[1] - grid.vgs[0] == pytest.approx(0.01)
 
 
+@pytest.mark.parametrize("name", kits.KNOWN_KITS)
+def test_nmos_vsb_axis_reaches_the_highest_supply(name):
+    kit = kits.load_kit(name)
+    corners = tomllib.loads((ROOT / "designs" / "qmixer.toml").read_text())["range"]["corner"]
+    highest = max(corner["vdd_v"] for corner in corners)
+    vsb = kit.grid_of("nmos").vsb
+    assert vsb == (0.0, 0.1, 0.2, 0.3, 0.5, 0.7)
+    assert vsb[0] == 0.0 and vsb[-1] >= highest
+    assert kit.grid_of("pmos").vsb[-1] == 0.3
+
+
 def test_sg13g2_tables_start_above_the_negative_gm():
     kit = kits.load_kit("sg13g2")
-    assert kit.grid_of("nmos").vgs[0] == 0.02
+    assert kit.grid_of("nmos").vgs[0] == 0.06
     assert kit.grid_of("sg13_lv_pmos").vgs[0] == 0.12
     assert kits.load_kit("sky130").grid_of("pmos").vgs[0] == 0.0
 
@@ -75,10 +88,55 @@ def test_bad_value_is_refused_with_its_line(tmp_path, old, new, message):
         kits.load_kit("sky130", folder=folder)
 
 
-def test_device_grid_with_other_keys_is_refused(tmp_path):
-    folder = kit_copy(tmp_path, "sg13g2", r"^\[grid\.pmos\]$", "[grid.pmos]\nvsb_v = [0.0, 0.1, 0.2, 0.3]")
-    with pytest.raises(SizerError, match=r"grid\.pmos may only hold vgs_v"):
-        kits.load_kit("sg13g2", folder=folder)
+@pytest.mark.parametrize("name,table", [("sg13g2", "grid.pmos"), ("sky130", "grid.nmos")])
+def test_device_grid_with_other_keys_is_refused(tmp_path, name, table):
+    folder = kit_copy(tmp_path, name, rf"^\[{re.escape(table)}\]$", f"[{table}]\nl_um = [0.5, 1.0]")
+    with pytest.raises(SizerError, match=rf"{name}\.toml: line \d+: {re.escape(table)} "
+                                         r"may only hold vgs_v and vsb_v"):
+        kits.load_kit(name, folder=folder)
+
+
+def test_empty_device_grid_is_refused(tmp_path):
+    folder = kit_copy(tmp_path, "sky130", r"^\[grid\.nmos\]\nvsb_v .*$", "[grid.nmos]")
+    with pytest.raises(SizerError, match=r"sky130\.toml: line \d+: grid\.nmos may only hold"):
+        kits.load_kit("sky130", folder=folder)
+
+
+# Each device keeps its own VSB axis, whichever of the two is the longer.
+@pytest.mark.parametrize("nmos,pmos", [
+    ((0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7), (0.0, 0.1, 0.2, 0.3)),
+    ((0.0, 0.1, 0.2, 0.3), (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7)),
+])
+def test_each_device_keeps_its_own_vsb_axis(tmp_path, nmos, pmos):
+    def axis(values):
+        return "[" + ", ".join(f"{value:.1f}" for value in values) + "]"
+
+    folder = kit_copy(tmp_path, "sg13g2", r"^(?<=\[grid\.nmos\]\n)(vgs_v .*\n)vsb_v .*$",
+                      rf"\1vsb_v        = {axis(nmos)}")
+    folder = kit_copy(folder, "sg13g2", r"^(?<=\[grid\.pmos\]\n)(vgs_v .*)$",
+                      rf"\1\nvsb_v        = {axis(pmos)}", source=folder)
+    kit = kits.load_kit("sg13g2", folder=folder)
+    assert kit.grid_of("nmos").vsb == nmos and kit.grid_of("pmos").vsb == pmos
+    assert kit.grid_of("nmos").vgs[0] == 0.06 and kit.grid_of("pmos").vgs[0] == 0.12
+    assert kit.grid.vsb == (0.0, 0.1, 0.2, 0.3)
+
+
+@pytest.mark.parametrize("new,message", [
+    ("vsb_v        = [0.0, 0.1, 0.2]", r"grid\.nmos needs at least 4 points"),
+    ("vsb_v        = [0.0, 0.2, 0.1, 0.3]", r"grid\.nmos\.vsb_v must rise"),
+    ('vsb_v        = "0 to 0.7"', r"grid\.nmos\.vsb_v must be a list"),
+    ("vsb_v        = [0.0, 0.1, 0.2, nan]", r"grid\.nmos\.vsb_v must be a list of numbers"),
+])
+def test_bad_device_vsb_axis_is_refused(tmp_path, new, message):
+    folder = kit_copy(tmp_path, "sky130", r"^(?<=\[grid\.nmos\]\n)vsb_v .*$", new)
+    with pytest.raises(SizerError, match=rf"sky130\.toml: line \d+: {message}"):
+        kits.load_kit("sky130", folder=folder)
+
+
+def test_four_point_device_vsb_axis_is_taken(tmp_path):
+    folder = kit_copy(tmp_path, "sky130", r"^(?<=\[grid\.nmos\]\n)vsb_v .*$",
+                      "vsb_v        = [0.0, 0.2, 0.4, 0.7]")
+    assert kits.load_kit("sky130", folder=folder).grid_of("nmos").vsb == (0.0, 0.2, 0.4, 0.7)
 
 
 def test_garbled_kit_file_names_file_and_line(tmp_path):

@@ -14,11 +14,13 @@ from nickel_sizer.kits import QUANTITIES, Grid, load_kit
 CORNER = "tt"
 
 
-def small_kit():
+def small_kit(nmos_vsb=None):
+    """A small grid shared by both devices, or with an NMOS VSB axis of its own."""
     grid = Grid(finger_w_um=1.0, vgs_ranges=((0.1, 0.5, 0.02),),
                 vds_ranges=((0.002, 0.05, 0.004), (0.06, 0.3, 0.03)),
                 vsb=(0.0, 0.1, 0.2, 0.3), l_um=(0.5, 1.0), temp_c=(-40.0, -10.0, 27.0, 55.0, 85.0))
-    return dataclasses.replace(load_kit("sky130"), grid=grid)
+    device_grids = () if nmos_vsb is None else (("n", dataclasses.replace(grid, vsb=nmos_vsb)),)
+    return dataclasses.replace(load_kit("sky130"), grid=grid, device_grids=device_grids)
 
 
 def law(vgs, vds, vsb, l_um, temp):
@@ -43,17 +45,18 @@ def law(vgs, vds, vsb, l_um, temp):
     }
 
 
-def write_table(root, kit, corner=CORNER, change=None):
-    grid = kit.grid
+def write_table(root, kit, corner=CORNER, change=None, device="nmos", grid=None):
+    grid = grid or kit.grid_of(device)
     axes = numpy.meshgrid(numpy.array(grid.l_um), numpy.array(grid.temp_c), numpy.array(grid.vsb),
                           numpy.array(grid.vds), numpy.array(grid.vgs), indexing="ij")
     l_um, temp, vsb, vds, vgs = axes
     tables = law(vgs, vds, vsb, l_um, temp)
     if change:
         change(tables)
-    path = sweep.table_path(root, kit, "nmos", corner)
+    path = sweep.table_path(root, kit, device, corner)
     path.parent.mkdir(parents=True, exist_ok=True)
-    numpy.savez(path, kit=kit.name, device=kit.nmos, corner=corner, polarity="n",
+    numpy.savez(path, kit=kit.name, device=kit.device_name(device), corner=corner,
+                polarity=kit.polarity(device),
                 finger_w_um=grid.finger_w_um, l_um=numpy.array(grid.l_um),
                 temp_c=numpy.array(grid.temp_c), vsb=numpy.array(grid.vsb),
                 vds=numpy.array(grid.vds), vgs=numpy.array(grid.vgs), **tables)
@@ -185,6 +188,45 @@ def test_unknown_device_is_refused(tmp_path):
 
 
 # ----------------------------------------------------------------------
+# Device VSB axes
+# ----------------------------------------------------------------------
+
+LONG_VSB = (0.0, 0.1, 0.2, 0.3, 0.5, 0.7)
+
+
+@pytest.fixture(scope="module")
+def own_axes(tmp_path_factory):
+    kit = small_kit(nmos_vsb=LONG_VSB)
+    root = tmp_path_factory.mktemp("own-axes")
+    for device in ("nmos", "pmos"):
+        write_table(root, kit, device=device)
+    return {device: table.Table(kit, device, root=root) for device in ("nmos", "pmos")}
+
+
+def test_long_vsb_axis_follows_the_law(own_axes):
+    rng = numpy.random.default_rng(8)
+    count = 400
+    points = dict(vgs=rng.uniform(0.1, 0.5, count), vds=rng.uniform(0.002, 0.3, count),
+                  vsb=rng.uniform(0.3, 0.7, count), l=rng.choice([0.5, 1.0], count),
+                  temp=rng.uniform(-40, 85, count))
+    found = own_axes["nmos"].lookup(**points, corner=CORNER)
+    expected = law(points["vgs"], points["vds"], points["vsb"], points["l"], points["temp"])
+    for quantity in QUANTITIES:
+        error = numpy.max(numpy.abs(found[quantity] / expected[quantity] - 1))
+        assert error < 0.01, f"{quantity} off by {error:.2%}"
+
+
+@pytest.mark.parametrize("device,name,high", [("nmos", "VSB", 0.7), ("pmos", "VBS", 0.3)])
+def test_each_device_refuses_past_its_own_vsb_top(own_axes, device, name, high):
+    own_axes[device].lookup(**dict(INSIDE, vsb=high), corner=CORNER)
+    for value in (high + 1e-6, 0.5 if device == "pmos" else 0.75):
+        with pytest.raises(SizerError) as error:
+            own_axes[device].lookup(**dict(INSIDE, vsb=value), corner=CORNER)
+        assert (f"{name} = {value:g} V is outside the table's grid, 0 V to {high:g} V"
+                in str(error.value))
+
+
+# ----------------------------------------------------------------------
 # Table files
 # ----------------------------------------------------------------------
 
@@ -203,6 +245,13 @@ def test_table_of_another_grid_is_refused(tmp_path):
     other = dataclasses.replace(kit, grid=dataclasses.replace(kit.grid, vsb=(0.0, 0.1, 0.2, 0.4)))
     with pytest.raises(SizerError, match="axis vsb differs"):
         table.Table(other, "nmos", root=tmp_path).corner(CORNER)
+
+
+def test_table_on_the_shared_vsb_axis_is_refused_for_a_device_of_its_own(tmp_path):
+    kit = small_kit(nmos_vsb=LONG_VSB)
+    write_table(tmp_path, kit, grid=kit.grid)
+    with pytest.raises(SizerError, match="axis vsb differs"):
+        table.Table(kit, "nmos", root=tmp_path).corner(CORNER)
 
 
 def test_table_of_another_corner_is_refused(tmp_path):

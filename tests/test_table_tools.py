@@ -51,3 +51,15 @@ def test_probe_draw_stays_in_the_region_of_use():
     assert len(points["vgs"]) == probe_tables.KEPT
     assert numpy.all(points["vgs"] > 0.35)
     assert set(numpy.round(points["temp"], 3)) <= set(numpy.round(probe_tables.cell_centres(kit.grid.temp_c), 3))
+
+
+@pytest.mark.parametrize("device,top", [("nmos", 0.7), ("pmos", 0.3)])
+def test_probe_draw_spans_the_device_vsb_axis(device, top):
+    class Flat:
+        def lookup(self, vgs, **_):
+            return {"id": numpy.full(len(vgs), 1e-8)}
+
+    from nickel_sizer.kits import load_kit
+    points = probe_tables.draw(load_kit("sg13g2"), device, Flat(), "tt", numpy.random.default_rng(1))
+    assert points["vsb"].min() >= 0 and points["vsb"].max() <= top
+    assert points["vsb"].max() > top - 0.05

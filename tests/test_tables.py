@@ -24,6 +24,7 @@ TOLERANCE = 0.05
 REGION_A = 1e-9
 OFF_GRID = 0.1
 AGREEMENT = ("id", "gm", "gds")
+TOP_CELL_VGS = 0.605
 
 
 @pytest.fixture(scope="module", params=PAIRS, ids=[f"{kit}-{device}" for kit, device in PAIRS])
@@ -47,14 +48,17 @@ def test_every_table_is_built(kit_name):
             assert data.vds[0] == pytest.approx(0.002) and numpy.all(data.vds > 0)
 
 
-def test_sweep_deck_loads_the_models_once():
+@pytest.mark.parametrize("device,steps", [("nmos", 6), ("pmos", 4)])
+def test_sweep_deck_loads_the_models_once(device, steps):
     kit = load_kit("sky130")
-    deck = sweep.deck(kit, "nmos", "ss")
-    grid = kit.grid
+    deck = sweep.deck(kit, device, "ss")
+    grid = kit.grid_of(device)
+    assert len(grid.vsb) == steps
     assert deck.count(".lib ") == 1 and f" {kit.spice.corners['ss']}\n" in deck
     assert len(re.findall(r"(?m)^x\d+ ", deck)) == len(grid.l_um)
-    assert len(re.findall(r"(?m)^dc vg ", deck)) == len(grid.temp_c) * len(grid.vsb) * 2
+    assert len(re.findall(r"(?m)^dc vg ", deck)) == len(grid.temp_c) * steps * 2
     assert len(re.findall(r"(?m)^option temp=", deck)) == len(grid.temp_c)
+    assert re.findall(r"(?m)^alter vb dc=(\S+)$", deck)[:steps] == [f"{vsb:g}" for vsb in grid.vsb]
 
 
 def test_failed_sweep_leaves_no_table(tmp_path):
@@ -128,13 +132,15 @@ def draw(kit, device, lookup):
         else:
             raise AssertionError(f"no point above {REGION_A} A found for point {index}")
 
-    # Fixed points: the switch's drain range at two VSB, and the middle of a
-    # temperature and VSB cell.
+    # Fixed points: the switch's drain range at two VSB, the middle of a
+    # temperature and VSB cell, and the middle of the top VSB cell.
     vgs = 0.405
     for vsb in (0.0, 0.1):
         for vds in (0.015, 0.025, 0.035):
             rows.append(dict(vgs=vgs, vds=vds, vsb=vsb, l=grid.l_um[0], temp=27.0, corner="tt"))
     rows.append(dict(vgs=vgs, vds=0.105, vsb=0.15, l=grid.l_um[0], temp=41.0, corner="tt"))
+    rows.append(dict(vgs=TOP_CELL_VGS, vds=0.105, vsb=(grid.vsb[-2] + grid.vsb[-1]) / 2,
+                     l=grid.l_um[0], temp=27.0, corner="tt"))
     return rows
 
 
@@ -152,7 +158,7 @@ def bands(name, values, edges, unit, scale):
     return name, labels
 
 
-def worst_lines(rows, error):
+def worst_lines(rows, error, vsb_axis):
     """Worst |error| of ID, gm and gds in each cell of each axis."""
     column = {key: numpy.array([row[key] for row in rows], dtype=object if key == "corner" else float)
               for key in rows[0]}
@@ -161,7 +167,7 @@ def worst_lines(rows, error):
     axes = [
         bands("VGS", column["vgs"], [0, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7], "V", 1),
         bands("VDS", column["vds"], [0.002, 0.03, 0.05, 0.2, 0.7], "mV", 1e3),
-        bands("VSB", column["vsb"], [0, 0.1, 0.2, 0.3], "V", 1),
+        bands("VSB", column["vsb"], list(vsb_axis), "V", 1),
         bands("T", column["temp"], [-40, -10, 27, 55, 85], "C", 1),
         ("L", [(f"{length:g}", column["l"] == length) for length in sorted(set(column["l"]))]),
         ("corner", [(corner, column["corner"] == corner) for corner in sorted(set(column["corner"]))]),
@@ -213,12 +219,15 @@ def test_op_agreement(kit_name, device, tmp_path):
                    f"({short} with VDS under 30 mV, seed {SEED}), worst {worst[index] * 100:.2f} % "
                    f"at #{index} {rows[index]}; gmb worst {numpy.max(numpy.abs(extra[:, 0])) * 100:.2f} %, "
                    f"VTH worst {numpy.max(numpy.abs(extra[:, 1])) * 1e3:.2f} mV")
-    FIGURES.extend(worst_lines(rows, error))
+    grid = kit.grid_of(device)
+    FIGURES.extend(worst_lines(rows, error, grid.vsb))
 
     assert short >= COUNT // 4
-    temps = kit.grid_of(device).temp_c
-    cells = numpy.searchsorted(temps, [row["temp"] for row in rows[:COUNT]]) - 1
-    assert sorted(set(cells)) == list(range(len(temps) - 1))
+    for axis, key in ((grid.temp_c, "temp"), (grid.vsb, "vsb")):
+        cells = numpy.searchsorted(axis, [row[key] for row in rows[:COUNT]]) - 1
+        assert sorted(set(cells)) == list(range(len(axis) - 1)), f"{key} cells missed"
+    assert float(lookup.lookup(**{key: rows[-1][key] for key in ("vgs", "vds", "vsb", "l", "temp")},
+                               corner="tt")["id"]) > REGION_A
     listed = listed_misses(kit_name, device)
     missed = [index for index in range(len(rows)) if worst[index] > TOLERANCE]
     for index in missed:
@@ -251,6 +260,16 @@ def test_just_past_each_edge_is_refused(device_table, axis, key, side):
         device_table.lookup(**dict(inside, **{key: value}), corner="tt")
     edge = span[0] if side == "below" else span[-1]
     device_table.lookup(**dict(inside, **{key: edge}), corner="tt")
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_vsb_between_the_two_tops_is_taken_only_by_the_nmos(kit_name):
+    kit = load_kit(kit_name)
+    nmos, pmos = (table.Table(kit, device, root=TABLES) for device in DEVICES)
+    vsb = (kit.grid_of("pmos").vsb[-1] + kit.grid_of("nmos").vsb[-1]) / 2
+    assert float(nmos.lookup(0.6, 0.1, vsb, kit.grid.l_um[0], 27.0, "tt")["id"]) > 0
+    with pytest.raises(Exception, match=rf"VBS = {vsb:g} V is outside the table's grid, 0 V to 0.3 V"):
+        pmos.lookup(0.6, 0.1, vsb, kit.grid.l_um[0], 27.0, "tt")
 
 
 def test_length_between_listed_lengths_is_refused(device_table):

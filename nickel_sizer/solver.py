@@ -431,7 +431,9 @@ def command(args):
                             f"({format_value(check.value, check.unit)} against "
                             f"{format_value(check.limit, check.unit)})" for check in refused)
         raise SizerError(f"{design.path}: no margin: {reasons}")
+    # The netlist is written from the sizes file, as the layout is, so the two
+    # always draw the same block.
     files.write_text(out / "sizes.json", json.dumps(document, indent=1) + "\n")
     files.write_text(out / f"{design.name}_prediction.csv", prediction_text(design, kit, predictions))
-    files.write_text(netlist_path, files.read_text(draft))
+    netlist.write(out / "sizes.json", kit, netlist_path)
     print(f"wrote {out / 'sizes.json'}, {out / f'{design.name}_prediction.csv'} and {netlist_path}")

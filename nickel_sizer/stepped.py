@@ -11,7 +11,7 @@ from .operating import reference_ratio, reference_regime
 from .table import Table, thermal_voltage
 
 
-SOURCE_NODE_MAX_V = 0.3
+SOURCE_NODE_MAX_V = 0.6
 
 BISECTIONS = 48
 
@@ -78,7 +78,10 @@ class Prediction:
 # The node dips a few mV below ground where the lift device hands its charge
 # back, so the grid starts below zero. There the switch conducts the other
 # way, and the devices' VSB is taken as zero, the start of the tables' axis.
-NODE_GRID = numpy.linspace(-0.05, SOURCE_NODE_MAX_V, 176)
+# Steps of 2 mV up to 0.2 V, where the nodes run, and of 4 mV above it up to
+# the highest node that a lift can give below the supply.
+NODE_GRID = numpy.concatenate([numpy.linspace(-0.05, 0.2, 126),
+                               numpy.linspace(0.204, SOURCE_NODE_MAX_V, 100)])
 
 
 def terminals(role, corner, bias, node, switch_gate=0.0, lift_gate=0.0, drain=0.0):
@@ -206,7 +209,7 @@ def step_nodes(tables, gates, lift_gates, step, cycles):
                        - step * (tables["pair"] - tables["sink"][index]))
             if balance[-1] < 0:
                 raise SizerError(f"a source node rises above {SOURCE_NODE_MAX_V} V, "
-                                 f"the top of the tables' VSB axis")
+                                 f"the top of the solver's node grid")
             if balance[0] > 0:
                 raise SizerError(f"a source node falls below {NODE_GRID[0] * 1e3:.0f} mV, "
                                  f"where the tables no longer hold the switch")

@@ -136,13 +136,14 @@ signoff: all
 attribution: $(VENV_STAMP)
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIZER) attribution --cores 4
 
-# The design-space study sizes the core at each point of the default grid,
+# The design-space study sizes the core at each point of the grid below,
 # three points at a time because the machine is shared. Its table and plot
 # are committed, so it is run only on request and is kept out of all and CI.
-EXPLORE_JOBS ?= 3
+EXPLORE_JOBS  ?= 3
+EXPLORE_GM_ID ?= 8 14 20 22 23 24 24.5 25 26 27
 .PHONY: explore
 explore: build/tables/sky130/swept | $(VENV_STAMP)
-	$(SIZER) explore $(DESIGN) --kit sky130 --jobs $(EXPLORE_JOBS) -o doc/explore
+	$(SIZER) explore $(DESIGN) --kit sky130 --gm-id $(EXPLORE_GM_ID) --jobs $(EXPLORE_JOBS) -o doc/explore
 
 # The area trials draw each size set of the case file in build/trials/NAME,
 # one Magic run at a time, and set its outline beside the area estimate.

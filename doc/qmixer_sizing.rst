@@ -117,9 +117,14 @@ findings are kept in doc/design_review.rst, sections 1.5 to 1.7.
 1.3 Sizing rules
 ================
 
-The solver sets five sizes from the targets of designs/qmixer.toml and the
-lookup tables, and takes the others from the design file. The table lists
-what sets each device group.
+The solver sets every size of the mixer core from the targets of
+designs/qmixer.toml and the facts of kits/sky130.toml, and the design file
+holds no width or finger count of a core device. Every core MOS finger is
+the tables' 5 um finger, the coupling capacitors are built from the kit's
+capacitor fingers (5 um by 4 um for the LO, 10 um by 4 um for the RF), and
+the resistors take the kit's listed res_xhigh_po widths. The table lists
+what sets each device group and the sizes that ``make netlists`` gave at the
+commit that added this sentence.
 
 .. list-table::
    :header-rows: 1
@@ -128,95 +133,109 @@ what sets each device group.
      - Devices
      - W per finger (um)
      - L (um)
-     - Fingers
+     - Fingers or segments
      - Set by
    * - transconductor
      - mt?1 to mt?4
      - 5.0
      - 0.35
-     - 16
-     - solver: the length is the shortest whose gate area meets the I/Q
-       imbalance target (section 1.8). There gm/ID of 24.5 /V at tt needs
-       VGS 0.440 V, which gives 0.478 uA a finger, so an on current of
-       7.5 uA takes 16 fingers
-   * - lift device
-     - ml?a, ml?b
-     - 5.0
-     - 0.5
-     - 24
-     - solver: the fewest fingers, in steps of four, that lift an opened
-       node by 4 UT at every corner, found together with the gate swing
-       that their gate load leaves (ss_hot sets it)
-   * - load leg (res_xhigh_po)
-     - rl?p, rl?n
-     - 0.69
-     - 19.03
-     - 2 in parallel
-     - solver: 30 kohm a leg at tt, from the resistor model at that corner
-   * - reference resistor
-     - rr
-     - 0.35
-     - 7.81
-     - 1
-     - solver: UT ln 4 over the reference current, 57.4 kohm at tt, so that
-       the tail (two fingers, mirrored 48/32 at trim code 8) runs at the
-       transconductor's finger current
+     - 20
+     - the core current of 24.2 uA at tt (23.75 uA predicted at 20 fingers,
+       one pair of fingers is about 2.4 uA), at the shortest tabulated
+       length whose gate area meets the imbalance target (section 1.8).
+       gm/ID of 24.5 /V at tt needs VGS 0.440 V, 0.478 uA a finger
    * - switch
      - ms?a, ms?b
      - 5.0
      - 0.35
-     - 12
-     - design file
+     - 6
+     - the fewest pairs of fingers whose current-weighted on-phase drop
+       stays within the 30 mV switch share and leaves the transconductor
+       its gate drive at every corner, and at least its share of the
+       imbalance budget (10.5 um2). The closest margins are the drop at
+       ff_hot and the gate drive at ss_cold
+   * - lift device
+     - ml?a, ml?b
+     - 5.0
+     - 0.35
+     - 36
+     - the fewest fingers, in steps of four, that lift an opened node by
+       4 UT at every corner at the gate swing that the LO coupling gives
+       (the closest margin is at ss_hot)
    * - LO coupling (PMOS)
      - mk?a, mk?b
      - 5.0
-     - 5.0
-     - 32
-     - design file
+     - 4.0
+     - 28
+     - the fewest fingers that put 0.80 of the LO pin's swing on the switch
+       gate at f_LO and every corner (0.804 at ff_hot), from the AC run of
+       the sized block
    * - RF coupling (PMOS)
      - mcp, mcn
-     - 8.0
+     - 10.0
      - 4.0
-     - 32
-     - design file
-   * - switch-gate replica and its mirror
-     - mwb, mwp
-     - 5.0, 4.0
-     - 0.35, 3.1
-     - 1, 16
-     - design file
-   * - replica (tail) and its switch
-     - mr, mrs
+     - 30
+     - the fewest fingers that put 0.81 of the differential RF on the
+       transconductor gates at every corner (0.810 at ff_hot), measured
+       with the RF pins at their 50 mV common mode
+   * - load leg (res_xhigh_po)
+     - rl?p, rl?n
+     - 0.35
+     - 12.23
+     - 3 in parallel
+     - 30 kohm a leg at tt, with the body area (9.9 um2) that the imbalance
+       budget leaves the loads once the transconductor and the switch sit
+       at the areas that their current and drop give
+   * - switch-gate bias (res_xhigh_po)
+     - rk?a, rk?b
+     - 0.35
+     - 0.88
+     - 2 in parallel
+     - the largest value whose gate node settles to 1 % in 30 ns, a fifth
+       of the benches' 150 ns (3.11 kohm at tt; the closest margin is at
+       ss_cold)
+   * - RF gate bias (res_xhigh_po)
+     - rbp, rbn
+     - 0.35
+     - 0.81
+     - 5 in parallel
+     - the same rule at the RF gates (1.14 kohm at tt)
+   * - reference resistor
+     - rr
+     - 0.35
+     - 7.65
+     - 1
+     - UT ln 4 over the reference current, 56.2 kohm at tt, so that the
+       tail (two fingers, mirrored 48/32 at trim code 8) runs at the
+       transconductor's finger current
+   * - replica (tail)
+     - mr
      - 5.0
      - 0.35
-     - 2 each
-     - design file
-   * - reference pair, K = 4
-     - mn1, mn2
-     - 25.0
-     - 4.6
-     - 4, 16
-     - design file
-   * - reference mirror and trim, wells on pb
-     - mp1, mp2, mpf, mpt0 to mpt3
-     - 4.0
-     - 3.1
-     - 27, 32, 32, then 2, 4, 8, 16
-     - design file
-   * - start-up pull-up, kick and sense
-     - msu1, msu2, msu3
-     - 0.42, 5.0, 4.0
-     - 0.5, 0.35, 1.0
-     - 1, 4, 24
-     - design file
+     - 2
+     - its length follows the transconductor's, its fingers the design file
+   * - switch-gate replica, bias generator, trim and start-up
+     - mwb, mwp, mrs, mcb, mn1, mn2, mp1, mp2, mpf, mpt?, msu?
+     - as in section 1.2
+     - as in section 1.2
+     - as in section 1.2
+     - design file, until the generator is sized from its own targets
 
-The switch, the LO coupling and the switch-gate replica stay fixed; the
-solver checks the switch's drop and the lift that they give. The gate bias
-resistors (rb, rk) are 4 um and 20 um of res_xhigh_po, and the RF gates'
-4 um legs let the gate bias settle within the conv bench's 150 ns. The MOS
-capacitors and the bias generator have no sizing rule yet. The netlist and
-the layout are written from sizes.json, and the fixed and solved groups are
-marked there.
+Each capacitor's fingers come from its AC ratio r with its present count m:
+the gate side holds m (1/r - 1) fingers' worth of capacitance, so a ratio
+f takes m f (1 - r) / ((1 - f) r) fingers. Both gate nodes' capacitance is
+the capacitor's own (its operating point's cgg with overlaps, printed by the
+same ngspice run) over r, which the bias resistors' settling uses. A
+resistor takes the narrowest listed width and the fewest parallel segments
+whose length lies between two squares and 60 um. The solver grows the
+couplings, then the switch and the lift device, from a few fingers until a
+pass grows none, sets the transconductor's fingers for the core current on
+the way, and sizes the whole core again after any change of the
+transconductor's length or the switch's matching floor. The area estimate of
+nickel_sizer/area.py, with 2 um kept on every side for a guard ring, bounds
+every search, and a growth past the 30000 um2 row is refused by name. In the
+run above it gave 136.94 um by 203.65 um (27888 um2), and Magic drew the
+same outline.
 
 1.4 Checks at the corners
 =========================
@@ -224,9 +243,8 @@ marked there.
 The solver checks every device at the five corners of designs/qmixer.toml
 (tt, ss_cold, ff_hot, ss_hot and ff_cold) and refuses a design that has no
 margin in any check but the gain and the reference regime. The gain is
-reported only, because a planted fault's build sizes with its own faulty
-block, and the tail faults' builds would then stop before sign-off sees
-them. The bias voltages, the reference current,
+reported only, because a gain near its row is better judged by the benches
+than refused by the prediction. The bias voltages, the reference current,
 the LO swing at the switch gates and the RF at the transconductor gates come
 from one ngspice operating point and AC run of the sized block at each
 corner; the currents and capacitances come from the tables. The switch's
@@ -246,87 +264,118 @@ The worst margin of each check is listed below.
    * - gate bias, at most VDD - 50 mV
      - replica (vb)
      - ss_cold
-     - 504.4 mV
+     - 505.1 mV
      - 520.0 mV
-     - 15.6 mV
+     - 14.9 mV
    * - gate bias
      - switch replica (vsw)
      - ss_cold
-     - 488.7 mV
+     - 489.3 mV
      - 520.0 mV
-     - 31.3 mV
+     - 30.7 mV
    * - gate drive, source at the switch's drop
      - transconductor
      - ss_cold
-     - 509.4 mV
+     - 516.0 mV
      - 520.0 mV
-     - 10.6 mV
+     - 4.0 mV
    * - VDS floor, 4 UT
      - transconductor
      - ss_hot
-     - 368.7 mV
+     - 365.0 mV
      - 123.5 mV
-     - 245.3 mV
+     - 241.6 mV
    * - VDS share, at least 0.12 V
      - transconductor
      - ss_hot
-     - 368.7 mV
+     - 365.0 mV
      - 120.0 mV
-     - 248.7 mV
+     - 245.0 mV
    * - load drop, at most 0.25 V
      - load
      - ff_hot
-     - 243.6 mV
+     - 226.7 mV
      - 250.0 mV
-     - 6.4 mV
+     - 23.3 mV
    * - switch drop, at most 30 mV
      - switch
-     - ss_hot
-     - 16.1 mV
+     - ff_hot
+     - 26.7 mV
      - 30.0 mV
-     - 13.9 mV
+     - 3.3 mV
    * - lift, at least 4 UT
-     - lift device
+     - lift
      - ss_hot
-     - 125.7 mV
+     - 128.0 mV
      - 123.5 mV
-     - 2.3 mV
+     - 4.5 mV
    * - IF pole, drains and 0.5 pF, above 4.3 MHz
      - transconductor drains and load
      - ss_hot
-     - 7.36 MHz
+     - 7.02 MHz
      - 4.30 MHz
-     - 3.06 MHz
+     - 2.72 MHz
    * - predicted core current, at most 200 uA
      - block
      - ff_hot
-     - 44.61 uA
+     - 42.04 uA
      - 200.00 uA
-     - 155.39 uA
+     - 157.96 uA
    * - predicted gain, the conversion_gain row
      - block
      - ss_hot
-     - 4.255 dB
+     - 4.359 dB
      - 4.000 dB
-     - 0.255 dB (reported, not refused)
-   * - predicted 3 sigma I/Q imbalance at -40 C (section 1.8)
-     - transconductors and switches
-     - ss_cold
-     - 0.512 dB
-     - 0.520 dB
-     - 0.008 dB
+     - 0.359 dB
    * - reference regime, v(nr) within 10 % of UT ln K
      - ref_res
      - ss_cold
-     - 0.936
-     - 0.9
-     - 0.036 (reported, not refused)
+     - 0.937
+     - 0.900
+     - 0.037
+   * - predicted 3 sigma I/Q imbalance at -40 C (section 1.8)
+     - channel devices
+     - ss_cold
+     - 0.497 dB
+     - 0.520 dB
+     - 0.023 dB
+   * - switch-gate settling to 1 %, at most 30 ns
+     - switch gates (rk)
+     - ss_cold
+     - 29.96 ns
+     - 30.00 ns
+     - 0.04 ns
+   * - switch-gate high-pass corner, at most f_LO / 10
+     - switch gates (rk)
+     - ff_hot
+     - 41.40 MHz
+     - 157.16 MHz
+     - 115.76 MHz
+   * - RF gate settling to 1 %, at most 30 ns
+     - rf gates (rb)
+     - ss_cold
+     - 29.84 ns
+     - 30.00 ns
+     - 0.16 ns
+   * - RF gate high-pass corner, at most f_RF / 10
+     - rf gates (rb)
+     - ff_hot
+     - 47.93 MHz
+     - 157.59 MHz
+     - 109.66 MHz
+   * - area estimate with a 2 um ring, the area row
+     - block
+     - layout
+     - 29266 um2
+     - 30000 um2
+     - 734 um2
 
-The gain and imbalance rows come from ``make netlists`` at commit 0960e7b,
-with the same sizes as the rest of the table.
+Every row comes from one ``make netlists`` run at the commit that added the
+settling rows. The settling rows sit at their limits by construction,
+because each resistor is the largest that settles in time.
 
 The reference regime (rule 4 of the plan's running operating point) now
-holds at all five corners, from 0.936 (ss_cold) to 1.057 (ff_cold), and is
+holds at all five corners, from 0.937 (ss_cold) to 1.058 (ff_cold), and is
 still reported rather than refused. It holds at the corners only: a mismatch
 run of the generator has not been made (finding B1).
 

@@ -375,7 +375,7 @@ def solve(design, kit, tables=TABLE_ROOT, folder=None, netlist_path=None, jobs=N
                                            coefficients, indices=matching_corners(plan))
     corner_groups = balance_at_corners(devices, sizing.sizes, plan, biases, predictions,
                                        coefficients, corner_groups)
-    sizing.notes += core_notes(plan, sizing.sizes, needed, passes, predictions)
+    sizing.notes += core_notes(plan, sizing.sizes, needed, floor_areas, passes, predictions)
     checks = [check for corner, bias, prediction in zip(plan.corners, biases, predictions)
               for check in corner_checks(plan, corner, bias, prediction)]
     checks += matching_checks(plan, predictions)
@@ -391,14 +391,18 @@ def solve(design, kit, tables=TABLE_ROOT, folder=None, netlist_path=None, jobs=N
     return document, sizing, predictions, checks, context.draft
 
 
-def core_notes(plan, sizes, needed, passes, predictions):
+def core_notes(plan, sizes, needed, floors, passes, predictions):
     tc, switch, lift = sizes["transconductor"], sizes["switch"], sizes["lift"]
+    if needed["transconductor"] <= floors["transconductor"] * (1 + 1e-9):
+        matched = (f"the current sets the gate, and {plan.targets.iq_imbalance_db:g} dB of 3 sigma "
+                   f"I/Q imbalance at {plan.targets.matching_temp_c:g} C needs no more of it")
+    else:
+        matched = (f"for the {needed['transconductor']:.1f} um2 that {plan.targets.iq_imbalance_db:g} "
+                   f"dB of 3 sigma I/Q imbalance needs at {plan.targets.matching_temp_c:g} C")
     return [
         f"transconductor {tc.m} fingers at L {tc.l:g} um for {plan.targets.core_current * 1e6:g} uA "
         f"of core current at tt ({predictions[0].core_current * 1e6:.2f} uA predicted): "
-        f"{tc.w * tc.l * tc.m:.1f} um2 of gate, for the {needed['transconductor']:.1f} um2 that "
-        f"{plan.targets.iq_imbalance_db:g} dB of 3 sigma I/Q imbalance needs at "
-        f"{plan.targets.matching_temp_c:g} C",
+        f"{tc.w * tc.l * tc.m:.1f} um2 of gate; {matched}",
         f"switch {switch.m} fingers: the fewest that hold the on-phase drop to "
         f"{plan.stack.switch_v * 1e3:g} mV and leave the transconductor its gate drive at every "
         f"corner, and at least the {needed['switch']:.1f} um2 of its imbalance share",

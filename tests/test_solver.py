@@ -122,10 +122,11 @@ def test_core_current_is_channels_and_bias(context):
 
 
 def test_channels_past_budget_refused(context):
-    """Ten times the transconductor's fingers under a tenth of the load carry
-    more than 200 uA at ff_hot."""
+    """Ten times the transconductor's, switch's and lift device's fingers
+    under a tenth of the load carry more than 200 uA at ff_hot."""
     sizes = dict(context["sizes"])
-    sizes["transconductor"] = replace(sizes["transconductor"], m=10 * sizes["transconductor"].m)
+    for role in ("transconductor", "switch", "lift"):
+        sizes[role] = replace(sizes[role], m=10 * sizes[role].m)
     bias = replace(context["biases"]["ff_hot"], rl=context["biases"]["ff_hot"].rl / 10)
     prediction = predict_at(context, "ff_hot", sizes=sizes, bias=bias)
     checks = corner_checks(context["plan"], context["corners"]["ff_hot"], bias, prediction)

@@ -408,10 +408,11 @@ each transconductor's mean current with a copy of it in the testbench whose
 gate, drain and source are driven from the block's labelled nets, and prints
 its ratio to the table value (transconductor_ratio_i1 to _q4 and the worst of
 them), because the extraction renumbers the devices. The table sets the
-prediction beside the schematic runs of ``signoff sim
+prediction of ``make netlists`` beside the schematic runs of ``signoff sim
 signoff/qmixer_sky130.toml conv --corner CORNER --schematic --samples 0`` and
-the extracted runs of ``signoff run signoff/qmixer_sky130.toml`` at commit
-c4b2d3f, with the prediction view of the same commit.
+the extracted runs of ``signoff run signoff/qmixer_sky130.toml``, both on the
+block sized from every core rule, built in a clone of commit 28e8719 with the
+conv bench's starting level for nr.
 
 .. list-table::
    :header-rows: 1
@@ -421,55 +422,71 @@ c4b2d3f, with the prediction view of the same commit.
      - ss_cold
      - ff_hot
    * - core current, predicted (uA)
-     - 24.22
-     - 14.23
-     - 44.61
+     - 23.75
+     - 14.26
+     - 42.04
    * - core current, schematic / extracted (uA)
-     - 24.58 / 25.23
-     - 14.65 / 14.88
-     - 44.92 / 46.12
+     - 24.81 / 25.11
+     - 15.16 / 15.39
+     - 43.66 / 43.78
    * - current_match, schematic / extracted
-     - 1.015 / 1.042
-     - 1.030 / 1.045
-     - 1.007 / 1.034
+     - 1.045 / 1.057
+     - 1.063 / 1.079
+     - 1.039 / 1.041
    * - transconductor table value (uA)
-     - 2.715
+     - 2.650
      - 1.610
-     - 4.777
+     - 4.446
    * - copy of mti1, schematic / extracted (uA)
-     - 2.762 / 2.845
-     - 1.663 / 1.692
-     - 4.820 / 4.975
-   * - worst transconductor ratio, schematic / extracted
-     - 1.018 / 1.048
-     - 1.033 / 1.051
-     - 1.009 / 1.042
+     - 2.788 / 2.828
+     - 1.723 / 1.753
+     - 4.658 / 4.678
+   * - worst transconductor ratio, extracted
+     - 1.068
+     - 1.089
+     - 1.053
    * - lift, predicted (mV)
-     - 141.8
-     - 132.9
-     - 155.1
+     - 145.0
+     - 134.0
+     - 160.5
    * - gain, predicted / schematic / extracted (dB)
-     - 5.86 / 6.12 / 5.47
-     - 4.95 / 5.40 / 4.79
-     - 7.57 / 7.47 / 6.77
-   * - startup settle_us, schematic / extracted
-     - 3.58 / 3.90
-     - 5.97 / 6.79
-     - 1.87 / 2.53
+     - 6.11 / 6.68 / 5.87
+     - 5.40 / 6.21 / 5.55
+     - 7.47 / 7.73 / 6.80
+   * - I/Q phase, schematic / extracted (degrees)
+     - 89.88 / 89.84
+     - 89.93 / 89.89
+     - 89.87 / 89.85
+   * - startup settle_us, extracted
+     - 3.84
+     - 6.65
+     - 2.41
    * - startup bias_ratio, extracted
      - 1.000
      - 1.000
-     - 1.001
+     - 1.000
 
-The transconductor ratio is the same for all eight devices within 0.1 %
-on both netlists; the table gives the worst. On the extraction the ratios
-sit 2 % to 3 % higher and the gain 0.6 dB to 0.7 dB lower than on the
-schematic. Over the 16 mismatch samples at
-tt on the extraction, the I/Q imbalance was -0.028 dB on average with a
-sigma of 0.133 dB, so its 3 sigma span runs from -0.427 dB to +0.372 dB. The stepped node under-predicts
-the lift by about 10 % (tests/test_solver.py holds one node at tt against a
-transient: 141.8 mV stepped, 156.8 mV in ngspice), which leaves the opened
-pair a little more current in the prediction than in the block.
+The prediction runs 4 % to 8 % under the blocks' current, more than on the
+block before it (1 % to 5 %), because the stepped node
+under-predicts the lift of this block's 36 lift fingers at 0.35 um by 14 %
+(tests/test_solver.py holds one node at tt against a transient: 145.0 mV
+stepped, 168.0 mV in ngspice, now a listed miss, as is the current there,
+2.650 uA against 2.908 uA). Over the 16 mismatch samples at tt on the
+extraction the I/Q imbalance was +0.072 dB on average with a sigma of
+0.139 dB, so its 3 sigma span runs from -0.346 dB to +0.490 dB, inside the
+row by 0.010 dB. The block before this one (16 transconductor fingers, 12
+switch fingers, 24 lift fingers at 0.5 um, 32 LO capacitor fingers of 5 um by
+5 um, 26 um2 loads) gave -0.427 dB to +0.372 dB, gain 4.79 dB to 6.77 dB and
+core current 14.9 uA to 46.1 uA on the extraction, at 29439 um2.
+
+The conv bench gives the reference resistor's top node (nr) a starting level
+of 35 mV. Without it, mismatch sample 11 found an operating point with nr at
+about 100 kV, where the resistor model's voltage coefficients open the
+resistor and the generator is off, in ngspice's hsa mode, which sign-off
+sets. The transient then ran from that state and the sample read 51.5 uA
+and -3.17 dB of imbalance. Without hsa mode the same deck found the normal
+point (26.1 uA), and with the starting level in hsa mode the sample reads
+24.7 uA and +0.169 dB.
 
 1.6 Sizing bench
 ================
@@ -1033,3 +1050,49 @@ against differences of +0.0025 dB² and +0.0015 dB²), not because the groups
 interact. The extraction assigns the seeded draws to another device order
 and count than the schematic, so its column holds different samples, and the
 two columns differ by chance as well as through the layout.
+
+1.12 Area of the re-sized block
+===============================
+
+The block sized from every core rule is drawn at 138.92 um by 203.65 um,
+27888 um2 on the area row (``signoff run`` in a clone of commit 28e8719),
+against 29439 um2 for the block before it. The aim of 24000 um2, which
+would leave room for a guard ring and for the gate areas of design review
+R5, was not reached. The attempts below were estimated with
+``nickel-sizer area`` (nickel_sizer/area.py, which gives the same outline as
+the Magic script) on the solver's sizes of each attempt, and the last one
+was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 46
+
+   * - Attempt
+     - Area (um2)
+     - What set it
+   * - capacitor fingers of 5 um by 5 um for both couplings (22 LO and 48
+       RF fingers)
+     - 30561
+     - the centre column, 210.85 um tall, with RF rows 29.6 um each
+   * - the same sizes with the centre column from 75 um to 125 um wide in
+       steps of 5 um, the RF rows 5 um narrower
+     - 28256 (at 105 um)
+     - a wider block traded for a lower centre column; no width reached
+       27000 um2
+   * - capacitor fingers of 10 um by 4 um for both couplings
+     - 27888 at 14 LO fingers, 31448 at the LO fingers that the solver gave
+     - the LO tier, two 10 um tall fingers a row in its 11 um width
+   * - LO fingers of 5 um by 4 um and RF fingers of 10 um by 4 um (drawn)
+     - 27888
+     - the centre column, 203.65 um tall, of which the bias generator's
+       pb well and NMOS tiers take 118 um
+
+The centre column sets the height in every attempt, and more than half of
+it is the bias generator: the reference pair (20 fingers of 25 um by 4.6 um,
+2300 um2 of gate) and the PMOS mirror and trim (137 fingers of 4 um by
+3.1 um, 1700 um2). Those sizes stay in the design file until the generator
+is sized from its own targets, so 24000 um2 is out of reach in this step.
+The core's own groups shrank: the LO capacitor tiers from 118.4 um to
+103.6 um of height and 13.3 um to 11.3 um of width, the switch gate
+resistors from 25.8 um to 6.6 um, and the channel columns from 35.2 um to
+31.2 um of width.

@@ -412,8 +412,8 @@ def test_dft_gain_matches_running_hand_value(conv_run, switch_on_run):
 @pytest.mark.spice
 @pytest.mark.xfail(strict=False, reason=(
     "listed miss: the bench's frozen-LO op leaves the AC-coupled switch gates at "
-    "the replica bias, so both pairs run partly on; with sixteen transconductor "
-    "fingers gm is 34.5 uS and the hand value reads -3.6 dB against 6.1 dB from "
+    "the replica bias, so both pairs run partly on; with twenty transconductor "
+    "fingers gm is 19.5 uS and the hand value reads -8.6 dB against 6.7 dB from "
     "the DFT"))
 def test_hand_value_from_frozen_lo_op(conv_run):
     output, figures = conv_run

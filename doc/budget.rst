@@ -115,6 +115,24 @@ Each figure names the command that made it.
      - ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty HOME, at
        commit 2baa976, where both tail faults' builds stopped at the solver's
        gain check, since made a reported check
+   * - lookup tables of both kits with the NMOS VSB axis to 0.7 V (six
+       points), 2 cores
+     - 448 s wall, 862 s CPU, against 309 s and 607 s with four points
+     - ``taskset -c 6,7 make tables`` from an empty build/tables, on a
+       machine loaded by other work
+   * - disk taken by the tables with the longer NMOS VSB axis
+     - 1.3 GB
+     - ``du -sh build/tables``
+   * - one solver run that sizes every core device (couplings, switch,
+       lift, transconductor, loads, bias resistors) with the matching slopes
+     - 101.6 s wall, 110.1 s CPU
+     - ``nickel-sizer size designs/qmixer.toml --kit sky130`` under
+       ``taskset -c 0,1``, timed with GNU time at commit 7a1fa33, on a
+       shared machine
+   * - the tests alone, 8 cores shared, re-sized block
+     - 605 s wall (815 passed, 3 listed misses)
+     - ``make test`` at commit 28e8719 while a sign-off run and the design
+       space study used the other cores
    * - whole CI run, clean clone, 8 cores
      - 290 s (19.1 CPU minutes)
      - ``bash .ci/run`` in a fresh clone with an empty HOME, at commit

@@ -846,9 +846,19 @@ static_current_ua therefore reads the block with both pairs partly on.
 ===================
 
 The tail_missized and tail_missized_match faults draw the replica's tail at
-twice its width. Their patch changes the netlist writer, so the netlist and
-the layout get four tail fingers while the committed prediction keeps two
-(``make views`` alone renews the committed prediction). Before
+twice its width. Their patch changes the sizes file's reader, so the netlist
+and the layout get four tail fingers while the solver and the committed
+prediction keep two (``make views`` alone renews the committed prediction).
+The patch sat in the netlist writer until the solver set the transconductor's
+fingers from the core current: the solver's own decks then carried the
+faulty tail, it added fingers to restore the current, and both builds
+stopped at the area limit. The netlist is now written from the sizes file,
+as the layout is. On the re-sized block, ``signoff run
+signoff/qmixer_sky130.toml`` in a clone of commit 28e8719 caught
+tail_missized_match on the extraction (current_match 0.687 to 0.720), and
+tail_missized moved core_current at tt from 25.1 uA to 16.3 uA (10.0 uA to
+30.3 uA over the three corners), so it stays a listed miss. The figures
+below are those of the block before the re-sizing. Before
 tail_missized_match was planted, an ngspice run of the conv deck on the
 schematic of that time with four tail fingers put the core current at 0.64
 to 0.67 of the prediction at the three corners. The table gives the rerun on
@@ -887,8 +897,13 @@ caught it on the extraction (current_match 0.645 to 0.674). tail_missized is aim
 that loses a third of its current never reaches, so it stays a listed miss.
 
 The q_switch_halved fault draws one Q-channel switch (msqa) with half the
-solver's fingers, 6 of 12, through the netlist writer, so the netlist and the
-layout carry it. Before it was planted, the conv deck on the schematic with
+solver's fingers through the netlist writer, so the netlist and the layout
+carry it. The solver's searches run on the tables and its AC run reads an
+I-channel gate, so the halved Q switch barely moves its sizes. On the
+re-sized block (3 of 6 fingers) the same sign-off run caught it with a 3
+sigma span of +0.161 dB to +1.086 dB at tt on the extraction, far outside
+the row. The figures below are those of the block before the re-sizing
+(6 of 12 fingers). Before it was planted, the conv deck on the schematic with
 and without the patch (``signoff sim signoff/qmixer_sky130.toml conv --corner
 CORNER --schematic --samples 0``, at commit 8236b56 and in a patched copy of
 it) moved the nominal imbalance as the table gives. The Q pair on the

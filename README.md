@@ -15,6 +15,9 @@ Wildlife Tracking, Chapter 5), built from one design file on both kits, and on
 its neighbour, a process and temperature sensor that sets the mixer's bias
 trim. Today the lookup tables are swept on both kits, and the SKY130 mixer is
 sized by the solver and taken through layout, extraction and sign-off. The
+solver sets every size of the mixer core from the design file's targets and
+the kit file's facts; the bias generator keeps its sizes in the design file
+until it is sized from its own targets. The
 SG13G2 build, the bench writer and the sensor are listed in signoff/pending
 until they exist.
 

@@ -104,7 +104,8 @@ sizing-bench: $(SIZES)
 # ---- Layout ---------------------------------------------------------------
 layout: $(BUILD)/qmixer.gds
 
-$(BUILD)/sizes.tcl: $(SIZES) kits/sky130.toml | $(VENV_STAMP)
+# The row widths in sizes.tcl are chosen by the area estimate.
+$(BUILD)/sizes.tcl: $(SIZES) kits/sky130.toml nickel_sizer/area.py nickel_sizer/layout.py | $(VENV_STAMP)
 	$(SIZER) layout $(SIZES) --kit sky130 -o $@
 
 $(BUILD)/qmixer.gds: $(BUILD)/sizes.tcl $(filter-out layout/magic/extract.tcl,$(wildcard layout/magic/*.tcl))

@@ -22,15 +22,34 @@ RULES = (
     "track_um", "track_pitch_um", "trunk_um", "trunk_pitch_um", "bar_um", "bar_pitch_um",
     "head_um", "body_short_um", "resistor_gap_um",
     "ring_clearance_um", "ring_tap_um", "ring_metal_um", "well_margin_um", "ring_outside_um",
-    "group_gap_um", "edge_um", "band_um", "centre_width_um", "cap_width_um", "lo_width_um",
+    "group_gap_um", "edge_um", "band_um", "centre_widths_um", "cap_widths_um", "lo_widths_um",
     "bias_res_width_um", "lo_bias_res_width_um", "vdd_well_lanes",
 )
 WHOLE_RULES = ("vdd_well_lanes",)
+
+# Candidate row widths and the single value that sizes.tcl gives the script
+WIDTH_CHOICES = {
+    "lo_widths_um":     "lo_width_um",
+    "cap_widths_um":    "cap_width_um",
+    "centre_widths_um": "centre_width_um",
+}
 
 
 # ======================================================================
 # Layout rules
 # ======================================================================
+
+def check_widths(key, value):
+    """The candidate widths of one WIDTH_CHOICES list, as a tuple."""
+    if not isinstance(value, (list, tuple)) or not value or any(
+            isinstance(width, bool) or not isinstance(width, (int, float))
+            or not math.isfinite(width) or width <= 0 for width in value):
+        raise SizerError(f"layout.{key} must be a list of one or more positive widths in um")
+    widths = tuple(float(width) for width in value)
+    if len(set(widths)) != len(widths):
+        raise SizerError(f"layout.{key} repeats a width")
+    return widths
+
 
 def kit_name(kit):
     name = getattr(kit, "name", kit)
@@ -59,6 +78,12 @@ def read_rules(path):
             raise SizerError(f"{path}: missing key layout.{key}")
         value = table[key]
         line = tomlfile.key_line(text, key, table="layout")
+        if key in WIDTH_CHOICES:
+            try:
+                rules[key] = check_widths(key, value)
+            except SizerError as error:
+                raise SizerError(f"{path}: line {line}: {error}") from None
+            continue
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
                 or value <= 0:
             raise SizerError(f"{path}: line {line}: layout.{key} must be a positive number")
@@ -152,9 +177,18 @@ class Column:
 
 
 @dataclass(frozen=True)
+class Widths:
+    """Row widths of one arrangement, named as sizes.tcl names them."""
+    lo_width_um: float
+    cap_width_um: float
+    centre_width_um: float
+
+
+@dataclass(frozen=True)
 class Estimate:
     """width_um and height_um are the outline that the script prints, and
-    area_um2 is the drawn shapes' bounding box, which the area row measures."""
+    area_um2 is the drawn shapes' bounding box, which the area row measures.
+    widths are the row widths chosen from the kit's candidates."""
     kit: str
     width_um: float
     height_um: float
@@ -163,6 +197,8 @@ class Estimate:
     channel: Column
     centre: Column
     groups: tuple
+    widths: Widths
+    quad_pairs: int
 
     def group(self, name):
         for group in self.groups:
@@ -195,6 +231,9 @@ class Floorplan:
         self.NE = rules["well_margin_um"]
         self.RO = rules["ring_outside_um"]
         self.gap = rules["group_gap_um"]
+        self.specs = {}
+        self.measured = {}
+        self.widest = {}
 
     def part(self, name):
         return self.parts[name]
@@ -299,6 +338,19 @@ class Floorplan:
             plans.append(plan)
             since = since + height + self.RG
         return plans
+
+    # Every arrangement of the width choice is built from the same few
+    # groups, so each group is built and measured once.
+    def spec(self, key, build):
+        if key not in self.specs:
+            self.specs[key] = build()
+        return self.specs[key]
+
+    def size_of(self, spec):
+        key = id(spec)
+        if key not in self.measured:
+            self.measured[key] = (spec, self.group_size(spec))
+        return self.measured[key][1]
 
     def group_size(self, spec):
         plans = self.plans(spec)
@@ -435,11 +487,19 @@ class Floorplan:
             return 1
         pairs = 1
         while pairs < m // 2:
-            rows = self.quad_group(channel, pairs).rows
-            if max(self.mos_plan(row).width for row in rows) <= width:
+            if self.quad_width(channel, pairs) <= width:
                 break
             pairs += 1
         return pairs
+
+    def quad(self, channel, pairs):
+        return self.spec(("quad", channel, pairs), lambda: self.quad_group(channel, pairs))
+
+    def quad_width(self, channel, pairs):
+        key = (channel, pairs)
+        if key not in self.widest:
+            self.widest[key] = max(self.mos_plan(row).width for row in self.quad(channel, pairs).rows)
+        return self.widest[key]
 
     def lift_row_set(self, channel, count):
         a, b = f"ml{channel}a", f"ml{channel}b"
@@ -571,62 +631,77 @@ class Floorplan:
         return Spec("n", [self.mos_row("n", [island], [gate], [], [ground]) for island in islands])
 
     # ---- Floorplan ------------------------------------------------------
-    def lo_tier(self, channel):
-        lo_width = self.rules["lo_width_um"]
-        return [("lo_a", self.coupling_group(f"mk{channel}a", lo_width)),
-                ("lo_res", self.switch_resistor_group(channel)),
-                ("lo_b", self.coupling_group(f"mk{channel}b", lo_width))]
+    def coupling(self, name, width):
+        return self.spec(("coupling", name, width), lambda: self.coupling_group(name, width))
 
-    def channel_span(self, channel):
-        return max(self.tier_size(self.lo_tier(channel))[0],
-                   self.group_size(self.load_group(channel))[0])
+    def lo_tier(self, channel, lo_width):
+        lo_res = self.spec(("lo_res", channel), lambda: self.switch_resistor_group(channel))
+        return [("lo_a", self.coupling(f"mk{channel}a", lo_width)),
+                ("lo_res", lo_res),
+                ("lo_b", self.coupling(f"mk{channel}b", lo_width))]
 
-    def channel_tiers(self, channel, pairs):
+    def load(self, channel):
+        return self.spec(("load", channel), lambda: self.load_group(channel))
+
+    def channel_span(self, channel, lo_width):
+        return max(self.tier_size(self.lo_tier(channel, lo_width))[0],
+                   self.size_of(self.load(channel))[0])
+
+    def channel_tiers(self, channel, pairs, lo_width):
         inside = self.margin("n")[1]
-        quad = self.quad_group(channel, pairs)
-        span = max(self.channel_span(channel), self.group_size(quad)[0])
-        switch = self.switch_group(channel, span - 2 * inside)
-        return [[("load", self.load_group(channel))], [("quad", quad)], [("switch", switch)],
-                self.lo_tier(channel)]
+        quad = self.quad(channel, pairs)
+        span = max(self.channel_span(channel, lo_width), self.size_of(quad)[0])
+        width = span - 2 * inside
+        switch = self.spec(("switch", channel, width), lambda: self.switch_group(channel, width))
+        return [[("load", self.load(channel))], [("quad", quad)], [("switch", switch)],
+                self.lo_tier(channel, lo_width)]
 
-    def quad_pairs(self, centre):
-        most = self.quad_fit("i", self.channel_span("i") - 2 * self.margin("n")[1])
+    # The quad takes the pairs of rows, from one up to the fewest that fit
+    # the span, that give the smallest outline, and the fewer on a tie.
+    def channel_columns(self, lo_width):
+        most = self.quad_fit("i", self.channel_span("i", lo_width) - 2 * self.margin("n")[1])
+        return [self.column_size(self.channel_tiers("i", pairs, lo_width))
+                for pairs in range(1, most + 1)]
+
+    def quad_pairs(self, columns, middle):
         best, least = 1, None
-        for pairs in range(1, most + 1):
-            width, height = self.outline(self.channel_tiers("i", pairs), centre)[:2]
-            area = width * height
-            if least is None or area < least:
-                best, least = pairs, area
+        for pairs, column in enumerate(columns, start=1):
+            width, height = self.frame(column, middle)
+            if least is None or width * height < least:
+                best, least = pairs, width * height
         return best
 
-    def outline(self, tiers, centre):
-        channel = self.column_size(tiers)
-        middle = self.column_size(centre)
+    def frame(self, channel, middle):
         edge, band = self.rules["edge_um"], self.rules["band_um"]
         top = max(channel.top_um, middle.top_um)
         lower = max(channel.lower_um, middle.lower_um)
         width = snap(2 * edge + 2 * channel.width_um + 2 * self.gap + middle.width_um)
         height = snap(2 * band + top + band + lower)
-        return width, height, channel, middle
+        return width, height
 
-    def centre_tiers(self):
-        centre_width = self.rules["centre_width_um"]
-        cap_width = self.rules["cap_width_um"]
+    def outline(self, tiers, centre):
+        channel = self.column_size(tiers)
+        middle = self.column_size(centre)
+        return self.frame(channel, middle) + (channel, middle)
+
+    def centre_tiers(self, cap_width, centre_width):
         lanes = self.rules["vdd_well_lanes"] * self.KP
-        return [
-            [("res", self.resistor_group()), ("vdd_well", self.vdd_well_group(lanes)),
-             ("sense", self.sense_group())],
-            [("cap_p", self.coupling_group("mcp", cap_width))],
-            [("cap_n", self.coupling_group("mcn", cap_width))],
-            [("pb_well", self.pb_well_group(centre_width))],
-            [("nmos", self.nmos_group(centre_width))],
-        ]
+        band = self.spec("band", lambda: [("res", self.resistor_group()),
+                                          ("vdd_well", self.vdd_well_group(lanes)),
+                                          ("sense", self.sense_group())])
+        pb_well = self.spec(("pb_well", centre_width), lambda: self.pb_well_group(centre_width))
+        nmos = self.spec(("nmos", centre_width), lambda: self.nmos_group(centre_width))
+        return [band,
+                [("cap_p", self.coupling("mcp", cap_width))],
+                [("cap_n", self.coupling("mcn", cap_width))],
+                [("pb_well", pb_well)],
+                [("nmos", nmos)]]
 
     def tier_size(self, tier):
         width = -self.gap
         height = 0.0
         for name, spec in tier:
-            w, h = self.group_size(spec)
+            w, h = self.size_of(spec)
             width = width + w + self.gap
             height = max(height, h)
         return width, height
@@ -640,6 +715,29 @@ class Floorplan:
             height = height + h + self.gap
         w, h = self.tier_size(tiers[0])
         return Column(max(width, w), h, height)
+
+    # ---- Row widths -----------------------------------------------------
+    # Every candidate of each list is tried with every other, and the quad
+    # takes its own pairs in each. The least drawn area wins, and a tie
+    # goes to the narrower outline, then to the narrower LO, RF and centre
+    # rows. Areas are compared to 1e-6 um2 so that equal outlines reached
+    # by different sums still tie.
+    def arrangements(self, candidates):
+        inset = self.rules["drawn_inset_um"]
+        middles = {(cap_width, centre_width): self.column_size(self.centre_tiers(cap_width, centre_width))
+                   for cap_width in candidates["cap_widths_um"]
+                   for centre_width in candidates["centre_widths_um"]}
+        for lo_width in candidates["lo_widths_um"]:
+            columns = self.channel_columns(lo_width)
+            for (cap_width, centre_width), middle in middles.items():
+                pairs = self.quad_pairs(columns, middle)
+                width, height = self.frame(columns[pairs - 1], middle)
+                area = (width - 2 * inset) * height
+                yield (round(area, 6), width, lo_width, cap_width, centre_width), pairs
+
+    def choose(self, candidates):
+        key, pairs = min(self.arrangements(candidates), key=lambda item: item[0])
+        return Widths(*key[2:]), pairs
 
     # A group alone in its tier is drawn as wide as its column.
     def drawn_groups(self, tiers, column):
@@ -680,17 +778,32 @@ def check_sizes(sizes):
     return checked
 
 
-def estimate(sizes, kit):
+def candidate_widths(rules, candidates=None):
+    """The kit's candidate widths, or those of candidates where it names a list."""
+    chosen = {key: rules[key] for key in WIDTH_CHOICES}
+    for key, value in (candidates or {}).items():
+        if key not in WIDTH_CHOICES:
+            raise SizerError(f"area: {key} is not a list of candidate widths")
+        try:
+            chosen[key] = check_widths(key, value)
+        except SizerError as error:
+            raise SizerError(f"area: {error}") from None
+    return chosen
+
+
+def estimate(sizes, kit, candidates=None):
     """Bounding box of the block that the Magic script would draw from sizes
-    (role to Size), with each group's share of it."""
+    (role to Size), with each group's share of it. candidates may replace
+    any of the kit's lists of row widths."""
     rules = layout_rules(kit)
     name = kit_name(kit)
+    lists = candidate_widths(rules, candidates)
     parts = {part.name: part for part in devices(check_sizes(sizes))}
     plan = Floorplan(parts, rules)
 
-    tiers_c = plan.centre_tiers()
-    pairs = plan.quad_pairs(tiers_c)
-    tiers_i = plan.channel_tiers("i", pairs)
+    widths, pairs = plan.choose(lists)
+    tiers_c = plan.centre_tiers(widths.cap_width_um, widths.centre_width_um)
+    tiers_i = plan.channel_tiers("i", pairs, widths.lo_width_um)
     width, height, channel, centre = plan.outline(tiers_i, tiers_c)
 
     inset = rules["drawn_inset_um"]
@@ -699,7 +812,7 @@ def estimate(sizes, kit):
     for tiers, column, count in ((tiers_i, channel, 2), (tiers_c, centre, 1)):
         for group, (w, h) in plan.drawn_groups(tiers, column):
             groups.append(Group(group, w, h, count, count * w * h / area))
-    return Estimate(name, width, height, area, inset, channel, centre, tuple(groups))
+    return Estimate(name, width, height, area, inset, channel, centre, tuple(groups), widths, pairs)
 
 
 def report_lines(result):
@@ -709,6 +822,9 @@ def report_lines(result):
                      f"{group.height_um:>8.2f} {group.share * 100:>6.1f}%")
     rest = 1 - sum(group.share for group in result.groups)
     lines.append(f"{'gaps':<10} {'':>5} {'':>8} {'':>8} {rest * 100:>6.1f}%")
+    widths = result.widths
+    lines.append(f"rows: LO {widths.lo_width_um:g} um, RF {widths.cap_width_um:g} um, "
+                 f"centre {widths.centre_width_um:g} um, {result.quad_pairs} quad pair(s)")
     lines.append(f"qmixer: {result.width_um:.2f} x {result.height_um:.2f} um, "
                  f"{result.area_um2:.0f} um2 drawn, estimated on {result.kit}")
     return lines

@@ -2,7 +2,7 @@
 # layout.py  Sizes file read by the Magic layout script
 # ----------------------------------------------------------------------
 from . import files
-from .area import layout_rules
+from .area import WIDTH_CHOICES, estimate, layout_rules
 from .design import ROLES
 from .errors import SizerError
 from .kits import load_kit
@@ -20,9 +20,22 @@ def check_kit(kit):
                          f"only sky130 has a layout script")
 
 
+# Each list of candidate widths becomes the one width that the estimate
+# chose, so the script draws the arrangement that the estimate measured.
+def script_rules(sizes, kit):
+    widths = estimate(sizes, kit).widths
+    rules = {}
+    for key, value in layout_rules(kit).items():
+        if key in WIDTH_CHOICES:
+            key = WIDTH_CHOICES[key]
+            value = getattr(widths, key)
+        rules[key] = value
+    return rules
+
+
 def render(document, sizes, kit):
     parts = devices(sizes)
-    rules = layout_rules(kit)
+    rules = script_rules(sizes, kit)
     role_width = max(len(role) for role in ROLES)
     name_width = max(len(part.name) for part in parts)
     rule_width = max(len(key) for key in rules)
@@ -34,7 +47,8 @@ def render(document, sizes, kit):
         f"set ports {{{' '.join(document['ports'])}}}",
         "",
         "# ---- Layout rules " + "-" * 52,
-        "# The kit file's [layout] section, lengths in um.",
+        "# The kit file's [layout] section, lengths in um. The row widths are",
+        "# those of least drawn area among the kit file's candidates.",
         "set layout [dict create]",
     ]
     for key, value in rules.items():

@@ -549,6 +549,9 @@ proc mirror_box {box} {
 set gap          [dict get $layout group_gap_um]
 set edge         [dict get $layout edge_um]
 set band         [dict get $layout band_um]
+
+# nickel-sizer layout chooses these three row widths for each block from
+# the kit file's candidates, and sizes.tcl holds the chosen ones.
 set centre_width [dict get $layout centre_width_um]
 set cap_width    [dict get $layout cap_width_um]
 set lo_width     [dict get $layout lo_width_um]

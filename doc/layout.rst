@@ -8,7 +8,8 @@
 
 The SKY130 mixer is drawn by Magic from the solver's sizes. ``nickel-sizer
 layout`` turns sizes.json into sizes.tcl, which holds every device with its
-size and nets and the placement rules of the kit file's [layout] section.
+size and nets, the placement rules of the kit file's [layout] section and
+the three row widths chosen for the block (section 1.3).
 layout/magic/qmixer.tcl reads it, places the groups, routes them and writes
 qmixer.gds with the line "qmixer: W x H um", which gives the outline. The
 block has two channel columns, I on the left and Q as its mirror image, with
@@ -45,7 +46,7 @@ column.
        switches
    * - lo_a, lo_res, lo_b
      - mk?a, rk?a and rk?b, mk?b
-     - the LO capacitors two fingers a row in 11 um, and between them the
+     - the LO capacitors in rows of the LO width, and between them the
        switch gate resistors, their segments interleaved as the loads' are
    * - res, vdd_well, sense
      - rbp, rr and rbn, the trim switches and inverters, msu3
@@ -53,10 +54,10 @@ column.
        the vdd well
    * - cap_p, cap_n
      - mcp, mcn
-     - RF capacitor fingers in rows of 70 um
+     - RF capacitor fingers in rows of the RF width
    * - pb_well, nmos
      - mirror, trim units; reference, replica, start-up
-     - islands packed into rows of 75 um
+     - islands packed into rows of the centre width
 
 A resistor of m parallel segments is drawn as m segments side by side. The
 bias resistors put theirs in the order rbp, rr, rbn, and the switch gate
@@ -69,20 +70,112 @@ The quad is drawn from units of one finger of each transconductor, in the
 order 1 2 3 4 and back. Each pair of rows holds the same units, the second
 row started from the other drain. An even finger count is shared out
 evenly over one or more such pairs, and an odd count takes one row. The
-number of pairs is the one that gives the smallest outline, from one pair
-up to the fewest whose rows fit the wider of the LO tier and the load, and
-the fewer on a tie. A quad a little wider than the LO tier therefore widens
-the channel column (24 fingers at 0.35 um, trial quad24), and a much wider
-one takes a second pair of rows, because a pair adds 16.8 um to the height
-of a block about 200 um tall.
+number of pairs is the one that gives the smallest outline with the
+block's row widths, from one pair up to the fewest whose rows fit the wider
+of the LO tier and the load, and the fewer on a tie. A quad a little wider
+than the LO tier therefore widens the channel column (24 fingers at 0.35
+um, trial quad24), and a much wider one takes a second pair of rows,
+because a pair adds 16.8 um to the height of a block about 200 um tall.
 
-1.3 Placement rules
+1.3 Row widths
+==============
+
+Three row widths are chosen for each block: the LO width of the lo_a and
+lo_b rows, the RF width of the cap_p and cap_n rows and the centre width of
+the pb_well and nmos rows. With a fixed width, a finger count that crosses
+a row adds a whole row to its column, so each width is taken from a list of
+candidates in the kit file's [layout] section instead. The lists are given
+in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 52
+
+   * - Kit file list
+     - Candidates (um)
+     - Rows
+   * - lo_widths_um
+     - 11, 16.5, 21.5
+     - 2, 3 or 4 LO fingers a row, of 4 um or of 5 um
+   * - cap_widths_um
+     - 70, 75, 80, 85, 90
+     - 16 to 20 RF fingers of 4 um a row
+   * - centre_widths_um
+     - 75, 85, 100, 110
+     - bias generator islands
+
+Every candidate of each list is tried with every other, which makes 60
+arrangements, and in each the quad takes its own pairs of rows (section
+1.2). The arrangement of least drawn area (section 2.1) is kept. A tie goes
+to the narrower outline, then to the narrower LO, RF and centre rows, so
+candidates that give the same rows resolve to the narrowest. For example,
+30 RF fingers take two rows of 15 in 70 um and in 75 um alike, and 70 um is
+kept. Every list must hold at least one positive width, and no width twice.
+
+``nickel-sizer layout`` makes the choice with the area estimate and writes
+the chosen widths into sizes.tcl as lo_width_um, cap_width_um and
+centre_width_um. qmixer.tcl reads these single values and makes no choice
+of its own, so it draws the arrangement that the estimate measured.
+
+The solver's design point and three neighbours, each differing from it in
+one capacitor count only, are compared in the next table. The fixed widths
+are the 11, 70 and 75 um that every block used before the choice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 12 16 20 12
+
+   * - Block
+     - Outline with fixed widths (um)
+     - Drawn area (um2)
+     - Chosen LO, RF and centre widths (um)
+     - Outline with chosen widths (um)
+     - Drawn area (um2)
+   * - point
+     - 138.92 x 203.65
+     - 27888
+     - 11, 70, 75
+     - 138.92 x 203.65
+     - 27888
+   * - point_lo34
+     - 138.92 x 203.65
+     - 27888
+     - 11, 70, 75
+     - 138.92 x 203.65
+     - 27888
+   * - point_lo36
+     - 138.92 x 207.59
+     - 28427
+     - 11, 70, 75
+     - 138.92 x 207.59
+     - 28427
+   * - point_rf33
+     - 138.92 x 229.65
+     - 31448
+     - 11, 75, 75
+     - 144.05 x 203.65
+     - 28933
+
+With 33 RF fingers the 70 um rows need a third row, which makes the centre
+column 26 um taller and sets the block's height. Rows of 75 um hold 17
+fingers, so two rows remain and the block is 5.13 um wider instead. With the
+2 um ring allowance on every side, this block comes to 30331 um2, against
+32931 um2 with the fixed widths, and is still past the 30000 um2 area row.
+The LO tier of 34 fingers still fits beside the centre column, and 36
+fingers stand 3.9 um past it in 18 rows of two. Three fingers a row would
+widen both channel columns by 8.6 um each, which costs more than the extra
+height, so 11 um is kept.
+
+1.4 Placement rules
 ===================
 
 Every pitch, gap, margin and width that sets a group's size is in the kit
 file's [layout] section, which the script and the estimate both read. The
 script has no copy of these values, and draw.tcl refuses to start without
-them. The Makefile rebuilds sizes.tcl when the kit file changes.
+them. The Makefile rebuilds sizes.tcl when the kit file, the estimate or
+``nickel-sizer layout`` changes. Note that the lookup tables are also
+rebuilt when the kit file changes, so a change to the [layout] section
+starts a new table sweep.
 
 ================
 2. Area estimate
@@ -90,12 +183,19 @@ them. The Makefile rebuilds sizes.tcl when the kit file changes.
 
 ``nickel_sizer.area.estimate(sizes, kit)`` returns the outline that the
 script would print, the drawn area, each column's width, top band and lower
-height, and each group's size and share of the drawn area. It builds the
-same groups from the same devices and rules as the script and takes the
-same choices (tap strips, lift rows, quad pairs, widened groups), with no
-Magic run. It takes about 4 ms for the signed-off sizes. ``nickel-sizer area
-SIZES --kit sky130`` prints the same figures. Only SKY130 has a layout, so
-any other kit is refused with its name.
+height, each group's size and share of the drawn area, the chosen row
+widths and the quad's pairs of rows. It builds the same groups from the
+same devices and rules as the script and takes the same choices (tap
+strips, lift rows, quad pairs, widened groups), with no Magic run. The
+optional candidates argument replaces any of the kit file's lists of row
+widths, and a garbled list is refused. ``nickel-sizer area SIZES --kit
+sky130`` prints the same figures.
+
+The solver calls the estimate about 100 times a sizing, so an estimate must
+take less than 30 ms. Each group is built and measured once for all 60
+arrangements, and the mean over 20 calls is 2.8 to 6.4 ms on the trials of
+section 2.2, with no call above 13 ms. Only SKY130 has a layout, so any
+other kit is refused with its name.
 
 2.1 Calibration
 ===============
@@ -112,10 +212,11 @@ kept in the kit file as drawn_inset_um.
 2.2 Trials
 ==========
 
-The estimate is held to nine size sets, each drawn and checked. The core
-sizes of each trial are given below as w/l/m in um (m is the finger count,
-or the parallel segments of a resistor); the other roles keep the
-signed-off block's sizes.
+The estimate is held to thirteen size sets, each drawn and checked. The
+core sizes of each trial are given below as w/l/m in um (m is the finger
+count, or the parallel segments of a resistor). The other roles keep the
+signed-off block's sizes, except ref_res, which is 0.35/7.65/1 in the four
+trials of the design point.
 
 .. list-table::
    :header-rows: 1
@@ -211,17 +312,54 @@ signed-off block's sizes.
      - 8/4/32
      - 0.35/20/1
      - 0.35/4/1
+   * - point
+     - 5/0.35/20
+     - 5/0.35/6
+     - 5/0.35/36
+     - 0.35/12.23/3
+     - 5/4/28
+     - 10/4/30
+     - 0.35/0.88/2
+     - 0.35/0.81/5
+   * - point_lo34
+     - 5/0.35/20
+     - 5/0.35/6
+     - 5/0.35/36
+     - 0.35/12.23/3
+     - 5/4/34
+     - 10/4/30
+     - 0.35/0.88/2
+     - 0.35/0.81/5
+   * - point_lo36
+     - 5/0.35/20
+     - 5/0.35/6
+     - 5/0.35/36
+     - 0.35/12.23/3
+     - 5/4/36
+     - 10/4/30
+     - 0.35/0.88/2
+     - 0.35/0.81/5
+   * - point_rf33
+     - 5/0.35/20
+     - 5/0.35/6
+     - 5/0.35/36
+     - 0.35/12.23/3
+     - 5/4/28
+     - 10/4/33
+     - 0.35/0.88/2
+     - 0.35/0.81/5
 
-Each trial's drawn outline and area row are set beside the estimate in the
-next table. Every trial passed DRC and LVS. The estimate equals the drawn
-figures to the 5 nm grid in every trial, so no trial misses the 5 % aim
-or the case file's 0.1 % tolerance.
+Each trial's chosen row widths, drawn outline and area row are set beside
+the estimate in the next table. Every trial passed DRC and LVS. The
+estimate equals the drawn figures to the 5 nm grid in every trial, so no
+trial misses the 5 % aim or the case file's 0.1 % tolerance.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 20 14 20 14 10 10
+   :widths: 12 14 18 12 18 12 7 7
 
    * - Trial
+     - LO, RF and centre widths (um)
      - Drawn outline (um)
      - Area row (um2)
      - Estimated outline (um)
@@ -229,6 +367,7 @@ or the case file's 0.1 % tolerance.
      - Error
      - DRC, LVS
    * - today
+     - 11, 70, 75
      - 147.76 x 201.94
      - 29438.8
      - 147.76 x 201.94
@@ -236,69 +375,110 @@ or the case file's 0.1 % tolerance.
      - 0.00 %
      - pass
    * - small
-     - 146.92 x 167.65
-     - 24299.2
-     - 146.92 x 167.65
-     - 24299.2
+     - 11, 70, 110
+     - 188.19 x 121.05
+     - 22540.7
+     - 188.19 x 121.05
+     - 22540.7
      - 0.00 %
      - pass
    * - lift96
-     - 163.62 x 228.11
-     - 36871.7
-     - 163.62 x 228.11
-     - 36871.7
+     - 11, 85, 110
+     - 204.89 x 167.91
+     - 34070.6
+     - 204.89 x 167.91
+     - 34070.6
      - 0.00 %
      - pass
    * - long
-     - 172.00 x 408.85
-     - 69512.7
-     - 172.00 x 408.85
-     - 69512.7
+     - 16.5, 70, 75
+     - 192.42 x 318.05
+     - 60569.4
+     - 192.42 x 318.05
+     - 60569.4
      - 0.00 %
      - pass
    * - parallel
-     - 253.15 x 254.11
-     - 63824.8
-     - 253.15 x 254.11
-     - 63824.8
+     - 11, 85, 110
+     - 287.79 x 191.51
+     - 54735.5
+     - 287.79 x 191.51
+     - 54735.5
      - 0.00 %
      - pass
    * - mid
-     - 163.69 x 334.65
-     - 54116.3
-     - 163.69 x 334.65
-     - 54116.3
+     - 21.5, 70, 75
+     - 206.01 x 213.51
+     - 43562.4
+     - 206.01 x 213.51
+     - 43562.4
      - 0.00 %
      - pass
    * - odd
-     - 163.20 x 167.65
-     - 27028.5
-     - 163.20 x 167.65
-     - 27028.5
+     - 11, 70, 110
+     - 204.47 x 121.05
+     - 24511.4
+     - 204.47 x 121.05
+     - 24511.4
      - 0.00 %
      - pass
    * - largest
-     - 276.19 x 392.05
-     - 107504.0
-     - 276.19 x 392.05
-     - 107504.0
+     - 21.5, 85, 100
+     - 326.08 x 259.71
+     - 84172.0
+     - 326.08 x 259.71
+     - 84172.0
      - 0.00 %
      - pass
    * - quad24
+     - 11, 70, 75
      - 148.90 x 201.94
      - 29669.0
      - 148.90 x 201.94
      - 29669.0
+     - 0.00 %
+     - pass
+   * - point
+     - 11, 70, 75
+     - 138.92 x 203.65
+     - 27887.8
+     - 138.92 x 203.65
+     - 27887.8
+     - 0.00 %
+     - pass
+   * - point_lo34
+     - 11, 70, 75
+     - 138.92 x 203.65
+     - 27887.8
+     - 138.92 x 203.65
+     - 27887.8
+     - 0.00 %
+     - pass
+   * - point_lo36
+     - 11, 70, 75
+     - 138.92 x 207.59
+     - 28427.4
+     - 138.92 x 207.59
+     - 28427.4
+     - 0.00 %
+     - pass
+   * - point_rf33
+     - 11, 75, 75
+     - 144.05 x 203.65
+     - 28932.6
+     - 144.05 x 203.65
+     - 28932.6
      - 0.00 %
      - pass
 
 2.3 How the figures were made
 =============================
 
-All figures come from commit 8c42992, Magic 8.3.629 and signoff 1.6c. The
-outlines were drawn by ``make area-trials``, which writes each trial's
-sizes.json, sizes.tcl and netlist into build/trials/NAME, runs qmixer.tcl
-there and prints the outline beside the estimate. The area row and the DRC
+All figures come from commit 753435a, where the row widths are chosen for
+each block, Magic 8.3.629 and signoff 1.6c. The outlines were drawn by
+``make area-trials``, which writes each trial's sizes.json, sizes.tcl and
+netlist into build/trials/NAME, runs qmixer.tcl there and prints the
+outline beside the estimate. The area row and the DRC
 and LVS results come from ``signoff run signoff/qmixer_sky130.toml --only
 drc,lvs``, run from the project's root once for each trial, with the
 trial's qmixer.gds copied into build/sky130/qmixer and its netlist into
@@ -307,16 +487,31 @@ The area row's figure is the qmixer.area_um2 of that run's report.json. The
 trials and their figures are kept in the test case file of area trials,
 and the tests draw each trial again and hold the estimate to it.
 
-The parallel trial was also extracted by layout/magic/extract.tcl and
-merged by ``nickel-sizer extract``, which gave 51 devices from 840 and no
-error. The other trials were not extracted, and no trial was simulated.
+The four trials of the design point went through DRC and LVS as drawn from
+copies of the design point's sizes.json, each with one count changed, by
+``nickel-sizer layout``, ``nickel-sizer netlist`` and qmixer.tcl. Their
+sizes.tcl and netlists equal those that ``make area-trials`` writes, and
+their GDS files differ from its only in the time stamps.
+
+The parallel trial was extracted by layout/magic/extract.tcl and merged by
+``nickel-sizer extract`` at commit 8c42992, with the fixed row widths, which
+gave 51 devices from 840 and no error. No trial was extracted with the
+chosen row widths, and no trial was simulated. The fixed-width figures of
+section 1.3 were drawn by the same script at commit 6dd1e42 and were not
+put through DRC or LVS.
 
 2.4 Limits
 ==========
 
 The outline follows channel I, as the script does, so a fault that draws
 the Q channel otherwise (q_switch_halved) is estimated from channel I's
-groups. The LO tier keeps its fixed 11 um rows, so an LO capacitor of more
-than 32 fingers sets the block's height. With 64 fingers and the other sizes
-of the signed-off block, the channel column stands 283.7 um below the top
-band against the centre column's 168.2 um.
+groups.
+
+The choice reaches only as far as its lists. At the design point, 40 RF
+fingers still take two rows of 90 um (29796 um2), but 41 fingers need a
+third row, and the block returns to 70 um rows at 31448 um2. With 64 LO
+fingers and the other sizes of the signed-off block, the 21.5 um rows hold
+four fingers, so the channel column stands 165.3 um below the top band
+against 283.7 um in fixed 11 um rows. The choice weighs drawn area only,
+not the shape of the block, so the small trial is drawn 188.19 um wide and
+121.05 um tall.

@@ -5,6 +5,7 @@ import dataclasses
 import math
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -18,7 +19,11 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "area_trials.toml"
 TRIALS = load_cases(CASES)
 TODAY = next(trial for trial in TRIALS if trial.name == "today")
+POINT = next(trial for trial in TRIALS if trial.name == "point")
 RULES = area.layout_rules("sky130")
+
+# The single row widths that every block had before they were chosen
+FIXED = {"lo_widths_um": [11.0], "cap_widths_um": [70.0], "centre_widths_um": [75.0]}
 
 # One grid step on each side of the outline
 RESIDUAL_UM = 0.005
@@ -31,8 +36,8 @@ def sized(changes, base=None):
     return sizes
 
 
-def estimate(changes=None, base=None):
-    return area.estimate(sized(changes or {}, base), "sky130")
+def estimate(changes=None, base=None, candidates=None):
+    return area.estimate(sized(changes or {}, base), "sky130", candidates)
 
 
 def group_area(result, name):
@@ -142,8 +147,8 @@ def test_channel_width_is_the_widest_tier_in_both_orders():
 
 
 def test_centre_width_is_the_widest_tier_in_both_orders():
-    caps_wider = estimate()
-    band_wider = estimate({"bias_res": {"w": 2.85, "m": 8}})
+    caps_wider = estimate(candidates=FIXED)
+    band_wider = estimate({"bias_res": {"w": 2.85, "m": 8}}, candidates=FIXED)
     assert caps_wider.centre.width_um == pytest.approx(caps_wider.group("cap_p").width_um)
     band = sum(band_wider.group(name).width_um for name in ("res", "vdd_well", "sense")) \
         + 2 * RULES["group_gap_um"]
@@ -173,6 +178,139 @@ def test_quad_takes_the_smaller_outline_in_both_orders():
     assert stacked.group("quad").height_um > 2 * today.group("quad").height_um - 1e-9
     assert stacked.channel.width_um == today.channel.width_um
     assert stacked.area_um2 > widened.area_um2
+
+
+# ---- Row widths ---------------------------------------------------------------
+def trial_named(name):
+    return next(trial for trial in TRIALS if trial.name == name)
+
+
+def chosen(result, key):
+    return getattr(result.widths, area.WIDTH_CHOICES[key])
+
+
+# Two candidates of one list whose blocks differ in area, and the one that
+# wins: the narrower in some cases and the wider in the others.
+@pytest.mark.parametrize("name, key, widths, wins", [
+    ("point", "lo_widths_um", (11.0, 16.5), 11.0),
+    ("long", "lo_widths_um", (11.0, 16.5), 16.5),
+    ("long", "cap_widths_um", (70.0, 75.0), 70.0),
+    ("point_rf33", "cap_widths_um", (70.0, 75.0), 75.0),
+    ("point", "centre_widths_um", (75.0, 110.0), 75.0),
+    ("small", "centre_widths_um", (75.0, 110.0), 110.0),
+])
+def test_choice_takes_the_least_area_in_both_orders(name, key, widths, wins):
+    sizes = trial_named(name).sizes
+    alone = [area.estimate(sizes, "sky130", {key: [width]}) for width in widths]
+    assert alone[0].area_um2 != pytest.approx(alone[1].area_um2)
+    least = min(alone, key=lambda result: result.area_um2)
+    assert chosen(least, key) == wins
+    for order in (widths, widths[::-1]):
+        result = area.estimate(sizes, "sky130", {key: list(order)})
+        assert chosen(result, key) == wins
+        assert (result.width_um, result.height_um, result.area_um2) == \
+            (least.width_um, least.height_um, least.area_um2)
+
+
+# 30 RF fingers take two rows of 15 in 70 um and in 75 um alike, and the
+# odd trial's five LO fingers of 5 um take rows of 3 and 2 in 16.5 um and
+# in 21.5 um alike.
+@pytest.mark.parametrize("name, key, widths", [
+    ("point", "cap_widths_um", (70.0, 75.0)),
+    ("odd", "lo_widths_um", (16.5, 21.5)),
+])
+def test_a_tie_goes_to_the_narrower_rows_in_both_orders(name, key, widths):
+    sizes = trial_named(name).sizes
+    alone = [area.estimate(sizes, "sky130", {key: [width]}) for width in widths]
+    assert alone[0].area_um2 == alone[1].area_um2
+    for order in (widths, widths[::-1]):
+        assert chosen(area.estimate(sizes, "sky130", {key: list(order)}), key) == min(widths)
+
+
+# No arrangement of the kit's lists, tried alone, is smaller than the one
+# chosen, and among equal ones the tie rule picks it.
+@pytest.mark.parametrize("name", ["point", "point_rf33", "long", "small", "largest"])
+def test_choice_is_the_least_of_every_arrangement(name):
+    sizes = trial_named(name).sizes
+    result = area.estimate(sizes, "sky130")
+    tried = []
+    for lo_width in RULES["lo_widths_um"]:
+        for cap_width in RULES["cap_widths_um"]:
+            for centre_width in RULES["centre_widths_um"]:
+                alone = area.estimate(sizes, "sky130", {"lo_widths_um": [lo_width],
+                                                        "cap_widths_um": [cap_width],
+                                                        "centre_widths_um": [centre_width]})
+                tried.append((round(alone.area_um2, 6), alone.width_um,
+                              lo_width, cap_width, centre_width))
+    assert len(tried) == 60
+    best = min(tried)
+    assert result.area_um2 == pytest.approx(best[0], abs=1e-6)
+    assert (result.widths.lo_width_um, result.widths.cap_width_um,
+            result.widths.centre_width_um) == best[2:]
+
+
+def test_fixed_widths_give_the_blocks_of_before():
+    point = area.estimate(POINT.sizes, "sky130", FIXED)
+    rf33 = area.estimate(trial_named("point_rf33").sizes, "sky130", FIXED)
+    assert (point.width_um, point.height_um) == pytest.approx((138.92, 203.65), abs=RESIDUAL_UM)
+    assert (rf33.width_um, rf33.height_um) == pytest.approx((138.92, 229.65), abs=RESIDUAL_UM)
+
+
+# 33 RF fingers take a third row in 70 um, 26 um taller in the centre
+# column. In 75 um they keep two rows, of 17 and 16.
+def test_rf_row_widens_rather_than_adding_a_row():
+    point = area.estimate(POINT.sizes, "sky130")
+    rf33 = area.estimate(trial_named("point_rf33").sizes, "sky130")
+    before = area.estimate(trial_named("point_rf33").sizes, "sky130", FIXED)
+    assert rf33.widths.cap_width_um == 75.0
+    assert rf33.height_um == point.height_um
+    assert rf33.group("cap_p").height_um == point.group("cap_p").height_um
+    assert rf33.area_um2 < before.area_um2 - 2000
+
+
+# 34 LO fingers take 17 rows of two beside the centre column, and 35 or 36
+# take 18, which stand past it. Three fingers a row would widen both
+# channel columns by more than the extra row costs, so 11 um stays.
+def test_lo_rows_past_the_centre_column_keep_two_fingers():
+    point = area.estimate(POINT.sizes, "sky130")
+    lo34 = area.estimate(trial_named("point_lo34").sizes, "sky130")
+    lo35 = estimate({"lo_coupling": {"m": 35}}, base=POINT.sizes)
+    lo36 = area.estimate(trial_named("point_lo36").sizes, "sky130")
+    assert (lo34.width_um, lo34.height_um) == (point.width_um, point.height_um)
+    assert (lo35.width_um, lo35.height_um) == (lo36.width_um, lo36.height_um)
+    assert lo35.height_um > lo34.height_um
+    assert lo34.channel.lower_um < lo34.centre.lower_um
+    assert lo36.channel.lower_um > lo36.centre.lower_um
+    assert lo36.widths.lo_width_um == 11.0
+    wider = area.estimate(trial_named("point_lo36").sizes, "sky130", {"lo_widths_um": [16.5]})
+    assert wider.area_um2 > lo36.area_um2
+
+
+@pytest.mark.parametrize("candidates, message", [
+    ({"lo_widths_um": []}, "layout.lo_widths_um must be a list of one or more positive widths"),
+    ({"lo_widths_um": 11.0}, "layout.lo_widths_um must be a list"),
+    ({"cap_widths_um": [70.0, "75"]}, "layout.cap_widths_um must be a list"),
+    ({"cap_widths_um": [70.0, 0.0]}, "layout.cap_widths_um must be a list"),
+    ({"centre_widths_um": [75.0, math.inf]}, "layout.centre_widths_um must be a list"),
+    ({"centre_widths_um": [75.0, None]}, "layout.centre_widths_um must be a list"),
+    ({"centre_widths_um": [75.0, 85.0, 75.0]}, "layout.centre_widths_um repeats a width"),
+    ({"cap_width_um": [70.0]}, "cap_width_um is not a list of candidate widths"),
+])
+def test_garbled_candidates_fail(candidates, message):
+    with pytest.raises(SizerError, match=message):
+        area.estimate(TODAY.sizes, "sky130", candidates)
+
+
+# The solver calls the estimate about a hundred times a sizing. The best of
+# five runs is timed, so that a busy machine does not fail the test.
+@pytest.mark.parametrize("trial", [pytest.param(trial, id=trial.name) for trial in TRIALS])
+def test_estimate_takes_under_30_ms(trial):
+    times = []
+    for _ in range(5):
+        start = time.perf_counter()
+        area.estimate(trial.sizes, "sky130")
+        times.append(time.perf_counter() - start)
+    assert min(times) < 0.030
 
 
 # ---- Refusals ---------------------------------------------------------------
@@ -219,12 +357,18 @@ def kit_file(tmp_path, text):
     return path.parent
 
 
+def toml_value(value):
+    if isinstance(value, tuple):
+        return "[" + ", ".join(str(item) for item in value) + "]"
+    return str(value)
+
+
 def layout_section(drop=None, change=None, extra=""):
     lines = ["[layout]"]
     for key, value in RULES.items():
         if key == drop:
             continue
-        lines.append(f"{key} = {change[1] if change and change[0] == key else value}")
+        lines.append(f"{key} = {change[1] if change and change[0] == key else toml_value(value)}")
     return "\n".join(lines) + "\n" + extra
 
 
@@ -238,6 +382,15 @@ def test_layout_rules_read_from_a_kit_file(tmp_path):
     (layout_section(change=("band_um", '"wide"')), "layout.band_um must be a positive number"),
     (layout_section(change=("vdd_well_lanes", "19.5")), "layout.vdd_well_lanes must be a whole number"),
     (layout_section(extra="band_width_um = 3.0\n"), "layout.band_width_um is not a layout rule"),
+    (layout_section(drop="cap_widths_um"), "missing key layout.cap_widths_um"),
+    (layout_section(extra="cap_width_um = 70.0\n"), "layout.cap_width_um is not a layout rule"),
+    (layout_section(change=("lo_widths_um", "[]")), "layout.lo_widths_um must be a list of one or more"),
+    (layout_section(change=("lo_widths_um", "11.0")), "layout.lo_widths_um must be a list of one or more"),
+    (layout_section(change=("cap_widths_um", '[70.0, "75"]')), "layout.cap_widths_um must be a list"),
+    (layout_section(change=("cap_widths_um", "[70.0, -75.0]")), "layout.cap_widths_um must be a list"),
+    (layout_section(change=("centre_widths_um", "[75.0, nan]")), "layout.centre_widths_um must be a list"),
+    (layout_section(change=("centre_widths_um", "[75.0, true]")), "layout.centre_widths_um must be a list"),
+    (layout_section(change=("centre_widths_um", "[75.0, 85.0, 75]")), "layout.centre_widths_um repeats"),
 ])
 def test_bad_layout_rules_fail(tmp_path, text, message):
     with pytest.raises(SizerError, match=message):
@@ -289,6 +442,30 @@ def test_estimate_within_tolerance_of_the_drawn_trial(trial):
     result = area.estimate(trial.sizes, "sky130")
     for error in errors_pct(trial, result):
         assert abs(error) <= trial.tolerance_pct, (trial.name, errors_pct(trial, result))
+
+
+# The area row rounds to its own grid, so the drawn area is held to one
+# grid step around the outline.
+@pytest.mark.parametrize("trial", trial_cases())
+def test_estimate_is_the_drawn_outline(trial):
+    result = area.estimate(trial.sizes, "sky130")
+    width, height = trial.drawn_um
+    assert (result.width_um, result.height_um) == pytest.approx(trial.drawn_um, abs=RESIDUAL_UM)
+    assert result.area_um2 == pytest.approx(trial.area_um2, abs=RESIDUAL_UM * (width + height) * 2)
+
+
+def test_sizes_file_carries_the_chosen_widths(tmp_path):
+    for name in ("point_rf33", "long", "small"):
+        trial = trial_named(name)
+        write_trial(trial, CASES, tmp_path / name)
+        text = (tmp_path / name / "sizes.tcl").read_text()
+        widths = area.estimate(trial.sizes, "sky130").widths
+        for key in area.WIDTH_CHOICES.values():
+            lines = [line.split() for line in text.splitlines() if line.startswith(f"dict set layout {key} ")]
+            assert len(lines) == 1, (name, key)
+            assert float(lines[0][4]) == getattr(widths, key)
+        for key in area.WIDTH_CHOICES:
+            assert key not in text
 
 
 @pytest.mark.parametrize("trial", [pytest.param(trial, id=trial.name) for trial in TRIALS])

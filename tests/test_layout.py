@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from nickel_sizer import layout
-from nickel_sizer.area import layout_rules
+from nickel_sizer.area import WIDTH_CHOICES, estimate, layout_rules
 from nickel_sizer.design import ROLES, load_design
 from nickel_sizer.errors import SizerError
 from nickel_sizer.kits import load_kit
@@ -100,14 +100,22 @@ def test_every_role_and_the_ports(sizes_text):
     assert f"set ports {{{' '.join(design.ports)}}}" in sizes_text.splitlines()
 
 
-def test_layout_rules_of_the_kit_file(sizes_text):
-    rules = layout_rules("sky130")
+# Each list of candidate row widths is written as the one width chosen.
+def test_layout_rules_of_the_kit_file(sizes_text, solved):
+    widths = estimate(read_sizes(solved["sizes"])[1], "sky130").widths
+    rules = {}
+    for key, value in layout_rules("sky130").items():
+        if key in WIDTH_CHOICES:
+            key = WIDTH_CHOICES[key]
+            value = getattr(widths, key)
+        rules[key] = value
     found = {}
     for line in sizes_text.splitlines():
         match = RULE_LINE.match(line)
         if match:
             found[match.group(1)] = float(match.group(2))
     assert found == rules
+    assert not any(key in sizes_text for key in WIDTH_CHOICES)
     assert sizes_text.index("set layout") < sizes_text.index("set sizes")
 
 

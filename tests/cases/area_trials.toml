@@ -4,9 +4,10 @@
 # Each trial is the base sizes with its own core sizes put in. drawn_um is
 # the outline that qmixer.tcl printed and area_um2 the area row's figure
 # from the drc and lvs checks of sign-off, both on the drawn trial. The
-# figures were drawn by `make area-trials` at commit 8c42992 and checked by
-# `signoff run signoff/qmixer_sky130.toml --only drc,lvs` with the trial
-# in build/sky130/qmixer and its netlist in views/sky130, Magic 8.3.629.
+# figures were drawn by `make area-trials` at commit 753435a, where the row
+# widths are chosen for each block, and checked by `signoff run
+# signoff/qmixer_sky130.toml --only drc,lvs` with the trial in
+# build/sky130/qmixer and its netlist in views/sky130, Magic 8.3.629.
 # tolerance_pct holds the estimate's width, height and area to the drawn
 # ones. A trial that misses keeps its figures and gives the reason in miss.
 
@@ -53,8 +54,8 @@ sizes         = {}
 [[trial]]
 name          = "small"
 about         = "fewest fingers, fewest capacitor fingers, shortest resistors"
-drawn_um      = [146.92, 167.65]
-area_um2      = 24299.2
+drawn_um      = [188.19, 121.05]
+area_um2      = 22540.7
 tolerance_pct = 0.1
 [trial.sizes]
 transconductor = { w = 5.0,  l = 0.35, m = 8 }
@@ -69,8 +70,8 @@ bias_res       = { w = 0.35, l = 0.7,  m = 1 }
 [[trial]]
 name          = "lift96"
 about         = "96 lift fingers at 0.35 um beside 32 switch fingers"
-drawn_um      = [163.62, 228.11]
-area_um2      = 36871.7
+drawn_um      = [204.89, 167.91]
+area_um2      = 34070.6
 tolerance_pct = 0.1
 [trial.sizes]
 transconductor = { w = 5.0,  l = 0.35, m = 24 }
@@ -85,8 +86,8 @@ bias_res       = { w = 0.69, l = 8.0,  m = 2 }
 [[trial]]
 name          = "long"
 about         = "40 transconductor fingers at 1 um, the longest loads"
-drawn_um      = [172.00, 408.85]
-area_um2      = 69512.7
+drawn_um      = [192.42, 318.05]
+area_um2      = 60569.4
 tolerance_pct = 0.1
 [trial.sizes]
 transconductor = { w = 5.0,  l = 1.0,  m = 40 }
@@ -101,8 +102,8 @@ bias_res       = { w = 2.85, l = 40.0, m = 3 }
 [[trial]]
 name          = "parallel"
 about         = "eight parallel segments in every bias resistor"
-drawn_um      = [253.15, 254.11]
-area_um2      = 63824.8
+drawn_um      = [287.79, 191.51]
+area_um2      = 54735.5
 tolerance_pct = 0.1
 [trial.sizes]
 transconductor = { w = 5.0,  l = 0.6,  m = 12 }
@@ -117,8 +118,8 @@ bias_res       = { w = 1.41, l = 40.0, m = 8 }
 [[trial]]
 name          = "mid"
 about         = "middle of the ranges, 72 lift fingers at 0.85 um"
-drawn_um      = [163.69, 334.65]
-area_um2      = 54116.3
+drawn_um      = [206.01, 213.51]
+area_um2      = 43562.4
 tolerance_pct = 0.1
 [trial.sizes]
 transconductor = { w = 5.0,  l = 0.5,  m = 32 }
@@ -133,8 +134,8 @@ bias_res       = { w = 2.85, l = 25.0, m = 5 }
 [[trial]]
 name          = "odd"
 about         = "odd finger and segment counts"
-drawn_um      = [163.20, 167.65]
-area_um2      = 27028.5
+drawn_um      = [204.47, 121.05]
+area_um2      = 24511.4
 tolerance_pct = 0.1
 [trial.sizes]
 transconductor = { w = 5.0,  l = 0.42, m = 13 }
@@ -149,8 +150,8 @@ bias_res       = { w = 0.69, l = 1.5,  m = 6 }
 [[trial]]
 name          = "largest"
 about         = "the top of every range"
-drawn_um      = [276.19, 392.05]
-area_um2      = 107504.0
+drawn_um      = [326.08, 259.71]
+area_um2      = 84172.0
 tolerance_pct = 0.1
 [trial.sizes]
 transconductor = { w = 5.0,  l = 1.0,  m = 40 }
@@ -170,3 +171,75 @@ area_um2      = 29669.0
 tolerance_pct = 0.1
 [trial.sizes]
 transconductor = { w = 5.0,  l = 0.35, m = 24 }
+
+# ---- Design point and its neighbours ------------------------------------------
+# The solver's design point, and copies of it with one capacitor count
+# changed. 34 LO fingers still fit beside the centre column, 36 stand past
+# it, and 33 RF fingers no longer fit two rows of 70 um.
+[[trial]]
+name          = "point"
+about         = "the solver's design point"
+drawn_um      = [138.92, 203.65]
+area_um2      = 27887.8
+tolerance_pct = 0.1
+[trial.sizes]
+transconductor = { w = 5.0,  l = 0.35,  m = 20 }
+switch         = { w = 5.0,  l = 0.35,  m = 6 }
+lift           = { w = 5.0,  l = 0.35,  m = 36 }
+load           = { w = 0.35, l = 12.23, m = 3 }
+coupling       = { w = 10.0, l = 4.0,   m = 30 }
+bias_res       = { w = 0.35, l = 0.81,  m = 5 }
+lo_coupling    = { w = 5.0,  l = 4.0,   m = 28 }
+lo_bias_res    = { w = 0.35, l = 0.88,  m = 2 }
+ref_res        = { w = 0.35, l = 7.65,  m = 1 }
+
+[[trial]]
+name          = "point_lo34"
+about         = "the design point with 34 LO capacitor fingers"
+drawn_um      = [138.92, 203.65]
+area_um2      = 27887.8
+tolerance_pct = 0.1
+[trial.sizes]
+transconductor = { w = 5.0,  l = 0.35,  m = 20 }
+switch         = { w = 5.0,  l = 0.35,  m = 6 }
+lift           = { w = 5.0,  l = 0.35,  m = 36 }
+load           = { w = 0.35, l = 12.23, m = 3 }
+coupling       = { w = 10.0, l = 4.0,   m = 30 }
+bias_res       = { w = 0.35, l = 0.81,  m = 5 }
+lo_coupling    = { w = 5.0,  l = 4.0,   m = 34 }
+lo_bias_res    = { w = 0.35, l = 0.88,  m = 2 }
+ref_res        = { w = 0.35, l = 7.65,  m = 1 }
+
+[[trial]]
+name          = "point_lo36"
+about         = "the design point with 36 LO capacitor fingers"
+drawn_um      = [138.92, 207.59]
+area_um2      = 28427.4
+tolerance_pct = 0.1
+[trial.sizes]
+transconductor = { w = 5.0,  l = 0.35,  m = 20 }
+switch         = { w = 5.0,  l = 0.35,  m = 6 }
+lift           = { w = 5.0,  l = 0.35,  m = 36 }
+load           = { w = 0.35, l = 12.23, m = 3 }
+coupling       = { w = 10.0, l = 4.0,   m = 30 }
+bias_res       = { w = 0.35, l = 0.81,  m = 5 }
+lo_coupling    = { w = 5.0,  l = 4.0,   m = 36 }
+lo_bias_res    = { w = 0.35, l = 0.88,  m = 2 }
+ref_res        = { w = 0.35, l = 7.65,  m = 1 }
+
+[[trial]]
+name          = "point_rf33"
+about         = "the design point with 33 RF capacitor fingers"
+drawn_um      = [144.05, 203.65]
+area_um2      = 28932.6
+tolerance_pct = 0.1
+[trial.sizes]
+transconductor = { w = 5.0,  l = 0.35,  m = 20 }
+switch         = { w = 5.0,  l = 0.35,  m = 6 }
+lift           = { w = 5.0,  l = 0.35,  m = 36 }
+load           = { w = 0.35, l = 12.23, m = 3 }
+coupling       = { w = 10.0, l = 4.0,   m = 33 }
+bias_res       = { w = 0.35, l = 0.81,  m = 5 }
+lo_coupling    = { w = 5.0,  l = 4.0,   m = 28 }
+lo_bias_res    = { w = 0.35, l = 0.88,  m = 2 }
+ref_res        = { w = 0.35, l = 7.65,  m = 1 }

@@ -142,9 +142,13 @@ attribution: $(VENV_STAMP)
 # are committed, so it is run only on request and is kept out of all and CI.
 EXPLORE_JOBS  ?= 3
 EXPLORE_GM_ID ?= 8 14 20 22 23 24 24.5 25 26 27
+
+# The drawn block, 136.94 um by 203.65 um inside its outline, with the same
+# 2 um ring on every side that the estimate keeps
+EXPLORE_DRAWN ?= 29266
 .PHONY: explore
 explore: build/tables/sky130/swept | $(VENV_STAMP)
-	$(SIZER) explore $(DESIGN) --kit sky130 --gm-id $(EXPLORE_GM_ID) --jobs $(EXPLORE_JOBS) -o doc/explore
+	$(SIZER) explore $(DESIGN) --kit sky130 --gm-id $(EXPLORE_GM_ID) --jobs $(EXPLORE_JOBS) --drawn-um2 $(EXPLORE_DRAWN) -o doc/explore
 
 # The area trials draw each size set of the case file in build/trials/NAME,
 # one Magic run at a time, and set its outline beside the area estimate.

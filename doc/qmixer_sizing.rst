@@ -817,26 +817,43 @@ list.
 
 The weaknesses below are known and not mended yet.
 
-The lift has little margin at ss_hot (125.7 mV against 4 UT, 123.5 mV). At
-5 UT the solver's search did not settle, because each added finger loads the
-switch gates that drive the lift device and lowers their swing; ss_hot needed
-104 fingers after six passes (finding L1). The LO coupling
-capacitors are depleted PMOS devices, and a denser coupling would raise the
-swing.
+The I/Q imbalance row is met on the extraction by 0.010 dB (-0.346 dB to
++0.490 dB over the 16 samples at tt). The block is sized for 0.52 dB of true
+3 sigma at -40 C, not the 0.3 dB of design review R5, because at 0.48 dB
+the block with its ring already needs 30153 um2, past the area row
+(section 1.8 and signoff/pending). Sixteen samples at ss_cold reached -0.522 dB on the block
+before the re-sizing, outside the row, though the row is judged at tt only.
 
-The load-drop check holds the 0.25 V share at every corner, though only the
-ss corners run at 0.57 V, so ff_hot (243.6 mV at 0.63 V) limits the current
-and the gain at tt.
+The design space accepts only the design point (section 1.13). It sits
+734 um2 inside the area row with its ring and 14.9 mV inside the gate-bias
+limit at ss_cold, and the bias generator sets most of the block's height.
+At 27 /V the reference resistor needs more than one 60 um segment, which the
+netlist cannot draw, so that point is refused by a resistor's geometry.
+
+The stepped prediction under-predicts this block's lift by 14 % and its mean
+current by 9 % at tt against a transient of one node, and the conv runs read
+4 % to 8 % more current than predicted (section 1.5). Both coupling
+capacitors are sized on the AC ratio at the bias, while a switch's gate
+capacitance grows over the swing (review finding K4).
+
+The lift has 4.5 mV of margin at ss_hot (128.0 mV against 4 UT, 123.5 mV),
+and the load-drop check holds the 0.25 V share at every corner, though only
+the ss corners run at 0.57 V, so ff_hot (226.7 mV at 0.63 V) limits the
+current and the gain at tt.
+
+The gate bias resistors are the largest that settle in 30 ns: 3.1 kohm at
+the switch gates and 1.1 kohm at the RF gates, of short res_xhigh_po
+segments. They carry the LO current of each switch gate into vsw, where
+the I and Q gates' currents cancel only as far as the resistors match.
 
 The reference holds rule 4 at the corners but not under mismatch (finding
 B1), its mirror follows a supply tone more strongly with the wells on pb
 (B2), and start-up at ss_cold rests on a small pull-up whose mismatch and the
 wells' capacitance can push it past 10 us (T1). Sign-off runs its mismatch
-samples at tt only, so none of these is exercised in CI.
-
-The I/Q imbalance is sized for 0.52 dB of true 3 sigma at -40 C, not the
-0.3 dB of design review R5 (section 1.8). Sixteen samples at ss_cold reach
--0.522 dB, outside the row, though the row is judged at tt only.
+samples at tt only, so none of these is exercised in CI. In ngspice's hsa
+mode one mismatch sample's operating point put the reference resistor's top
+node near 100 kV, and the conv bench now gives that node a starting level
+(section 1.5).
 
 The static point with the LO frozen no longer puts a quad in one phase,
 because the switch gates are AC-coupled and rest at their bias.
@@ -1111,3 +1128,82 @@ The core's own groups shrank: the LO capacitor tiers from 118.4 um to
 103.6 um of height and 13.3 um to 11.3 um of width, the switch gate
 resistors from 25.8 um to 6.6 um, and the channel columns from 35.2 um to
 31.2 um of width.
+
+1.13 Design space at constant core current
+==========================================
+
+The study of An Ultra Low Voltage Micropower GPS Receiver RF Front-End for
+Wildlife Tracking, Section 5.1, is repeated at 0.6 V by ``make explore``,
+which runs ``nickel-sizer explore designs/qmixer.toml --kit sky130 --gm-id 8
+14 20 22 23 24 24.5 25 26 27 --jobs 3 --drawn-um2 29266 -o doc/explore``.
+It sizes the whole core at each gm/ID of the transconductor and each
+tabulated length up to 1 um, at the design file's 24.2 uA of core current,
+one process a point and one ngspice thread a process. The run behind the
+figures here used six jobs: 70 points in 216.5 s of wall time on six of the
+machine's eight cores (14.9 CPU minutes), at the commit that added this
+section. The table is doc/explore/qmixer_sky130.csv and the plot below is
+doc/explore/qmixer_sky130.png. Refused points are marked with a cross, and a
+point refused before it was fully sized carries only the checks it reached.
+
+.. image:: explore/qmixer_sky130.png
+   :width: 100 %
+
+The refusals follow the limits of the block. The list below gives them from
+the strong-inversion end.
+
+* gm/ID 8 /V, and 14 /V up to 0.6 um: the reference band. The tail's
+  finger current is so large that the generator leaves its normal state at
+  tt or ss_cold (less than 0.5 of UT ln K across the resistor).
+* gm/ID 14 /V from 0.7 um, and 20 to 23 /V: the gate bias at ss_cold. The
+  replica needs more gate the lower its gm/ID, and vb passes VDD - 50 mV by
+  1 mV to 38 mV. From 0.85 um, 23 /V clears it and meets the area instead.
+* gm/ID 24 to 26 /V, and 24.5 /V above 0.35 um: the area. At a fixed core
+  current a higher gm/ID takes more transconductor fingers, and the RF
+  capacitors, the switch, the lift devices and the LO capacitors grow with
+  their gate capacitance. At 24 /V the block with its 2 um ring needs
+  30153 um2 to 32931 um2.
+* gm/ID 27 /V: refused by the reference resistor's geometry (0.45 Mohm to
+  1.1 Mohm, longer than one 60 um segment of the narrowest strip). This is a
+  limit of the tool, not of the block, and a listed miss until the
+  generator's tail is sized from its own targets.
+
+The design point, 24.5 /V at 0.35 um, is the only accepted point of the
+grid. It sits 14.9 mV inside the gate-bias limit at ss_cold and 734 um2
+inside the area row, so the gate bias closes the strong-inversion end of
+the space and the area its weak end. A smaller bias generator, which sets
+most of the block's height (section 1.12), would open the weak end first.
+
+The schematic conv at tt stands beside the prediction at three points of the
+sweep below: the design point and the two points that were sized in full
+and refused by the area alone, 153 um2 over. No other gm/ID was accepted,
+so these stand in for the lowest accepted gm/ID and one between. Each run
+is ``signoff sim signoff/qmixer_sky130.toml conv --corner tt --schematic
+--samples 0`` in a clone whose views/sky130/qmixer.spice is the point's
+netlist from the study and whose conv bench carries copies of that point's
+transconductor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Transconductor, switch, lift, LO and RF capacitor fingers
+     - Gain, predicted / schematic (dB)
+     - Core current, predicted / schematic (uA)
+   * - 24.5 /V, 0.35 um (design)
+     - 20 at 0.35 um, 6, 36, 28, 30
+     - 6.11 / 6.68
+     - 23.75 / 24.81
+   * - 24 /V, 0.42 um
+     - 14 at 0.42 um, 6, 28, 24, 25
+     - 6.45 / 7.01
+     - 26.32 / 27.29
+   * - 23 /V, 0.85 um
+     - 8 at 0.85 um, 4, 24, 20, 27
+     - 4.35 / 5.27
+     - 23.29 / 24.39
+
+At every point the prediction sits 0.55 dB to 0.92 dB under the schematic's
+gain and 4 % to 5 % under its current, the same sense as at the design point's
+corners (section 1.5). The core current of the 24 /V point sits 2.1 uA above
+its target, because its 14 fingers are one pair past the current that the
+target asks for and the fingers come in pairs.

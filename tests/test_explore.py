@@ -422,6 +422,6 @@ def test_make_explore_writes_doc_and_stays_out_of_all_test_signoff():
     lines = [line for line in dry("explore").splitlines() if " explore " in line]
     assert lines == ["build/venv/bin/python -m nickel_sizer.cli explore designs/qmixer.toml "
                      "--kit sky130 --gm-id 8 14 20 22 23 24 24.5 25 26 27 --jobs 3 "
-                     "-o doc/explore"]
+                     "--drawn-um2 29266 -o doc/explore"]
     for goal in ("all", "test", "signoff"):
         assert "explore" not in dry(goal)

@@ -573,7 +573,7 @@ of single SKY130 fingers and a one-capacitor transient of its own.
      - Open. The coupling fingers are sized on the AC ratio at the bias, and
        the stepped prediction uses the same ratio.
      - The three schematic conv runs beside the prediction
-       (doc/qmixer_sizing.rst, section 1.12).
+       (doc/qmixer_sizing.rst, section 1.13).
    * - K5
      - The shares of the imbalance, the current target's step, the stopping
        rule and two corners' passives were not defined.

@@ -149,19 +149,19 @@ commit that added this sentence.
      - 5.0
      - 0.35
      - 6
-     - the fewest pairs of fingers whose current-weighted on-phase drop
-       stays within the 30 mV switch share and leaves the transconductor
-       its gate drive at every corner, and at least its share of the
-       imbalance budget (10.5 um2). The closest margins are the drop at
+     - the kit's shortest length, and the fewest pairs of fingers whose
+       current-weighted on-phase drop stays within the 30 mV switch share
+       and leaves the transconductor its gate drive at every corner, and at
+       least its share of the imbalance budget (10.5 um2). The closest margins are the drop at
        ff_hot and the gate drive at ss_cold
    * - lift device
      - ml?a, ml?b
      - 5.0
      - 0.35
      - 36
-     - the fewest fingers, in steps of four, that lift an opened node by
-       4 UT at every corner at the gate swing that the LO coupling gives
-       (the closest margin is at ss_hot)
+     - the kit's shortest length, and the fewest fingers, in steps of four,
+       that lift an opened node by 4 UT at every corner at the gate swing
+       that the LO coupling gives (the closest margin is at ss_hot)
    * - LO coupling (PMOS)
      - mk?a, mk?b
      - 5.0

@@ -312,7 +312,8 @@ def solve(design, kit, tables=TABLE_ROOT, folder=None, netlist_path=None, jobs=N
                          f"({', '.join(f'{length:g}' for length in lengths)})")
 
     finger = kit.grid.finger_w_um
-    capacitor = {role: Size(*finger, FIRST_CAPACITOR) for role, finger in kit.capacitor_finger_um.items()}
+    capacitor = {role: Size(*sides, FIRST_CAPACITOR)
+                 for role, sides in kit.capacitor_finger_um.items()}
     length = point.length if point is not None else kit.min_l_um
     core = {
         "transconductor": Size(finger, length, first_fingers(devices, plan, Size(finger, length, 1))),

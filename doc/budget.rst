@@ -129,6 +129,10 @@ Each figure names the command that made it.
      - ``nickel-sizer size designs/qmixer.toml --kit sky130`` under
        ``taskset -c 0,1``, timed with GNU time at commit 7a1fa33, on a
        shared machine
+   * - design space study, 70 points
+     - 216.5 s wall on 6 jobs, 14.9 CPU minutes
+     - ``make explore EXPLORE_JOBS=6`` on the code of commit f22d586, on a
+       shared machine; kept out of CI
    * - the tests alone, 8 cores shared, re-sized block
      - 605 s wall (815 passed, 3 listed misses)
      - ``make test`` at commit 28e8719 while a sign-off run and the design

@@ -188,8 +188,6 @@ def reference_resistor(kit, plan, draft, density, rates):
     return reference, ohms, resistor_size(kit, rates, ohms, name="ref_res")
 
 
-MATCHING_PASSES = 4
-
 # Fingers added for matching come in pairs. The layout's quad islands hold
 # two transconductors' fingers in pairs, and an odd count ends an island,
 # which widened the block from 147.8 um to 174.5 um at 17 fingers.

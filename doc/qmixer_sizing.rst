@@ -591,7 +591,9 @@ resistance is 0.5 / (1 + (f/fp)^2). One device of area WLm adds
 2 n S^2 A^2 / (2 WLm) to the variance of I minus Q, with n devices a channel
 and both channels counted. The table gives the slopes and each role's part of
 sigma at tt and at ss_cold, from build/sky130/qmixer/sizes.json of ``make
-netlists`` at commit 0960e7b.
+netlists`` on the re-sized block (section 1.3), at the commit that added this
+sentence. The loads are now sized from the budget as well (12.8 um2 of body
+a leg), and the whole sigma is 0.143 dB at tt and 0.166 dB at ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -605,39 +607,44 @@ netlists`` at commit 0960e7b.
      - Sigma at ss_cold (dB)
    * - transconductor
      - 4
-     - 28.0
-     - -4.90 /V
-     - 0.121
-     - -6.43 /V
-     - 0.158
+     - 35.0
+     - -4.34 /V
+     - 0.096
+     - -6.03 /V
+     - 0.133
    * - switch
      - 2
-     - 21.0
-     - -1.03 /V
-     - 0.021
-     - -1.02 /V
-     - 0.020
+     - 10.5
+     - -1.89 /V
+     - 0.054
+     - -1.81 /V
+     - 0.052
    * - lift device
      - 2
-     - 60.0
-     - -0.10 /V
-     - 0.001
-     - 0.04 /V
+     - 63.0
+     - -0.04 /V
      - 0.000
+     - 0.04 /V
+     - 0.001
    * - load leg
      - 2
-     - 26.3
-     - 0.40
-     - 0.065
-     - 0.38
-     - 0.061
+     - 12.8
+     - 0.39
+     - 0.092
+     - 0.37
+     - 0.085
 
-A transconductor carries a quarter of its channel's gain, so its slope would
-be gm/ID over four (6.3 /V at tt) if its source node stood still; the node's
-rise takes a fifth of that back. The switch moves the gain only through its
-on-phase drop, and the lift device hardly at all. The loads hold a fifth of
-the variance at tt, and the attribution of section 1.11 finds about a third
-over its 16 samples.
+On the block before the re-sizing (16 transconductor fingers, 12 switch
+fingers, 26.3 um2 loads, ``make netlists`` at commit 0960e7b) the
+transconductors held 0.121 dB at tt, the switches 0.021 dB, the lift devices
+0.001 dB and the loads 0.065 dB. A transconductor carries a quarter of its channel's gain, so its slope would
+be gm/ID over four (6.1 /V at tt) if its source node stood still; the node's
+rise takes nearly a third of that back on the re-sized block. The switch
+moves the gain only through its on-phase drop, which its six fingers make
+twice as steep as the twelve of the block before, and the lift device hardly
+at all. The loads hold 41 % of the variance at tt, where they held a fifth
+before, and the attribution of section 1.11 found about a third over its
+16 samples on the block before.
 
 The target sets the gate areas. For the switch and the transconductor the
 solver takes the least total gate area whose variance, with the loads and

@@ -638,7 +638,7 @@ On the block before the re-sizing (16 transconductor fingers, 12 switch
 fingers, 26.3 um2 loads, ``make netlists`` at commit 0960e7b) the
 transconductors held 0.121 dB at tt, the switches 0.021 dB, the lift devices
 0.001 dB and the loads 0.065 dB. A transconductor carries a quarter of its channel's gain, so its slope would
-be gm/ID over four (6.1 /V at tt) if its source node stood still; the node's
+be gm/ID over four (6.4 /V at tt) if its source node stood still; the node's
 rise takes nearly a third of that back on the re-sized block. The switch
 moves the gain only through its on-phase drop, which its six fingers make
 twice as steep as the twelve of the block before, and the lift device hardly

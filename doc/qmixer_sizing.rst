@@ -828,8 +828,11 @@ The I/Q imbalance row is met on the extraction by 0.010 dB (-0.346 dB to
 +0.490 dB over the 16 samples at tt). The block is sized for 0.52 dB of true
 3 sigma at -40 C, not the 0.3 dB of design review R5, because at 0.48 dB
 the block with its ring already needs 30153 um2, past the area row
-(section 1.8 and signoff/pending). Sixteen samples at ss_cold reached -0.522 dB on the block
-before the re-sizing, outside the row, though the row is judged at tt only.
+(section 1.8 and signoff/pending). Sixteen samples at ss_cold on the
+extraction reach +0.505 dB (-0.390 dB to +0.505 dB, sigma 0.149 dB, from
+``signoff sim signoff/qmixer_sky130.toml conv --corner ss_cold --samples 16``
+on the build of commit 28e8719), just outside the row, though the row is
+judged at tt only. The block before the re-sizing reached -0.522 dB there.
 
 The design space accepts only the design point (section 1.13). It sits
 734 um2 inside the area row with its ring and 14.9 mV inside the gate-bias

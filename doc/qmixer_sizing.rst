@@ -54,8 +54,8 @@ n-wells sit on the RF pins and whose gates sit at the transconductor bias.
 The conv bench drives the RF pins at 50 mV, the end of the range that gives
 the least coupling capacitance. The gate of a PMOS capacitor sits about
 0.4 V above its well there, below the flat-band voltage of its p+ gate, so
-the capacitor is depleted. The AC run of the solver finds 0.81 to 0.87 of
-the differential RF at the gates with 30 fingers of 10 um by 4 um.
+the capacitor is depleted. The AC run of the solver finds 0.81 to 0.88 of
+the differential RF at the gates with 32 fingers of 8 um by 4 um.
 
 1.2 Topology choices
 ====================
@@ -189,10 +189,10 @@ commit that added this sentence.
    * - switch-gate bias (res_xhigh_po)
      - rk?a, rk?b
      - 0.35
-     - 0.87
+     - 0.88
      - 2 in parallel
      - the largest value whose gate node settles to 1 % in 30 ns, a fifth
-       of the benches' 150 ns (3.07 kohm at tt; the closest margin is at
+       of the benches' 150 ns (3.11 kohm at tt; the closest margin is at
        ss_cold)
    * - RF gate bias (res_xhigh_po)
      - rbp, rbn
@@ -342,15 +342,15 @@ The worst margin of each check is listed below.
    * - switch-gate settling to 1 %, at most 30 ns
      - switch gates (rk)
      - ss_cold
-     - 29.60 ns
+     - 29.96 ns
      - 30.00 ns
-     - 0.40 ns
+     - 0.04 ns
    * - switch-gate high-pass corner, at most f_LO / 10
      - switch gates (rk)
      - ff_hot
-     - 41.90 MHz
+     - 41.40 MHz
      - 157.16 MHz
-     - 115.27 MHz
+     - 115.76 MHz
    * - RF gate settling to 1 %, at most 30 ns
      - rf gates (rb)
      - ss_cold
@@ -370,9 +370,9 @@ The worst margin of each check is listed below.
      - 30000 um2
      - 734 um2
 
-Every row comes from one ``make netlists`` run at the commit that rounded
-the bias resistors' lengths down. The settling rows sit near their limits
-by construction, because each resistor is the largest that settles in time.
+Every row comes from one ``make netlists`` run at the commit that added the
+settling rows. The settling rows sit at their limits by construction,
+because each resistor is the largest that settles in time.
 
 The reference regime (rule 4 of the plan's running operating point) now
 holds at all five corners, from 0.937 (ss_cold) to 1.058 (ff_cold), and is
@@ -383,7 +383,7 @@ run of the generator has not been made (finding B1).
 ===================================
 
 The switch gates are stepped through one LO cycle in 128 steps, at vsw plus
-and minus the LO amplitude that the AC run finds at the gates (0.80 to 0.84
+and minus the LO amplitude that the AC run finds at the gates (0.83 to 0.87
 of VDD/2). The lift device's gate is the opposite switch gate. At each step
 one source node is solved from the tables, with its charge carried from the
 step before by backward Euler: the node's own capacitance times its change

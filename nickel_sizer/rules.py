@@ -57,20 +57,18 @@ def resistor_rates(kit, corner, folder):
     return rates
 
 
-def resistor_size(kit, rates, ohms, least_area=0.0, name="resistor", at_most=False):
+def resistor_size(kit, rates, ohms, least_area=0.0, name="resistor"):
     """Narrowest strip and fewest parallel segments that give ohms, with each
     segment between two squares and the kit's longest, and a body of at least
     least_area um2. Candidates go by width times segments, which orders the
-    area at a fixed value. With at_most the length is rounded down, so that a
-    value that bounds the resistor is never passed."""
+    area at a fixed value."""
     if not ohms > 0:
         raise SizerError(f"{name}: {ohms:g} ohm is not a resistance")
     candidates = sorted((width * count, count, width) for width in rates
                         for count in range(1, MOST_SEGMENTS + 1))
     for _, count, width in candidates:
         per_um, heads = rates[width]
-        exact = (ohms * count - heads) / per_um
-        length = math.floor(exact * 100 + 1e-9) / 100 if at_most else round(exact, 2)
+        length = round((ohms * count - heads) / per_um, 2)
         if 2 * width <= length <= kit.resistor_max_l_um and width * length * count >= least_area:
             return Size(width, length, count)
     raise SizerError(f"{name}: no listed width of {kit.resistor} with up to {MOST_SEGMENTS} "

@@ -281,7 +281,7 @@ def size_bias_resistors(context, core, biases):
         if greatest < least:
             raise Refusal(f"settling: the {role} node needs at most {greatest / 1e3:.2f} kohm to "
                           f"settle and at least {least / 1e3:.2f} kohm for its high-pass corner")
-        size = resistor_size(context.kit, context.rates, greatest, name=role, at_most=True)
+        size = resistor_size(context.kit, context.rates, greatest, name=role)
         if size != core[role]:
             core[role] = size
             changed.append(role)

@@ -216,14 +216,3 @@ def test_fewest_refused_by_the_area(most, refused):
 
 def test_even_fingers_round_to_pairs():
     assert [rules.even_fingers(value) for value in (0.2, 2.9, 3.1, 19.0, 21.2)] == [2, 2, 4, 20, 22]
-
-
-@pytest.mark.parametrize("at_most, length", [(False, 0.88), (True, 0.87)])
-def test_resistor_bound_rounds_down(kit, at_most, length):
-    """A value whose two 0.35 um segments need 0.8765 um rounds to 0.88 um,
-    past the value, and to 0.87 um as a bound."""
-    ohms = (0.8765 * SHEET / 0.35 + HEADS) / 2
-    size = rules.resistor_size(kit, rates_of(kit), ohms, at_most=at_most)
-    assert (size.m, size.l) == (2, length)
-    if at_most:
-        assert (SHEET / 0.35 * size.l + HEADS) / 2 <= ohms

@@ -12,8 +12,8 @@ XRLIP vdd if_ip vss sky130_fd_pr__res_xhigh_po w=0.35 l=12.23 m=3 mult=3
 XRLIN vdd if_in vss sky130_fd_pr__res_xhigh_po w=0.35 l=12.23 m=3 mult=3
 XMKIA lo_ip gia lo_ip lo_ip sky130_fd_pr__pfet_01v8_lvt w=5 l=4 m=28 mult=28 ad=0.7509 as=0.7509 pd=10.3 ps=10.3
 XMKIB lo_in gib lo_in lo_in sky130_fd_pr__pfet_01v8_lvt w=5 l=4 m=28 mult=28 ad=0.7509 as=0.7509 pd=10.3 ps=10.3
-XRKIA vsw gia vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.87 m=2 mult=2
-XRKIB vsw gib vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.87 m=2 mult=2
+XRKIA vsw gia vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.88 m=2 mult=2
+XRKIB vsw gib vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.88 m=2 mult=2
 XMTQ1 if_qp gp sqa vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=20 mult=20 ad=0.7612 as=0.7612 pd=10.3 ps=10.3
 XMTQ2 if_qn gn sqa vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=20 mult=20 ad=0.7612 as=0.7612 pd=10.3 ps=10.3
 XMTQ3 if_qn gp sqb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=20 mult=20 ad=0.7612 as=0.7612 pd=10.3 ps=10.3
@@ -26,8 +26,8 @@ XRLQP vdd if_qp vss sky130_fd_pr__res_xhigh_po w=0.35 l=12.23 m=3 mult=3
 XRLQN vdd if_qn vss sky130_fd_pr__res_xhigh_po w=0.35 l=12.23 m=3 mult=3
 XMKQA lo_qp gqa lo_qp lo_qp sky130_fd_pr__pfet_01v8_lvt w=5 l=4 m=28 mult=28 ad=0.7509 as=0.7509 pd=10.3 ps=10.3
 XMKQB lo_qn gqb lo_qn lo_qn sky130_fd_pr__pfet_01v8_lvt w=5 l=4 m=28 mult=28 ad=0.7509 as=0.7509 pd=10.3 ps=10.3
-XRKQA vsw gqa vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.87 m=2 mult=2
-XRKQB vsw gqb vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.87 m=2 mult=2
+XRKQA vsw gqa vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.88 m=2 mult=2
+XRKQB vsw gqb vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.88 m=2 mult=2
 XMCP rf_p gp rf_p rf_p sky130_fd_pr__pfet_01v8_lvt w=10 l=4 m=30 mult=30 ad=1.498 as=1.498 pd=20.3 ps=20.3
 XMCN rf_n gn rf_n rf_n sky130_fd_pr__pfet_01v8_lvt w=10 l=4 m=30 mult=30 ad=1.498 as=1.498 pd=20.3 ps=20.3
 XRBP vb gp vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.81 m=5 mult=5

@@ -54,8 +54,8 @@ n-wells sit on the RF pins and whose gates sit at the transconductor bias.
 The conv bench drives the RF pins at 50 mV, the end of the range that gives
 the least coupling capacitance. The gate of a PMOS capacitor sits about
 0.4 V above its well there, below the flat-band voltage of its p+ gate, so
-the capacitor is depleted. The AC run of the solver finds 0.81 to 0.88 of
-the differential RF at the gates with 32 fingers of 8 um by 4 um.
+the capacitor is depleted. The AC run of the solver finds 0.81 to 0.87 of
+the differential RF at the gates with 30 fingers of 10 um by 4 um.
 
 1.2 Topology choices
 ====================
@@ -383,7 +383,7 @@ run of the generator has not been made (finding B1).
 ===================================
 
 The switch gates are stepped through one LO cycle in 128 steps, at vsw plus
-and minus the LO amplitude that the AC run finds at the gates (0.83 to 0.87
+and minus the LO amplitude that the AC run finds at the gates (0.80 to 0.84
 of VDD/2). The lift device's gate is the opposite switch gate. At each step
 one source node is solved from the tables, with its charge carried from the
 step before by backward Euler: the node's own capacitance times its change
@@ -825,7 +825,14 @@ list.
 The weaknesses below are known and not mended yet.
 
 The I/Q imbalance row is met on the extraction by 0.010 dB (-0.346 dB to
-+0.490 dB over the 16 samples at tt). The block is sized for 0.52 dB of true
++0.490 dB over the 16 samples at tt). The 16-sample figure moves with the
+layout, because the seeded draws follow the extracted devices: the same block
+with the switch-gate resistors 0.01 um shorter (0.87 um, the length rounded
+down rather than to the nearest) gave -0.368 dB to +0.528 dB in ``signoff
+run signoff/qmixer_sky130.toml --only spec`` on a clone of commit 3e898a8,
+and that change was withdrawn. The bias resistors' lengths are rounded to
+the nearest 0.01 um, which can pass their settling bound by a few tenths of
+a percent; the final settling check refuses such a block. The block is sized for 0.52 dB of true
 3 sigma at -40 C, not the 0.3 dB of design review R5, because at 0.48 dB
 the block with its ring already needs 30153 um2, past the area row
 (section 1.8 and signoff/pending). Sixteen samples at ss_cold on the

@@ -137,6 +137,12 @@ Each figure names the command that made it.
      - 605 s wall (815 passed, 3 listed misses)
      - ``make test`` at commit 28e8719 while a sign-off run and the design
        space study used the other cores
+   * - whole CI run, clean clone, 2 cores, block sized from every core rule
+     - 2495 s (tables 417 s, tests 586 s, sign-off 1377 s, of which the
+       spec 464 s and the three faults 912 s)
+     - ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty HOME and
+       a copy of shared beside it, at commit a11e2e4, while other work used
+       the remaining cores
    * - whole CI run, clean clone, 8 cores
      - 290 s (19.1 CPU minutes)
      - ``bash .ci/run`` in a fresh clone with an empty HOME, at commit

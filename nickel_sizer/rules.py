@@ -171,16 +171,17 @@ def even_fingers(count):
     return max(FINGER_STEP, FINGER_STEP * int(round(count / FINGER_STEP)))
 
 
-def first_fingers(devices, plan, unit, bias_current=0.0):
+def first_fingers(devices, plan, unit):
     """First guess of the transconductor's fingers for the core current: each
     of the eight conducts for half the LO cycle at its on current."""
     _, density = transconductor_density(devices, plan, unit)
-    per_device = (plan.targets.core_current - bias_current) / 8
+    per_device = plan.targets.core_current / 8
     return even_fingers(2 * per_device / density)
 
 
 def reference_resistor(kit, plan, draft, density, rates):
-    """Reference resistor of the beta multiplier, for the tail's finger current."""
+    """Reference resistor of the beta multiplier, for the tail's finger current;
+    draft needs only the design file's roles of the generator and the tail."""
     typical = plan.corners[0]
     mirror, area = reference_ratio(draft, plan.trim_code)
     reference = density * draft["tail"].m / mirror

@@ -108,10 +108,10 @@ def compose(context, core):
     design, kit, plan = context.design, context.kit, context.plan
     solved = {role: asdict(size) for role, size in core.items()}
     solved["tail"] = {"l": core["transconductor"].l}
-    draft = design.sizes(kit, {**solved, "ref_res": asdict(core["transconductor"])})
     unit = replace(core["transconductor"], m=1)
     gate, density = transconductor_density(context.devices, plan, unit)
-    reference, ohms, ref_res = reference_resistor(kit, plan, draft, density, context.rates)
+    reference, ohms, ref_res = reference_resistor(kit, plan, design.sizes(kit), density,
+                                                  context.rates)
     solved["ref_res"] = asdict(ref_res)
     sizes = design.sizes(kit, solved)
     mirror, area = reference_ratio(sizes, plan.trim_code)

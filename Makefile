@@ -137,6 +137,15 @@ signoff: all
 attribution: $(VENV_STAMP)
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIZER) attribution --cores 4
 
+# The generator study draws 64 copies of the bias generator at three corners
+# from the sizes as they were built, about 15 s on four jobs. Its table is
+# committed, so it is run only on request and is kept out of all and CI.
+GENERATOR_MC_JOBS ?= 4
+.PHONY: generator-mc
+generator-mc: $(VENV_STAMP)
+	$(SIZER) generator-mc --sizes $(SIZES) --kit $(KIT) --design $(DESIGN) --jobs $(GENERATOR_MC_JOBS) \
+	    --out $(BUILD)/generator_mc --report doc/generator_mc/qmixer_$(KIT).csv
+
 # The design-space study sizes the core at each point of the grid below,
 # three points at a time because the machine is shared. Its table and plot
 # are committed, so it is run only on request and is kept out of all and CI.

@@ -129,6 +129,18 @@ Each figure names the command that made it.
      - ``nickel-sizer size designs/qmixer.toml --kit sky130`` under
        ``taskset -c 0,1``, timed with GNU time at commit 7a1fa33, on a
        shared machine
+   * - one solver run that also sizes the bias generator (one generator
+       sizing, 5 corners, about 60 ngspice runs of the generator alone)
+     - 136 s wall, 265 s CPU
+     - ``make netlists`` on 8 shared cores, timed with the shell's time, at
+       the commit that sized the generator
+   * - generator Monte Carlo, 64 copies at 3 corners
+     - 13.9 s wall on 4 jobs
+     - ``make generator-mc``; kept out of CI
+   * - startup bench over 16 mismatch samples at ss_cold, extraction
+     - 23.9 s wall on 3 cores
+     - ``signoff sim studies/qmixer_sky130_startup_mc.toml startup --corner
+       ss_cold --samples 16 -j 3``; kept out of CI
    * - design space study, 70 points
      - 216.5 s wall on 6 jobs, 14.9 CPU minutes
      - ``make explore EXPLORE_JOBS=6`` on the code of commit f22d586, on a

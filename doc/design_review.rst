@@ -422,19 +422,25 @@ resistor, no trim, no start-up branch) and hand estimates.
        5 % between 0.57 V and 0.63 V; mismatch gave 2.5 % to 2.7 % sigma at
        ss -40 C, so about 7 % of parts would miss rule 4 at the ss corners.
      - serious
-     - Each corner runs at its own supply (ss at 0.57 V, ff at 0.63 V). Open:
-       rule 4 is held at the corners only, not under mismatch, and no
-       mismatch run of the generator is made.
-     - The solver's operating points give 0.936 to 1.057 at the five corners
-       (doc/qmixer_sizing.rst, section 1.4).
+     - Each corner runs at its own supply (ss at 0.57 V, ff at 0.63 V). The
+       generator is sized for the band under 3 sigma of mismatch at tt and
+       checked nominally at every corner; at ss_cold the band under mismatch
+       is a listed miss (R21).
+     - ``make generator-mc``, 64 samples at tt, ss_cold and ff_hot beside
+       the predicted sigma (doc/qmixer_sizing.rst, section 1.14).
    * - B2
      - With the body on pb the mirror follows a supply tone more strongly:
        10 % ripple on a mirror output for 10 mV at 4.3 MHz with 0.25 pF of
        well capacitance.
      - moderate
-     - Open: no supply bench exists yet, and no decoupling from pb to vdd was
-       added. It stays with the supply_rejection row in signoff/pending.
-     - None yet.
+     - Open: no decoupling from pb to vdd was added, and the tone's effect
+       on the IF waits for the supply bench (supply_rejection in
+       signoff/pending). The solver now runs the generator's supply
+       transfer at 4.3 MHz at every corner: pb follows vdd at 0.85 (tt),
+       0.70 (ss_cold) and 0.90 (ff_hot), and vb carries 0.12, 0.17 and 0.09
+       of the tone, vsw 0.20, 0.37 and 0.13.
+     - The supply transfer in the sizes file (bias_generator), without the
+       core's gates behind rb and rk (doc/qmixer_sizing.rst, section 1.14).
    * - B3
      - The schematic carries no well-to-substrate capacitance on pb, and the
        wells on pb add no escape from the dead state, so start-up rests on
@@ -480,13 +486,15 @@ mismatch and well capacitance.
        33 mV weaker (2 to 3 sigma), start-up took 11.3 us to 15.1 us against
        7.2 us nominal.
      - serious
-     - Open. The change was kept because it is faster than the branch it
-       replaced (9.7 us nominal at ss_cold on the schematic); a second
-       inverter, so that the weak pull-up charges only a small node, is the
-       review's proposal. No mismatch run of startup at ss_cold is made,
-       because sign-off runs its samples at tt.
-     - startup on the extraction at three corners, nominal only
-       (doc/qmixer_sizing.rst, section 1.5).
+     - The solver sizes the pull-up and the sense device so that the
+       generator alone settles within 8 us at every corner with the pull-up
+       3 sigma weak (4.61 us at ss_cold), and holds the kick under 1 % of
+       the reference with the pull-up 3 sigma strong.
+     - The startup bench on the extraction at ss_cold over 16 samples
+       (studies/qmixer_sky130_startup_mc.toml): 3.53 us to 7.59 us into the
+       band around the prediction, 3.71 us to 4.99 us to each sample's own
+       final value, against the 10 us row (doc/qmixer_sizing.rst,
+       section 1.14).
    * - T2
      - At ff 85 C and 0.63 V with high resistors (a crossing, not a sign-off
        corner) su sits at 85 mV with 24 sense fingers, and a pull-up 45 mV
@@ -643,5 +651,77 @@ faults below, with the failing cases of shared design review R17 to R21.
      - The reference's band under mismatch at every corner would take 2.3 to
        3.3 times its area.
      - serious
-     - Open: the bias generator is sized in a later step.
-     - None yet (review:R21 in signoff/pending).
+     - The generator is sized for the band nominally at every corner and
+       under 3 sigma of mismatch at tt (section 1.10). At ss_cold the band
+       under mismatch is a listed miss: 64 samples reach 0.129 of UT ln K
+       (mean 0.944, sigma 2.58 %), 3 of them outside the band.
+     - ``make generator-mc`` (doc/generator_mc/qmixer_sky130.csv): at tt
+       3 sigma and the mean's offset reach 0.066 of the band's 0.10; the
+       listed miss is the expected failure in tests/test_generator_rules.py.
+
+1.10 Findings of the review of the generator sizing
+===================================================
+
+The bias generator's sizing rules were written into a copy of the plan
+(its section 5.1), and one reviewer who had no part in them worked cases
+through them for about ten minutes before they were built, with ngspice
+runs of single devices and of a sketch of the generator, and hand
+estimates. The rules as built differ from the reviewed text where the
+table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - At ss_cold the replica's gm (13.7 uS on a sketch) against 0.5 to
+       0.7 pF of quad gates behind the RF gate resistors gives vb a time
+       constant near 45 ns, so vb cannot settle to 1 % in 30 ns, and a
+       settling rule for the capacitor on vb would leave none.
+     - serious
+     - Open. The capacitor on vb is sized instead to hold vb's impedance at
+       f_LO under the RF gate resistor's over corner_ratio, as the AC
+       ground of those resistors. vb's own settling is not checked; the
+       benches start from the operating point.
+     - None yet.
+   * - G2
+     - The startup figure judges each sample against the nominal
+       prediction, so a sample that settles quickly but ends more than 5 %
+       off never settles.
+     - serious
+     - bench_post startup also prints settle_own_us, the settling to the
+       sample's own final value. The sign-off row keeps the prediction's
+       band.
+     - tests/test_startup_post.py; the 16-sample run at ss_cold gives both
+       figures (R21 and T1 above).
+   * - G3
+     - A single 0.42 um by 0.35 um trim switch passes 9 to 26 nA with 20 mV
+       across it at ss_cold, against 170 nA in the 8-unit leg.
+     - serious
+     - Not met as stated: each bit's switch has as many fingers as its
+       unit has (8 on bit 3), and the solver sizes the switch for a drop of
+       at most 1 UT at every corner. The drop is 8.2 mV at ss_cold against
+       20.1 mV.
+     - The trim switch check at every corner of the sizing report. Trim
+       codes 0 and 15 were not run (R9).
+   * - G4
+     - The trim and mwp outputs get no VSD floor, and at ss_cold a mirror
+       output at 50 mV copies a third of its share.
+     - moderate
+     - Open. The corners' operating points, which set the core's
+       prediction, include the shortfall; the counts give the ratio only
+       at tt. vb's margin to VDD - 50 mV is 15.7 mV at ss_cold.
+     - None yet.
+   * - G5
+     - Centring mp1 before the pair is sized leaves the band off-centre
+       once the pair's fingers change.
+     - moderate
+     - The pair's fingers are searched with mp1 centred at each count, and
+       the chosen sizes are checked again at every corner with the two
+       neighbouring mp1 counts.
+     - The reference band check at every corner of the sizing report.

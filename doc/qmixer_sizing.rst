@@ -97,19 +97,17 @@ ended at 0.637 of UT ln K there and at 1.343 at ff_hot. The PMOS devices
 gated by pb (mp1, mp2, mpf, the trim units and mwp) now sit in an n-well tied
 to pb. Their source-to-well junctions are forward-biased by VSG (0.16 V to
 0.40 V), which lowers their threshold by about 0.1 V at ss_cold, and mn2
-keeps more than 6 UT. mp1 has 27 fingers against mp2's 32, which cancels the
-pair's excess over UT ln K. The best sizes found with the wells on vdd gave
-0.893 at ss_cold and 1.120 at ff_hot.
+keeps more than 4 UT. mp1 takes the finger count that centres the band over
+the five corners (13 against mp2's 16), which cancels the pair's excess over
+UT ln K. The best sizes found with the wells on vdd gave 0.893 at ss_cold and
+1.120 at ff_hot.
 
 The start-up pull-up (msu1) has its gate on nb, so it turns off once the
 generator runs. With its gate on vss it conducted all the time, the sense
 device needed 96 fingers to hold the start-up node low at ff_hot, and their
 capacitance made start-up take 9.7 us at ss_cold on the schematic. The
-pull-up is at minimum length and the sense device has 48 fingers. With a
-0.5 um pull-up and 24 sense fingers the extraction took 11.1 us at ss_cold
-(``signoff run`` before commit c4b2d3f), and 24 fingers with the shorter
-pull-up let the start-up node rise at ff_hot and left the reference 15 % high
-in an ngspice run of the startup deck on the extraction.
+solver now sizes the pull-up and the sense device from the start-up time
+and the kick's hold, with the pull-up's own mismatch (section 1.3).
 
 The independent reviews of these three changes and what was done with their
 findings are kept in doc/design_review.rst, sections 1.5 to 1.7.
@@ -117,9 +115,9 @@ findings are kept in doc/design_review.rst, sections 1.5 to 1.7.
 1.3 Sizing rules
 ================
 
-The solver sets every size of the mixer core from the targets of
+The solver sets every size of the mixer from the targets of
 designs/qmixer.toml and the facts of kits/sky130.toml, and the design file
-holds no width or finger count of a core device. Every core MOS finger is
+holds no width or finger count of any device. Every core MOS finger is
 the tables' 5 um finger, the coupling capacitors are built from the kit's
 capacitor fingers (5 um by 4 um for the LO, 10 um by 4 um for the RF), and
 the resistors take the kit's listed res_xhigh_po widths. The table lists
@@ -203,23 +201,92 @@ commit that added this sentence.
    * - reference resistor
      - rr
      - 0.35
-     - 7.65
+     - 7.63
      - 1
-     - UT ln 4 over the reference current, 56.2 kohm at tt, so that the
-       tail (two fingers, mirrored 48/32 at trim code 8) runs at the
-       transconductor's finger current
-   * - replica (tail)
-     - mr
+     - UT ln 4 over the 0.64 uA reference current, 56.0 kohm at tt
+   * - replica (tail) and its switch
+     - mr, mrs
      - 5.0
      - 0.35
-     - 2
-     - its length follows the transconductor's, its fingers the design file
-   * - switch-gate replica, bias generator, trim and start-up
-     - mwb, mwp, mrs, mcb, mn1, mn2, mp1, mp2, mpf, mpt?, msu?
-     - as in section 1.2
-     - as in section 1.2
-     - as in section 1.2
-     - design file, until the generator is sized from its own targets
+     - 2 and 2
+     - the transconductor's finger and length, and the fewest fingers whose
+       current at the transconductor's density (0.478 uA a finger) reaches
+       the 0.64 uA reference; one switch finger a tail finger
+   * - switch-gate replica
+     - mwb
+     - 5.0
+     - 0.35
+     - 1
+     - one switch finger, fed by mwp with half the reference current
+   * - reference pair
+     - mn1, mn2
+     - 5.0
+     - 4.6
+     - 9 and 36
+     - K = 4, the pair_l_um target, and the fewest mn1 fingers whose band,
+       with mp1 centred, holds nominally at every corner and under 3 sigma
+       of mismatch at tt, with mp1 and mn2 at least 4 UT of VDS
+   * - PMOS mirror and trim (wells on pb)
+     - mp2, mp1, mpf, mpt0 to mpt3, mwp
+     - 5.0
+     - 3.1
+     - 16, 13, 16, 1 to 8, 8
+     - the mirror_l_um target and the fewest trim units U: fixed plus eight
+       units is U over the 1/24 step (24), mp2 takes that over the replica's
+       1.495 times the reference (16), mwp half of mp2, and mp1 the count
+       that centres the band
+   * - trim switches and inverters
+     - mps?, mni?, mpi?
+     - 0.42
+     - 0.35
+     - 1 a unit
+     - the kit's narrowest finger at its shortest length, the fewest that
+       drop at most 1 UT at every corner (8.2 mV at ss_cold)
+   * - start-up kick
+     - msu2
+     - 5.0
+     - 0.35
+     - 4
+     - the fewest that sink ten times the reference with gate and drain at
+       VDD at every corner (1.92 uA a finger at the weakest)
+   * - start-up sense and pull-up
+     - msu3, msu1
+     - 5.0 and 0.42
+     - 0.35
+     - 17 and 1
+     - the sense: the fewest that hold the kick under 1 % of the reference
+       at every corner with the pull-up 3 sigma strong; the pull-up: the
+       fewest whose generator settles within 8 us at every corner with the
+       pull-up 3 sigma weak (4.61 us at ss_cold)
+   * - vb capacitor
+     - mcb
+     - 5.0
+     - 5.0
+     - 7
+     - the kit's bias capacitor finger (146 fF at tt), the fewest that hold
+       vb's impedance at f_LO under the RF gate resistor's over
+       corner_ratio
+
+The bias generator is sized by ngspice runs of the generator alone, the
+devices that BIAS_ROLES lists in one subcircuit, at the five corners. Each
+matching device's slope, the change of v(nr) for 1 mV more threshold (a
+source in series with its gate), times its threshold sigma from the kit's
+Pelgrom fit (A_VT over the square root of two and of its gate area) gives the
+predicted sigma of v(nr). The pair's fingers grow by doubling and bisection,
+and at each count mp1 takes the count that centres the band, interpolated
+from runs at 0.6 and 1 times mp2 in the log of the count. The chosen sizes
+are run again at every corner with mp1 one finger either side. During these
+runs the kick's gate is held 1 V below su, so that the start-up branch
+cannot disturb a reference that its sense device does not yet hold.
+
+Two lengths stand in the design file as targets of the design point:
+pair_l_um = 4.6 and mirror_l_um = 3.1. They are the lengths of the
+reference that first held rule 4 at every corner once its wells moved to pb
+(section 1.2), and the rules set every width and finger count at them. A
+shorter pair at the same gate area sits closer to strong inversion: in a
+trial of the rules with the pair's area set by mismatch alone, 6 fingers at
+3.33 um spread the band over 0.2 of UT ln K across the corners and no mirror
+count could centre it. No sweep of the two lengths was run.
 
 Each capacitor's fingers come from its AC ratio r with its present count m:
 the gate side holds m (1/r - 1) fingers' worth of capacitance, so a ratio
@@ -242,7 +309,8 @@ same outline.
 
 The solver checks every device at the five corners of designs/qmixer.toml
 (tt, ss_cold, ff_hot, ss_hot and ff_cold) and refuses a design that has no
-margin in any check but the gain and the reference regime. The gain is
+margin in any check but the gain and the reference band under mismatch away
+from tt. The gain is
 reported only, because a gain near its row is better judged by the benches
 than refused by the prediction. The bias voltages, the reference current,
 the LO swing at the switch gates and the RF at the transconductor gates come
@@ -264,45 +332,45 @@ The worst margin of each check is listed below.
    * - gate bias, at most VDD - 50 mV
      - replica (vb)
      - ss_cold
-     - 505.1 mV
+     - 504.2 mV
      - 520.0 mV
-     - 14.9 mV
+     - 15.7 mV
    * - gate bias
      - switch replica (vsw)
      - ss_cold
-     - 489.3 mV
+     - 489.7 mV
      - 520.0 mV
-     - 30.7 mV
+     - 30.3 mV
    * - gate drive, source at the switch's drop
      - transconductor
      - ss_cold
-     - 516.0 mV
+     - 515.1 mV
      - 520.0 mV
-     - 4.0 mV
+     - 4.9 mV
    * - VDS floor, 4 UT
      - transconductor
      - ss_hot
-     - 365.0 mV
+     - 369.1 mV
      - 123.5 mV
-     - 241.6 mV
+     - 245.6 mV
    * - VDS share, at least 0.12 V
      - transconductor
      - ss_hot
-     - 365.0 mV
+     - 369.1 mV
      - 120.0 mV
-     - 245.0 mV
+     - 249.1 mV
    * - load drop, at most 0.25 V
      - load
      - ff_hot
-     - 226.7 mV
+     - 219.9 mV
      - 250.0 mV
-     - 23.3 mV
+     - 30.1 mV
    * - switch drop, at most 30 mV
      - switch
      - ff_hot
-     - 26.7 mV
+     - 26.4 mV
      - 30.0 mV
-     - 3.3 mV
+     - 3.6 mV
    * - lift, at least 4 UT
      - lift
      - ss_hot
@@ -318,33 +386,33 @@ The worst margin of each check is listed below.
    * - predicted core current, at most 200 uA
      - block
      - ff_hot
-     - 42.04 uA
-     - 200.00 uA
-     - 157.96 uA
-   * - predicted gain, the conversion_gain row
+     - 40449.4 nA
+     - 200000.0 nA
+     - 159550.6 nA
+   * - predicted gain, the conversion_gain row (reported)
      - block
      - ss_hot
-     - 4.359 dB
+     - 4.180 dB
      - 4.000 dB
-     - 0.359 dB
-   * - reference regime, v(nr) within 10 % of UT ln K
+     - 0.180 dB
+   * - reference band, v(nr) within 10 % of UT ln K
      - ref_res
-     - ss_cold
-     - 0.937
+     - ff_cold
+     - 1.093
      - 0.900
-     - 0.037
+     - 0.007
    * - predicted 3 sigma I/Q imbalance at -40 C (section 1.8)
      - channel devices
      - ss_cold
-     - 0.497 dB
+     - 0.499 dB
      - 0.520 dB
-     - 0.023 dB
+     - 0.021 dB
    * - switch-gate settling to 1 %, at most 30 ns
      - switch gates (rk)
      - ss_cold
-     - 29.96 ns
+     - 29.98 ns
      - 30.00 ns
-     - 0.04 ns
+     - 0.02 ns
    * - switch-gate high-pass corner, at most f_LO / 10
      - switch gates (rk)
      - ff_hot
@@ -354,30 +422,71 @@ The worst margin of each check is listed below.
    * - RF gate settling to 1 %, at most 30 ns
      - rf gates (rb)
      - ss_cold
-     - 29.84 ns
+     - 29.81 ns
      - 30.00 ns
-     - 0.16 ns
+     - 0.19 ns
    * - RF gate high-pass corner, at most f_RF / 10
      - rf gates (rb)
      - ff_hot
-     - 47.93 MHz
+     - 47.98 MHz
      - 157.59 MHz
-     - 109.66 MHz
+     - 109.61 MHz
+   * - reference band under 3 sigma of mismatch at tt
+     - reference
+     - tt
+     - 0.069
+     - 0.100
+     - 0.031
+   * - VDS floor, 4 UT
+     - reference mn2
+     - ss_cold
+     - 101.9 mV
+     - 80.4 mV
+     - 21.5 mV
+   * - VSD floor, 4 UT
+     - reference mp1
+     - ss_cold
+     - 141.5 mV
+     - 80.4 mV
+     - 61.2 mV
+   * - trim switch drop, at most 1 UT
+     - trim switch
+     - ss_cold
+     - 8.2 mV
+     - 20.1 mV
+     - 11.9 mV
+   * - kick current running, pull-up 3 sigma strong, at most 1 % of the reference
+     - start-up kick
+     - ff_hot
+     - 5.2 nA
+     - 6.4 nA
+     - 1.2 nA
+   * - start-up of the generator, pull-up 3 sigma weak
+     - generator
+     - ss_cold
+     - 4.61 us
+     - 8.00 us
+     - 3.39 us
+   * - reference band under 3 sigma elsewhere (reported)
+     - reference
+     - ff_cold
+     - 0.163
+     - 0.100
+     - -0.063
    * - area estimate with a 2 um ring, the area row
      - block
      - layout
-     - 29266 um2
+     - 26461 um2
      - 30000 um2
-     - 734 um2
+     - 3539 um2
 
-Every row comes from one ``make netlists`` run at the commit that added the
-settling rows. The settling rows sit at their limits by construction,
+Every row comes from one ``make netlists`` run at the commit that sized the
+bias generator. The settling rows sit at their limits by construction,
 because each resistor is the largest that settles in time.
 
-The reference regime (rule 4 of the plan's running operating point) now
-holds at all five corners, from 0.937 (ss_cold) to 1.058 (ff_cold), and is
-still reported rather than refused. It holds at the corners only: a mismatch
-run of the generator has not been made (finding B1).
+The reference band (rule 4 of the plan's running operating point) is now
+refused nominally at every corner and under 3 sigma of mismatch at tt, and
+reported under mismatch at the other corners (section 1.14).
 
 1.5 Prediction of the running block
 ===================================
@@ -478,6 +587,46 @@ row by 0.010 dB. The block before this one (16 transconductor fingers, 12
 switch fingers, 24 lift fingers at 0.5 um, 32 LO capacitor fingers of 5 um by
 5 um, 26 um2 loads) gave -0.427 dB to +0.372 dB, gain 4.79 dB to 6.77 dB and
 core current 14.9 uA to 46.1 uA on the extraction, at 29439 um2.
+
+The bias generator sized from its own targets (section 1.14) leaves the
+core's netlist as it was and changes the prediction by at most 4 %: 23.67,
+13.97 and 40.45 uA of core current at tt, ss_cold and ff_hot, and 6.12,
+5.23 and 7.22 dB of gain. ``signoff run signoff/qmixer_sky130.toml`` on that
+block (a copy of the working tree at the commit that sized the generator)
+gave on the extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - core current, extracted (uA)
+     - 25.08
+     - 15.14
+     - 42.22
+   * - current_match, extracted
+     - 1.056
+     - 1.062
+     - 1.004
+   * - gain, extracted (dB)
+     - 5.85
+     - 5.40
+     - 6.55
+   * - I/Q phase, extracted (degrees)
+     - 89.85
+     - 89.90
+     - 89.86
+   * - startup settle_us, extracted
+     - 2.46
+     - 4.19
+     - 1.47
+
+Over the 16 mismatch samples at tt the I/Q imbalance's 3 sigma span ran from
+-0.275 dB to +0.323 dB. The samples are drawn anew with every layout change,
+so this span and the -0.346 dB to +0.490 dB above are two draws of blocks
+with the same core.
 
 The conv bench gives the reference resistor's top node (nr) a starting level
 of 35 mV. Without it, mismatch sample 11 found an operating point with nr at
@@ -824,9 +973,11 @@ list.
 
 The weaknesses below are known and not mended yet.
 
-The I/Q imbalance row is met on the extraction by 0.010 dB (-0.346 dB to
-+0.490 dB over the 16 samples at tt). The 16-sample figure moves with the
-layout, because the seeded draws follow the extracted devices: the same block
+The I/Q imbalance row was met on the extraction by 0.010 dB (-0.346 dB to
++0.490 dB over the 16 samples at tt) before the bias generator was sized,
+and by 0.177 dB (-0.275 dB to +0.323 dB) with the same core after it. The
+16-sample figure moves with the layout, because the seeded draws follow the
+extracted devices: the same block
 with the switch-gate resistors 0.01 um shorter (0.87 um, the length rounded
 down rather than to the nearest) gave -0.368 dB to +0.528 dB in ``signoff
 run signoff/qmixer_sky130.toml --only spec`` on a clone of commit 3e898a8,
@@ -841,11 +992,10 @@ extraction reach +0.505 dB (-0.390 dB to +0.505 dB, sigma 0.149 dB, from
 on the build of commit 28e8719), just outside the row, though the row is
 judged at tt only. The block before the re-sizing reached -0.522 dB there.
 
-The design space accepts only the design point (section 1.13). It sits
-734 um2 inside the area row with its ring and 14.9 mV inside the gate-bias
-limit at ss_cold, and the bias generator sets most of the block's height.
-At 27 /V the reference resistor needs more than one 60 um segment, which the
-netlist cannot draw, so that point is refused by a resistor's geometry.
+The design space accepted only the design point (section 1.13), in a study
+run before the bias generator was sized and not run again. The design point
+now sits 3539 um2 inside the area row with its ring and 15.7 mV inside the
+gate-bias limit at ss_cold.
 
 The stepped prediction under-predicts this block's lift by 14 % and its mean
 current by 9 % at tt against a transient of one node, and the conv runs read
@@ -863,11 +1013,17 @@ the switch gates and 1.1 kohm at the RF gates, of short res_xhigh_po
 segments. They carry the LO current of each switch gate into vsw, where
 the I and Q gates' currents cancel only as far as the resistors match.
 
-The reference holds rule 4 at the corners but not under mismatch (finding
-B1), its mirror follows a supply tone more strongly with the wells on pb
-(B2), and start-up at ss_cold rests on a small pull-up whose mismatch and the
-wells' capacitance can push it past 10 us (T1). Sign-off runs its mismatch
-samples at tt only, so none of these is exercised in CI. In ngspice's hsa
+The reference holds its band under mismatch at tt but not at ss_cold, where
+64 samples reach 0.129 of UT ln K against the 0.10 band (finding R21, a
+listed miss), and at ff_cold the nominal band has 0.007 to spare. Its mirror
+follows a supply tone with the wells on pb (B2): vsw carries 0.37 of a
+4.3 MHz tone at ss_cold, and what that does to the IF waits for the supply
+bench. The two generator lengths are targets that no sweep has checked, the
+pair's finger search stops at 64 fingers and the trim unit's at 8, and vb's
+own settling is not checked (finding G1). The trim and switch-gate mirror
+outputs have no VSD floor (G4). Sign-off runs its mismatch samples at tt
+only, so the ss_cold cases are exercised only by the studies of section
+1.14. In ngspice's hsa
 mode one mismatch sample's operating point put the reference resistor's top
 node near 100 kV, and the conv bench now gives that node a starting level
 (section 1.5).
@@ -1146,8 +1302,20 @@ The core's own groups shrank: the LO capacitor tiers from 118.4 um to
 resistors from 25.8 um to 6.6 um, and the channel columns from 35.2 um to
 31.2 um of width.
 
+The bias generator sized from its own targets (section 1.14) is drawn at
+25164 um2 on the area row (``signoff run`` on the commit that sized it),
+2724 um2 under the block above, with the same core. The estimate with its
+2 um ring is 26461 um2. The reference pair holds 9 and 36 fingers of 5 um by
+4.6 um (1035 um2 of gate against 2300 um2), and the pb-gated PMOS devices 68
+fingers of 5 um by 3.1 um (1054 um2 against 1700 um2). 24000 um2 is still
+not reached.
+
 1.13 Design space at constant core current
 ==========================================
+
+The study below was run before the bias generator was sized from its own
+targets and was not run again. Its refusals by the reference band and its
+areas therefore belong to the generator of the design file at that time.
 
 The study of An Ultra Low Voltage Micropower GPS Receiver RF Front-End for
 Wildlife Tracking, Section 5.1, is repeated at 0.6 V by ``make explore``,
@@ -1224,3 +1392,127 @@ gain and 4 % to 5 % under its current, the same sense as at the design point's
 corners (section 1.5). The core current of the 24 /V point sits 2.1 uA above
 its target, because its 14 fingers are one pair past the current that the
 target asks for and the fingers come in pairs.
+
+1.14 Bias generator
+===================
+
+The generator is sized from the targets of the design file's [generator]
+table, listed below, by the rules of section 1.3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Value
+   * - reference current at tt (reference_ua)
+     - 0.64 uA
+   * - area ratio of the pair (k)
+     - 4
+   * - band of v(nr) around UT ln K (band, band_sigmas)
+     - 10 %, nominally at every corner and at 3 sigma of mismatch at tt
+   * - trim step and range (trim_step, trim_range)
+     - 1/24 of the code-8 current a code, at least 29 % either side
+   * - switch-gate replica current (switch_share)
+     - half the reference current
+   * - start-up of the generator alone, pull-up 3 sigma weak (startup_us)
+     - 8 us at every corner, leaving room under the 10 us row for the
+       block's own load on pb and for the mismatch of the other devices
+   * - lengths of the pair and the mirror (pair_l_um, mirror_l_um)
+     - 4.6 um and 3.1 um (section 1.3)
+
+The predicted sigma of v(nr) comes from each matching device's slope and the
+kit's Pelgrom coefficients (section 1.3). ``make generator-mc`` runs
+``nickel-sizer generator-mc``, which draws 64 copies of the generator alone
+at tt, ss_cold and ff_hot, in four decks of 16 copies with seeds 1, 1001,
+2001 and 3001, each copy with its own mismatch and its kick held off. The
+run below took 13.9 s of wall time on four jobs, on the sizes of the commit
+that sized the generator; its table is doc/generator_mc/qmixer_sky130.csv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Nominal v(nr) / UT ln K
+     - Mean of 64
+     - Sigma, predicted / 64 samples
+     - Least and greatest
+     - 3 sigma and the mean's offset
+   * - tt
+     - 0.991
+     - 0.993
+     - 1.97 % / 1.99 %
+     - 0.940 to 1.047
+     - 0.066, inside the 0.10 band
+   * - ss_cold
+     - 0.940
+     - 0.944
+     - 2.57 % / 2.58 %
+     - 0.878 to 1.010
+     - 0.129, past the band (3 of 64 outside)
+   * - ff_hot
+     - 1.037
+     - 1.040
+     - 1.57 % / 1.57 %
+     - 0.995 to 1.083
+     - 0.089, inside the band
+
+The prediction stands within 1 % of the samples' sigma at all three
+corners. At ss_cold the band under mismatch is a listed miss (design review
+R21): the nominal band sits 6 % low there and 3 sigma adds 7.7 %. The slopes
+are 0.83 to 0.87 for the pair and 0.55 to 0.61 for the mirror, so the pair's
+threshold reaches v(nr) divided by about n, and the mirror's through its
+current ratio times UT.
+
+The startup bench was run over 16 mismatch samples at ss_cold on the
+extraction with ``signoff sim studies/qmixer_sky130_startup_mc.toml startup
+--corner ss_cold --samples 16`` (23.9 s of wall time on three cores). That
+configuration is a study, not a sign-off, because the startup row of the
+specification takes no samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, 16 samples at ss_cold
+     - Least
+     - Greatest
+   * - settle_us, into 5 % of the nominal prediction
+     - 3.53 us
+     - 7.59 us
+   * - settle_own_us, into 5 % of the sample's own final value
+     - 3.71 us
+     - 4.99 us
+   * - bias_ratio, final v(nr) over the prediction
+     - 0.957
+     - 1.041
+
+Every sample settles within the 10 us row (design review T1). The solver's
+generator alone with the pull-up 3 sigma weak takes 4.61 us at ss_cold,
+against 3.83 us nominal and 4.19 us for the extracted block nominal.
+
+The solver also runs the generator's transfer from a supply tone at 4.3 MHz
+(design review B2), without the core's gates behind rb and rk. The pb wells
+make pb follow vdd closely, and a share of the tone still reaches the bias
+outputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share of the supply tone
+     - tt
+     - ss_cold
+     - ff_hot
+   * - pb
+     - 0.85
+     - 0.70
+     - 0.90
+   * - vb
+     - 0.12
+     - 0.17
+     - 0.09
+   * - vsw
+     - 0.20
+     - 0.37
+     - 0.13
+
+What the tone does to the IF waits for the supply bench (supply_rejection in
+signoff/pending).

@@ -170,13 +170,19 @@ def startup_band_figures(path, reference_mv):
     time, wave = read_startup(path)
     target = reference_mv * 1e-3
     settled = settle_time(time, wave["nr"], target)
-    bias_ratio = final_value(time, wave["nr"]) / target
+    final = final_value(time, wave["nr"])
+    bias_ratio = final / target
+
+    # A mismatch sample can end outside the band around the nominal prediction
+    # while it settles quickly, so its settling to its own final value is given too.
+    own = settle_time(time, wave["nr"], final)
     if settled is None:
         print(f"bench_post: v(nr) ends outside the {SETTLE_BAND:.0%} band around the predicted "
               f"{reference_mv:g} mV (bias_ratio {bias_ratio:.3g}), so it never settled",
               file=sys.stderr)
     return {
         "settle_us": NEVER_SETTLED_US if settled is None else settled * 1e6,
+        "settle_own_us": NEVER_SETTLED_US if own is None else own * 1e6,
         "final_current_ua": final_value(time, -wave["supply"]) * 1e6,
         "bias_ratio": bias_ratio,
     }

@@ -8,8 +8,6 @@ from .targets import matching_corners
 from .table import thermal_voltage
 
 
-REFERENCE_BAND = 0.10
-
 @dataclass(frozen=True)
 class Check:
     name: str
@@ -34,6 +32,7 @@ def corner_checks(plan, corner, bias, prediction):
     ut = float(thermal_voltage(corner.temp))
     top = corner.vdd - targets.gate_margin
     floor = targets.vds_floor_ut * ut
+    band = plan.generator.band
     transconductor_vds = corner.vdd - prediction.load_drop - prediction.on_drop
     checks = gate_bias_checks(plan, corner, bias) + [
         Check("gate drive", "transconductor", corner.name, prediction.gate_needed, top,
@@ -54,9 +53,8 @@ def corner_checks(plan, corner, bias, prediction):
               plan.core_current_max, plan.core_current_max - prediction.core_current, "A"),
         Check("conversion gain", "block", corner.name, prediction.gain_db, plan.gain_min,
               prediction.gain_db - plan.gain_min, "dB", refuses=False),
-        Check("reference regime", "ref_res", corner.name, prediction.reference_ratio,
-              1 - REFERENCE_BAND, REFERENCE_BAND - abs(prediction.reference_ratio - 1), "",
-              refuses=False),
+        Check("reference band", "ref_res", corner.name, prediction.reference_ratio,
+              1 - band, band - abs(prediction.reference_ratio - 1), ""),
     ]
     if stack.tail_v > 0:
         checks.append(Check("vds floor", "tail", corner.name, stack.tail_v, floor,
@@ -93,6 +91,8 @@ def format_value(value, unit):
         return f"{value:.3f} dB"
     if unit == "s":
         return f"{value * 1e9:.2f} ns"
+    if unit == "us":
+        return f"{value * 1e6:.2f} us"
     if unit == "um2":
         return f"{value:.0f} um2"
     return f"{value:.3f}"

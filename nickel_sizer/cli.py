@@ -60,6 +60,11 @@ def explore_command(args):
     explore.command(args)
 
 
+def generator_mc_command(args):
+    from . import generator_mc
+    generator_mc.command(args)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="nickel-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -152,6 +157,27 @@ def main(argv=None):
     explore.add_argument("-o", "--output", help="folder of the table and the plot "
                                                 "(default build/KIT/NAME/explore)")
     explore.set_defaults(run=explore_command)
+
+    from .generator_mc import DEFAULT_CORNERS, DEFAULT_SAMPLES, DEFAULT_SEED
+    generator_mc = commands.add_parser(
+        "generator-mc", help="Monte Carlo of the bias generator's mismatch at a few corners")
+    generator_mc.add_argument("--sizes", help="sizes.json written by nickel-sizer size "
+                                              "(default build/KIT/NAME/sizes.json)")
+    generator_mc.add_argument("--kit", default="sky130", help="kit (default sky130)")
+    generator_mc.add_argument("--design", default="designs/qmixer.toml",
+                              help="design file, for its corners and generator targets")
+    generator_mc.add_argument("--samples", type=int, default=DEFAULT_SAMPLES,
+                              help=f"generator copies at each corner (default {DEFAULT_SAMPLES})")
+    generator_mc.add_argument("--seed", type=int, default=DEFAULT_SEED,
+                              help=f"ngspice random seed of the first deck (default {DEFAULT_SEED})")
+    generator_mc.add_argument("--corners", nargs="+", default=list(DEFAULT_CORNERS),
+                              metavar="CORNER", help="names of the design's corners "
+                              f"(default {' '.join(DEFAULT_CORNERS)})")
+    generator_mc.add_argument("--out", help="folder of the runs (default build/KIT/NAME/generator_mc)")
+    generator_mc.add_argument("--report", help="table of the figures "
+                                               "(default doc/generator_mc/NAME_KIT.csv)")
+    generator_mc.add_argument("--jobs", type=int, help="ngspice runs at once (default: the cores)")
+    generator_mc.set_defaults(run=generator_mc_command)
 
     args = parser.parse_args(argv)
     try:

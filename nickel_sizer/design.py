@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------
 # design.py  Design file reading and checks
 # ----------------------------------------------------------------------
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -21,12 +22,9 @@ ROLES = {
 }
 
 
-# Keys that the solver sets; the design file gives the others of each role,
-# and no entry at all for a role whose every key is solved.
-CORE_ROLES = ("transconductor", "switch", "lift", "load", "lo_coupling", "lo_bias_res",
-              "coupling", "bias_res")
+# The solver sets every key of every role, so a design file gives no size.
 WHOLE = ("w", "l", "m")
-SOLVED = {**{role: WHOLE for role in CORE_ROLES}, "ref_res": WHOLE, "tail": ("l",)}
+SOLVED = {role: WHOLE for role in ROLES}
 
 
 @dataclass(frozen=True)
@@ -54,55 +52,37 @@ class Design:
     text: str
 
     def sizes(self, kit, solved=None):
-        """Every role's size: the design file's fixed keys, with the solver's
-        values in the keys of SOLVED. solved maps a role to a dict of its
-        solved keys; without it each solved key takes a draft value."""
+        """Every role's size from the solver's values; without solved, each
+        takes a draft value."""
         check_name(kit.name)
-        table = self.data.get("sizes", {}).get(kit.name)
-        if table is None:
-            raise SizerError(f"{self.path}: no [sizes.{kit.name}] table; "
-                             f"{kit.name} has no sizes yet")
+        if "sizes" in self.data:
+            line = next((str(number) for number, text in enumerate(self.text.splitlines(), start=1)
+                         if re.match(r"\s*\[\s*sizes\s*[.\]]", text)), "?")
+            raise SizerError(f"{self.path}: line {line}: the solver sets every size, so the "
+                             f"design file must hold no [sizes] table")
         sizes = {}
         for role, kind in ROLES.items():
-            keys = SOLVED.get(role, ())
-            entry = table.get(role)
-            line = tomlfile.key_line(self.text, role, table=f"sizes.{kit.name}")
-            if keys == WHOLE:
-                if entry is not None:
-                    raise SizerError(f"{self.path}: line {line}: every size of {role} is set by "
-                                     f"the solver, so the design file must not give it")
-                entry = {}
-            elif not isinstance(entry, dict):
-                raise SizerError(f"{self.path}: line {line}: sizes.{kit.name}.{role} is missing")
-            entry = dict(entry)
-            for key in keys:
-                if key in entry:
-                    raise SizerError(f"{self.path}: line {line}: {role} {key} is set by the "
-                                     f"solver, so the design file must not give it")
-                if solved is None:
-                    entry[key] = draft_value(kit, kind, key)
-                elif not isinstance(solved.get(role), dict) or key not in solved[role]:
-                    raise SizerError(f"{role}: the solver sets {' and '.join(keys)}, "
-                                     f"so it needs a value for each")
-                else:
-                    entry[key] = solved[role][key]
-            if isinstance(entry.get("m"), bool):
-                raise SizerError(f"{self.path}: line {line}: {role} m must be a whole number of at least 1")
+            if solved is None:
+                entry = {key: draft_value(kit, kind, key) for key in WHOLE}
+            elif not isinstance(solved.get(role), dict) or any(key not in solved[role] for key in WHOLE):
+                raise SizerError(f"{role}: the solver sets w, l and m, so it needs a value for each")
+            else:
+                entry = solved[role]
             numbers = [entry.get(key) for key in WHOLE]
             if any(isinstance(value, bool) or not isinstance(value, (int, float)) for value in numbers):
-                raise SizerError(f"{self.path}: line {line}: {role} needs numbers w, l and m")
+                raise SizerError(f"{role}: needs numbers w, l and m")
             size = Size(float(entry["w"]), float(entry["l"]), int(entry["m"]))
             if size.m < 1 or size.m != entry["m"]:
-                raise SizerError(f"{self.path}: line {line}: {role} m must be a whole number of at least 1")
+                raise SizerError(f"{role}: m must be a whole number of at least 1")
             if kind != "res":
                 if size.l < kit.min_l_um - 1e-9:
-                    raise SizerError(f"{self.path}: line {line}: {role} l = {size.l} um is below "
-                                     f"the {kit.min_l_um} um minimum on {kit.name}")
+                    raise SizerError(f"{role}: l = {size.l} um is below the {kit.min_l_um} um "
+                                     f"minimum on {kit.name}")
                 if size.w < kit.min_finger_w_um - 1e-9:
-                    raise SizerError(f"{self.path}: line {line}: {role} w = {size.w} um is below "
-                                     f"the {kit.min_finger_w_um} um finger on {kit.name}")
+                    raise SizerError(f"{role}: w = {size.w} um is below the {kit.min_finger_w_um} um "
+                                     f"finger on {kit.name}")
             elif size.w <= 0 or size.l <= 0:
-                raise SizerError(f"{self.path}: line {line}: {role} needs a positive w and l")
+                raise SizerError(f"{role}: needs a positive w and l")
             sizes[role] = size
         return sizes
 

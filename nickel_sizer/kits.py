@@ -136,6 +136,7 @@ class Kit:
     resistor_sheet_ohm: float
     resistor_widths_um: tuple = ()
     resistor_max_l_um: float = None
+    max_l_um: float = None
     capacitor_finger_um: dict = None
     corners: tuple = ()
     spice: Spice = None
@@ -361,8 +362,8 @@ def load_kit(name, folder=KIT_FOLDER, generated=True):
         if "capacitor_finger_um" not in rules:
             return None
         fingers = need("rules.capacitor_finger_um", dict)
-        if set(fingers) != {"lo_coupling", "coupling"}:
-            refuse("rules.capacitor_finger_um", "must hold exactly lo_coupling and coupling")
+        if set(fingers) != {"lo_coupling", "coupling", "bias_cap"}:
+            refuse("rules.capacitor_finger_um", "must hold exactly lo_coupling, coupling and bias_cap")
         out = {}
         for role, sides in fingers.items():
             if (not isinstance(sides, list) or len(sides) != 2
@@ -417,6 +418,7 @@ def load_kit(name, folder=KIT_FOLDER, generated=True):
         resistor_widths_um=numbers("rules.resistor_widths_um") if "resistor_widths_um" in rules else (),
         resistor_max_l_um=(need("rules.resistor_max_l_um", float)
                            if "resistor_max_l_um" in rules else None),
+        max_l_um=need("rules.max_l_um", float) if "max_l_um" in rules else None,
         capacitor_finger_um=capacitor_finger(rules),
         corners=tuple(corners),
         spice=spice,
@@ -427,6 +429,8 @@ def load_kit(name, folder=KIT_FOLDER, generated=True):
         refuse("grid.finger_w_um", f"is below the {kit.min_finger_w_um} um minimum finger")
     if kit.resistor_widths_um and kit.resistor_widths_um[0] <= 0:
         refuse("rules.resistor_widths_um", "must be positive")
+    if kit.max_l_um is not None and not kit.max_l_um > kit.min_l_um:
+        refuse("rules.max_l_um", "must lie above the minimum length")
     if kit.resistor_max_l_um is not None and not kit.resistor_max_l_um > 0:
         refuse("rules.resistor_max_l_um", "must be positive")
     for role, (width, _) in (kit.capacitor_finger_um or {}).items():

@@ -10,7 +10,7 @@ from . import matching, spice
 from .errors import SizerError
 from .checks import Check
 from .design import Size
-from .operating import figures, reference_ratio, resistor_deck
+from .operating import figures, resistor_deck
 from .stepped import (LIFT_VDS, at_nodes, fundamental, gate_needed, lift_scaled, lo_steps,
                       node_tables, running_state, side_a, top_gate)
 from .table import thermal_voltage
@@ -152,6 +152,7 @@ class Sizing:
     density: float
     reference_current: float
     notes: list = field(default_factory=list)
+    generator: object = None
 
 
 # ---- Transconductor ------------------------------------------------------------
@@ -177,16 +178,6 @@ def first_fingers(devices, plan, unit):
     _, density = transconductor_density(devices, plan, unit)
     per_device = plan.targets.core_current / 8
     return even_fingers(2 * per_device / density)
-
-
-def reference_resistor(kit, plan, draft, density, rates):
-    """Reference resistor of the beta multiplier, for the tail's finger current;
-    draft needs only the design file's roles of the generator and the tail."""
-    typical = plan.corners[0]
-    mirror, area = reference_ratio(draft, plan.trim_code)
-    reference = density * draft["tail"].m / mirror
-    ohms = float(thermal_voltage(typical.temp)) * math.log(area) / reference
-    return reference, ohms, resistor_size(kit, rates, ohms, name="ref_res")
 
 
 # Fingers added for matching come in pairs. The layout's quad islands hold

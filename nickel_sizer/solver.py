@@ -4,7 +4,7 @@
 import json
 import math
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import asdict, dataclass, replace
+from dataclasses import asdict, dataclass, field, replace
 from pathlib import Path
 
 from . import area, files, matching, netlist
@@ -12,12 +12,14 @@ from .checks import (Check, corner_checks, format_value, gate_bias_checks, match
                      refusals, report_lines, worst)
 from .design import SOLVED, Size, load_design
 from .errors import SizerError
+from .generator_rules import (GENERATOR_ROLES, Sizer, bias_cap, capacitor_farads, mirror_counts,
+                              resistor_ohms)
 from .kits import load_kit
 from .operating import corner_bias, reference_ratio
 from .rules import (FINGER_STEP, LIFT_STEP, Refusal, Sizing, balance_at_corners, balance_document,
                     bias_checks, bias_resistor_range, coupling_fingers, even_fingers, fewest,
                     first_fingers, lift_shortfalls, matching_needs, mismatch_coefficients,
-                    node_fixed, reference_resistor, resistor_rates, resistor_size,
+                    node_fixed, resistor_rates, resistor_size,
                     switch_shortfalls, tabulated_lengths, transconductor_density)
 from .stepped import Devices, predict
 from .sweep import TABLE_ROOT
@@ -100,26 +102,73 @@ class Context:
     folder: Path
     draft: Path
     jobs: int
+    last: tuple = None
+    farads: dict = field(default_factory=dict)
 
 
-def compose(context, core):
-    """Every role's size from the core's solved sizes, with the tail at the
-    transconductor's length and the reference resistor for its finger current."""
+# Generator sizings of this process. A sizing depends only on the kit, the
+# plan's corners and generator targets, the replica's finger count and
+# length and the mirror's counts, so solves of one design share them.
+GENERATORS = {}
+
+
+def generator_for(context, density, core, fresh=True):
+    """The bias generator's sizing for a replica at density; an area search
+    (fresh False) takes the last sizing, because the generator's area does
+    not move with the core."""
+    plan = context.plan
+    tail = max(1, math.ceil(plan.generator.reference / density * (1 - 1e-9)))
+    ratio = tail * density / plan.generator.reference
+    key = (context.kit.name, plan.corners, plan.generator, plan.trim_code,
+           plan.targets.vds_floor_ut, plan.targets.gate_margin, core["transconductor"].l, tail,
+           tuple(mirror_counts(unit, plan.generator, ratio)[0] for unit in range(1, 9)))
+    if key in GENERATORS:
+        context.last = key
+    elif fresh or context.last is None:
+        folder = context.folder / "generator" / f"{len(GENERATORS):02d}"
+        sizer = Sizer(context.kit, plan, context.design.sizes(context.kit),
+                      core["transconductor"].l, density, context.rates, folder, context.jobs)
+        sizer.size()
+        GENERATORS[key] = sizer
+        context.last = key
+    return GENERATORS[context.last]
+
+
+def vb_capacitor(context, gate, core):
+    """The vb capacitor for the RF gate resistor, its finger measured at the
+    replica's gate voltage."""
+    kit = context.kit
+    if gate not in context.farads:
+        folder = context.folder / "bias_cap" / f"{len(context.farads):02d}"
+        finger = Size(*kit.capacitor_finger_um["bias_cap"], 1)
+        context.farads[gate] = capacitor_farads(kit, context.plan.corners[0], "nmos", finger,
+                                                gate, folder)
+    farads = context.farads[gate]
+    return bias_cap(kit, context.plan, farads, resistor_ohms(context.rates, core["bias_res"])), farads
+
+
+def compose(context, core, fresh=True):
+    """Every role's size from the core's solved sizes and the bias generator's,
+    with the tail at the transconductor's length."""
     design, kit, plan = context.design, context.kit, context.plan
-    solved = {role: asdict(size) for role, size in core.items()}
-    solved["tail"] = {"l": core["transconductor"].l}
     unit = replace(core["transconductor"], m=1)
     gate, density = transconductor_density(context.devices, plan, unit)
-    reference, ohms, ref_res = reference_resistor(kit, plan, design.sizes(kit), density,
-                                                  context.rates)
-    solved["ref_res"] = asdict(ref_res)
+    sizer = generator_for(context, density, core, fresh)
+    solved = {role: asdict(sizer.sizes[role]) for role in GENERATOR_ROLES}
+    solved.update({role: asdict(size) for role, size in core.items()})
+    solved["tail"]["l"] = core["transconductor"].l
+    capacitor, farads = vb_capacitor(context, gate, core)
+    solved["bias_cap"] = asdict(capacitor)
     sizes = design.sizes(kit, solved)
     mirror, area = reference_ratio(sizes, plan.trim_code)
+    reference = plan.generator.reference
     notes = [f"gm/ID {plan.targets.gm_id:g} /V at tt and L {unit.l:g} um needs VGS {gate:.3f} V "
              f"and gives {density * 1e6:.3f} uA a finger",
-             f"reference {reference * 1e6:.3f} uA = UT ln {area:g} / {ohms / 1e3:.1f} kohm "
-             f"at tt, mirrored by {mirror:g} into the tail"]
-    return Sizing(sizes, gate, density, reference, notes)
+             f"reference {reference * 1e6:.3f} uA = UT ln {area:g} / {sizer.ohms / 1e3:.1f} kohm "
+             f"at tt, mirrored by {mirror:g} into the tail"] + sizer.notes + [
+             f"bias capacitor: {capacitor.m} fingers of {farads * 1e15:.0f} fF hold vb "
+             f"under rb/{plan.targets.corner_ratio:g} at f_LO"]
+    return Sizing(sizes, gate, density, reference, notes, sizer)
 
 
 def corner_runs(context, sizes):
@@ -150,7 +199,7 @@ def most_fingers(context, core, role, step):
     """Most fingers of role, in steps, whose block still fits the area row."""
     def fits(count):
         trial = dict(core, **{role: replace(core[role], m=count * step)})
-        return area_check(context, compose(context, trial).sizes).margin >= 0
+        return area_check(context, compose(context, trial, fresh=False).sizes).margin >= 0
 
     low, high = 0, 1
     while fits(high):
@@ -245,7 +294,7 @@ def matching_length(context, core, lengths, fingers_of, needed):
     def fits(length):
         trial = dict(core, transconductor=replace(core["transconductor"], l=length,
                                                   m=fingers_of(length)))
-        return area_check(context, compose(context, trial).sizes).margin >= 0
+        return area_check(context, compose(context, trial, fresh=False).sizes).margin >= 0
 
     fitting = [length for length in lengths if fits(length)]
     if not fitting:
@@ -382,10 +431,13 @@ def solve(design, kit, tables=TABLE_ROOT, folder=None, netlist_path=None, jobs=N
     checks += matching_checks(plan, predictions)
     checks += bias_checks(plan, biases, {role: biases[0].rk if role == "lo_bias_res" else biases[0].rb
                                          for role in ("lo_bias_res", "bias_res")})
+    supply = sizing.generator.supply(sizing.sizes, folder / "supply")
+    checks += sizing.generator.checks()
     checks.append(area_check(context, sizing.sizes))
     balance = balance_document(plan, corner_groups, predictions, needed, coefficients)
     document = sizes_document(design, kit, sizing, plan, biases, predictions, checks, balance)
     estimate, limit, found = block_area(context, sizing.sizes)
+    document["bias_generator"] = sizing.generator.document(supply)
     document["area"] = {"estimate_um2": estimate, "limit_um2": limit,
                         "block_um2": found.area_um2, "width_um": found.area_um2 / found.height_um,
                         "height_um": found.height_um, "ring_um": plan.targets.ring_um}

@@ -41,6 +41,20 @@ class Targets:
 
 
 @dataclass(frozen=True)
+class GeneratorTargets:
+    reference: float
+    k: int
+    band: float
+    band_sigmas: float
+    trim_step: float
+    trim_range: float
+    switch_share: float
+    startup: float
+    pair_l: float
+    mirror_l: float
+
+
+@dataclass(frozen=True)
 class Stack:
     load_v: float
     transconductor_v: float
@@ -58,6 +72,7 @@ class Plan:
     core_current_max: float
     gain_min: float
     area_max: float
+    generator: GeneratorTargets = None
 
 
 def read_plan(design, kit):
@@ -109,6 +124,25 @@ def read_plan(design, kit):
     if targets.lo_steps % 4:
         fail("targets", "lo_steps", "must be a multiple of 4, so that both pairs and both "
              "channels fall on steps")
+    generator = GeneratorTargets(
+        reference=number("generator", "reference_ua", 1e-6) * 1e-6,
+        k=number("generator", "k", 2, whole=True),
+        band=number("generator", "band", 1e-3),
+        band_sigmas=number("generator", "band_sigmas", 1.0),
+        trim_step=number("generator", "trim_step", 1e-3),
+        trim_range=number("generator", "trim_range", 0.0),
+        switch_share=number("generator", "switch_share", 1e-3),
+        startup=number("generator", "startup_us", 1e-3) * 1e-6,
+        pair_l=number("generator", "pair_l_um", 1e-3),
+        mirror_l=number("generator", "mirror_l_um", 1e-3),
+    )
+    if not generator.band < 1:
+        fail("generator", "band", "must lie below 1")
+    if not generator.trim_step * 8 < 1:
+        fail("generator", "trim_step", "must lie below 1/8, or code 0 would need a negative device")
+    if generator.trim_range > 7 * generator.trim_step * (1 + 1e-9):
+        fail("generator", "trim_range", f"must be at most 7 steps ({7 * generator.trim_step:g}), "
+             f"the reach of code 15 above code 8")
     stack = Stack(*(number("stack", key, 0.0) for key in
                     ("load_v", "transconductor_v", "switch_v", "tail_v")))
 
@@ -147,7 +181,7 @@ def read_plan(design, kit):
     return Plan(targets, stack, tuple(corners), number("range", "vdd_v", 0.1),
                 number("range", "trim_code", 0, whole=True),
                 bound("core_current", "max") * 1e-6, bound("conversion_gain", "min"),
-                bound("area", "max"))
+                bound("area", "max"), generator)
 
 def matching_corners(plan):
     return [index for index, corner in enumerate(plan.corners)

@@ -35,26 +35,6 @@ def line_of(text, start):
     raise AssertionError(f"no line starts with {start!r}")
 
 
-def variant(tmp_path, role, new=None, text=None):
-    """Shipped design with the first line of role replaced, or removed."""
-    text = DESIGN.read_text() if text is None else text
-    pattern = re.compile(rf"(?m)^{role}\s*=.*\n")
-    assert pattern.search(text), role
-    if new is not None:
-        new = f"{role:<15}= {new}\n"
-    text = pattern.sub(new or "", text, count=1)
-    path = tmp_path / "design.toml"
-    path.write_text(text)
-    return path, text
-
-
-def two_kits():
-    """Shipped design with its SKY130 sizes copied into a second table."""
-    text = DESIGN.read_text()
-    table = re.search(r"(?ms)^\[sizes\.sky130\]\n(.*?)(?=^\[|\Z)", text).group(1)
-    return text + "\n[sizes.sg13g2]\n" + table
-
-
 def refused(result, out):
     assert result.returncode == 2, result.stdout + result.stderr
     assert "Traceback" not in result.stderr
@@ -143,11 +123,11 @@ def test_sizes_of_another_kit_refused(tmp_path, solved):
     assert "sizes are for kit sky130, not sg13g2" in message
 
 
-def test_sg13g2_without_sizes_refused(tmp_path):
+def test_sg13g2_without_core_rules_refused(tmp_path):
     out = tmp_path / "qmixer.spice"
     message = refused(sizer("size", DESIGN, "--kit", "sg13g2", "--out", tmp_path,
                             "--netlist", out), out)
-    assert "sg13g2" in message and "no sizes" in message
+    assert "sg13g2" in message and "capacitor_finger_um is needed" in message
 
 
 def test_missing_sizes_file_refused(tmp_path):
@@ -189,100 +169,124 @@ def test_missing_kit_file_refused(tmp_path):
 
 
 # ----------------------------------------------------------------------
-# Size limits of the design file
+# Solved sizes and the design file
 # ----------------------------------------------------------------------
 
 def whole(w, l, m):
     return {"w": w, "l": l, "m": m}
 
 
-SOLVED_VALUES = {"transconductor": whole(5.0, 0.35, 2), "switch": whole(5.0, 0.35, 8),
-                 "lift": whole(5.0, 0.35, 8), "load": whole(0.69, 21.0, 2),
-                 "lo_coupling": whole(5.0, 4.0, 8), "coupling": whole(10.0, 4.0, 8),
-                 "lo_bias_res": whole(0.35, 1.0, 2), "bias_res": whole(0.35, 1.0, 2),
-                 "ref_res": whole(0.35, 8.0, 1), "tail": {"l": 0.35}}
+def solved_values():
+    """A value for every role: the drafts, as the solver starts from them."""
+    drafts = load_design(DESIGN).sizes(kits.load_kit("sky130"))
+    return {role: whole(size.w, size.l, size.m) for role, size in drafts.items()}
 
 
-def sizes_of(path, kit="sky130"):
-    return load_design(path).sizes(kits.load_kit(kit), SOLVED_VALUES)
+def sizes_with(role, value):
+    return load_design(DESIGN).sizes(kits.load_kit("sky130"), dict(solved_values(), **{role: value}))
 
 
-@pytest.mark.parametrize("new", [
-    "{ w = 5.0,  l = 0.35, m = 8 }",
-    "{ w = 0.42, l = 0.35, m = 8 }",
+@pytest.mark.parametrize("value", [whole(5.0, 0.35, 8), whole(0.42, 0.35, 8)])
+def test_sizes_at_limit_accepted(value):
+    assert sizes_with("switch_bias", value)["switch_bias"].w == value["w"]
+
+
+@pytest.mark.parametrize("value, words", [
+    (whole(5.0, 0.34, 8), "l = 0.34"),
+    (whole(5.0, 0.3, 8), "l = 0.3"),
+    (whole(0.41, 0.35, 8), "w = 0.41"),
+    (whole(0.4, 0.35, 8), "w = 0.4"),
+    (whole(5.0, 0.35, 0), "m must be"),
+    (whole(5.0, 0.35, 1.5), "m must be"),
+    ({"w": 5.0, "l": 0.35}, "needs a value for each"),
+    (whole("wide", 0.35, 8), "needs numbers"),
+    (whole(5.0, 0.35, True), "needs numbers"),
 ])
-def test_sizes_at_limit_accepted(tmp_path, new):
-    design, _ = variant(tmp_path, "switch_bias", new)
-    assert sizes_of(design)["switch_bias"].w == float(new.split("=")[1].split(",")[0])
-
-
-@pytest.mark.parametrize("role, new, words", [
-    ("switch_bias", "{ w = 5.0,  l = 0.34, m = 8 }", "l = 0.34"),
-    ("switch_bias", "{ w = 5.0,  l = 0.3,  m = 8 }", "l = 0.3"),
-    ("switch_bias", "{ w = 0.41, l = 0.35, m = 8 }", "w = 0.41"),
-    ("switch_bias", "{ w = 0.4,  l = 0.35, m = 8 }", "w = 0.4"),
-    ("switch_bias", "{ w = 5.0,  l = 0.35, m = 0 }", "m must be"),
-    ("switch_bias", "{ w = 5.0,  l = 0.35, m = 1.5 }", "m must be"),
-    ("switch_bias", "{ w = 5.0,  l = 0.35 }", "needs numbers"),
-    ("switch_bias", "{ w = \"wide\", l = 0.35, m = 8 }", "needs numbers"),
-    ("switch_bias", "{ w = 5.0,  l = 0.35, m = true }", "m must be"),
-    ("tail", "{ w = 5.0,  l = 0.35, m = 2 }", "tail l is set by the solver"),
-    ("tail", "{ w = 0.41, m = 2 }", "w = 0.41"),
-])
-def test_bad_size_refused_with_line(tmp_path, role, new, words):
-    design, text = variant(tmp_path, role, new)
+def test_bad_solved_size_refused(value, words):
     with pytest.raises(SizerError) as error:
-        sizes_of(design)
-    assert f"{design}: line {line_of(text, role + ' ')}:" in str(error.value)
+        sizes_with("switch_bias", value)
+    assert str(error.value).startswith("switch_bias: ")
     assert words in str(error.value)
 
 
-@pytest.mark.parametrize("role", ["transconductor", "switch", "lift", "load", "lo_coupling",
-                                  "coupling", "lo_bias_res", "bias_res", "ref_res"])
-def test_core_role_in_the_design_file_refused(tmp_path, role):
-    """Every size of a core device comes from the solver, so the design file
-    gives none of them."""
-    text = DESIGN.read_text().replace("switch_bias    =", f"{role:<15}= {{ w = 5.0 }}\nswitch_bias    =")
+def test_resistor_without_width_refused():
+    with pytest.raises(SizerError, match="load: needs a positive w and l"):
+        sizes_with("load", whole(0.0, 21.0, 2))
+
+
+def test_missing_role_refused():
+    values = solved_values()
+    del values["startup_kick"]
+    with pytest.raises(SizerError, match="startup_kick: the solver sets w, l and m"):
+        load_design(DESIGN).sizes(kits.load_kit("sky130"), values)
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_sizes_table_in_the_design_file_refused(tmp_path, kit):
+    """Every size comes from the solver, so a [sizes] table of any kit is refused."""
+    text = DESIGN.read_text() + f"\n[sizes.{kit}]\nswitch_bias = {{ w = 5.0, l = 0.35, m = 1 }}\n"
     design = tmp_path / "design.toml"
     design.write_text(text)
     with pytest.raises(SizerError) as error:
-        sizes_of(design)
-    assert f"every size of {role} is set by the solver" in str(error.value)
-    assert f"line {line_of(text, role + ' ')}:" in str(error.value)
-
-
-def test_two_solved_keys_need_two_values():
-    with pytest.raises(SizerError, match="the solver sets w and l and m"):
-        load_design(ROOT / "designs" / "qmixer.toml").sizes(
-            kits.load_kit("sky130"), dict(SOLVED_VALUES, transconductor=2))
-
-
-def test_solved_length_below_the_kit_refused():
-    with pytest.raises(SizerError, match="transconductor l = 0.3 um is below"):
-        load_design(ROOT / "designs" / "qmixer.toml").sizes(
-            kits.load_kit("sky130"), dict(SOLVED_VALUES, transconductor=whole(5.0, 0.3, 2)))
-
-
-def test_resistor_without_width_refused():
-    with pytest.raises(SizerError, match="load needs a positive w and l"):
-        load_design(ROOT / "designs" / "qmixer.toml").sizes(
-            kits.load_kit("sky130"), dict(SOLVED_VALUES, load=whole(0.0, 21.0, 2)))
-
-
-def test_missing_role_refused(tmp_path):
-    design, _ = variant(tmp_path, "startup_kick")
-    with pytest.raises(SizerError, match="startup_kick is missing"):
-        sizes_of(design)
+        load_design(design).sizes(kits.load_kit("sky130"))
+    assert "must hold no [sizes] table" in str(error.value)
+    assert f"line {line_of(text, f'[sizes.{kit}]')}:" in str(error.value)
 
 
 def test_error_leaves_existing_output_alone(tmp_path):
-    design, _ = variant(tmp_path, "switch_bias", "{ w = 5.0,  l = 0.3,  m = 8 }")
+    design = tmp_path / "design.toml"
+    design.write_text(DESIGN.read_text() + "\n[sizes.sky130]\ntail = { w = 5.0, l = 0.35, m = 2 }\n")
     out = tmp_path / "qmixer.spice"
     out.write_text("* previous netlist\n")
     result = sizer("size", design, "--kit", "sky130", "--out", tmp_path / "build",
                    "--netlist", out)
     assert result.returncode == 2
     assert out.read_text() == "* previous netlist\n"
+
+
+# A length may stand in the design file only as a target of the design point
+# that the sizing report justifies; no width or finger count may stand there.
+LENGTH_TARGETS = {("generator", "pair_l_um"), ("generator", "mirror_l_um")}
+
+
+def dimensions(data, path=()):
+    """Keys of a design file that give a device width, length or finger count."""
+    found = []
+    for key, value in data.items():
+        here = path + (key,)
+        if isinstance(value, dict):
+            found += dimensions(value, here)
+        elif isinstance(value, list):
+            for item in value:
+                if isinstance(item, dict):
+                    found += dimensions(item, here)
+        if key in ("sizes",) or key in ("w", "l", "m") or key.endswith(("_w_um", "_fingers", "_m")):
+            found.append(".".join(here))
+        elif key.endswith("_l_um") and tuple(here[-2:]) not in LENGTH_TARGETS:
+            found.append(".".join(here))
+    return found
+
+
+def test_design_file_holds_no_device_dimension():
+    data = load_design(DESIGN).data
+    assert dimensions(data) == []
+    report = (ROOT / "doc" / "qmixer_sizing.rst").read_text()
+    for table, key in LENGTH_TARGETS:
+        assert key in data[table]
+        assert key in report, f"the sizing report does not justify {key}"
+
+
+@pytest.mark.parametrize("added, key", [
+    ("[sizes.sky130]\ntail = { w = 5.0, l = 0.35, m = 2 }\n", "sizes"),
+    ("[extra]\nkick_fingers = 4\n", "extra.kick_fingers"),
+    ("[extra]\nsense_w_um = 5.0\n", "extra.sense_w_um"),
+    ("[extra]\ntail_l_um = 0.35\n", "extra.tail_l_um"),
+    ("[extra]\nbias = { w = 1.0 }\n", "extra.bias.w"),
+])
+def test_dimension_in_a_design_file_found(tmp_path, added, key):
+    design = tmp_path / "design.toml"
+    design.write_text(DESIGN.read_text() + "\n" + added)
+    assert key in dimensions(load_design(design).data)
 
 
 # ----------------------------------------------------------------------
@@ -334,18 +338,3 @@ def test_mult_written_on_sky130_only(solved):
         rows = devices(text)
         assert rows
         assert all(("mult" in parameters(fields)) == has_mult for fields in rows)
-
-
-def test_second_kit_error_names_its_own_line(tmp_path):
-    text = two_kits()
-    split = text.index("[sizes.sg13g2]")
-    short = re.sub(r"(?m)^switch_bias\s*=.*$",
-                   "switch_bias    = { w = 5.0,  l = 0.12, m = 8 }", text[split:], count=1)
-    text = text[:split] + short
-    design = tmp_path / "design.toml"
-    design.write_text(text)
-    with pytest.raises(SizerError) as error:
-        sizes_of(design, "sg13g2")
-    assert "l = 0.12" in str(error.value)
-    line = text[:split].count("\n") + line_of(text[split:], "switch_bias ")
-    assert f"{design}: line {line}:" in str(error.value)

@@ -61,7 +61,7 @@ def test_shipped_design_has_margin_at_every_corner(context, solved):
     assert {check.corner for check in checks} == set(context["corners"]) | {"layout"}
     assert refusals(checks) == []
     for name in ("gate bias", "gate drive", "vds floor", "load drop", "switch drop", "lift",
-                 "if pole", "core current", "conversion gain", "reference regime", "iq imbalance"):
+                 "if pole", "core current", "conversion gain", "reference band", "iq imbalance"):
         assert re.search(rf"^{name}\s", solved["output"], re.M), name
 
 
@@ -69,8 +69,7 @@ def test_sizes_marked_fixed_or_solved(context):
     marks = {role: entry["set_by"] for role, entry in context["document"]["sizes"].items()}
     assert {role for role, mark in marks.items() if mark.startswith("solver")} == set(SOLVED)
     assert marks["transconductor"] == marks["coupling"] == marks["lo_coupling"] == "solver (w, l, m)"
-    assert marks["tail"] == "solver (l)"
-    assert marks["bias_cap"] == marks["ref_n1"] == "design file"
+    assert marks["tail"] == marks["bias_cap"] == marks["ref_n1"] == "solver (w, l, m)"
     assert context["sizes"]["tail"].l == context["sizes"]["transconductor"].l
 
 
@@ -269,12 +268,12 @@ def test_gain_is_reported_not_refused(context, gain, margin_sign):
 
 
 @pytest.mark.parametrize("ratio, margin_sign", [(0.89, -1), (0.91, 1), (1.11, -1), (1.09, 1)])
-def test_reference_regime_is_reported_not_refused(context, ratio, margin_sign):
+def test_reference_band_refused_on_both_sides(context, ratio, margin_sign):
     corner, bias, prediction = baseline(context)
-    check, keys = margin_of(context, "reference regime", "ref_res", corner, bias,
+    check, keys = margin_of(context, "reference band", "ref_res", corner, bias,
                             replace(prediction, reference_ratio=ratio))
     assert math.copysign(1, check.margin) == margin_sign
-    assert not check.refuses and keys == set()
+    assert check.refuses and (("reference band", "ref_res", "tt") in keys) == (margin_sign < 0)
 
 
 # ---- I/Q matching ---------------------------------------------------------------------
@@ -630,7 +629,7 @@ def test_lo_steps_multiple_of_four(steps, refused):
 # The limits a refusal may name, as the solver words them
 BLOCK_LIMITS = ("gate bias", "gate drive", "vds floor", "vds share", "load drop", "switch drop",
                 "lift", "if pole", "core current", "reference band", "settling", "bias corner",
-                "iq imbalance", "area")
+                "iq imbalance", "area", "start-up")
 
 
 def outcome(gm_id, length, tmp_path, design=DESIGN):

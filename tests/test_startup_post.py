@@ -65,6 +65,22 @@ def test_partial_release_never_settles(tmp_path):
     assert result["final_current_ua"] == pytest.approx(5.0, rel=1e-9)
 
 
+@pytest.mark.parametrize("level", [0.90, 1.10])
+def test_own_final_value_settles_outside_the_band(tmp_path, level):
+    """A sample that ends 10 % off the prediction never enters its band, but
+    settles to its own final value when it reaches that level."""
+    result = band_figures(reference_record(tmp_path / "wave.txt", [(2e-6, 1.3), (4e-6, level)]))
+    assert result["settle_us"] == bench_post.NEVER_SETTLED_US
+    assert result["settle_own_us"] == pytest.approx(4.0, abs=0.01)
+
+
+@pytest.mark.parametrize("excursion, settle_us", [(1.051, 12.005), (1.049, 3.0)])
+def test_own_final_value_against_a_late_excursion(tmp_path, excursion, settle_us):
+    levels = [(1e-6, 0.5), (3e-6, 1.0), (12e-6, excursion), (12.004e-6, 1.0)]
+    result = band_figures(reference_record(tmp_path / "wave.txt", levels))
+    assert result["settle_own_us"] == pytest.approx(settle_us, abs=1e-6)
+
+
 def test_bias_ratio_by_hand(tmp_path):
     # 29.58 mV across rr over the predicted 29.0 mV
     path = reference_record(tmp_path / "wave.txt", [(2e-6, 29.58 / 29.0)])
@@ -88,7 +104,7 @@ def test_band_command_prints_figures(tmp_path):
     result = band_command(tmp_path)
     assert result.returncode == 0, result.stderr
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert list(printed) == ["settle_us", "final_current_ua", "bias_ratio"]
+    assert list(printed) == ["settle_us", "settle_own_us", "final_current_ua", "bias_ratio"]
     assert float(printed["settle_us"]) == pytest.approx(3.0, abs=0.01)
     assert float(printed["bias_ratio"]) == pytest.approx(1.0)
 

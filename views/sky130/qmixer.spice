@@ -34,32 +34,32 @@ XRBP vb gp vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.81 m=5 mult=5
 XRBN vb gn vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.81 m=5 mult=5
 XMR vb vb sr vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=2 mult=2 ad=1.087 as=1.087 pd=10.44 ps=10.44
 XMRS sr vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=2 mult=2 ad=1.087 as=1.087 pd=10.44 ps=10.44
-XMCB vss vb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=5 m=2 mult=2 ad=1.087 as=1.087 pd=10.44 ps=10.44
+XMCB vss vb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=5 m=7 mult=7 ad=0.8286 as=0.8286 pd=10.33 ps=10.33
 XMWB vsw vsw vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMWP vsw pb vdd pb sky130_fd_pr__pfet_01v8_lvt w=4 l=3.1 m=16 mult=16 ad=0.6162 as=0.6162 pd=8.308 ps=8.308
-XMN1 nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=4.6 m=4 mult=4 ad=4.531 as=4.531 pd=50.36 ps=50.36
-XMN2 pb nb nr vss sky130_fd_pr__nfet_01v8_lvt w=25 l=4.6 m=16 mult=16 ad=3.852 as=3.852 pd=50.31 ps=50.31
-XRR nr vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.65 m=1 mult=1
-XMP1 nb pb vdd pb sky130_fd_pr__pfet_01v8_lvt w=4 l=3.1 m=27 mult=27 ad=0.6015 as=0.6015 pd=8.301 ps=8.301
-XMP2 pb pb vdd pb sky130_fd_pr__pfet_01v8_lvt w=4 l=3.1 m=32 mult=32 ad=0.5981 as=0.5981 pd=8.299 ps=8.299
+XMWP vsw pb vdd pb sky130_fd_pr__pfet_01v8_lvt w=5 l=3.1 m=8 mult=8 ad=0.8156 as=0.8156 pd=10.33 ps=10.33
+XMN1 nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4.6 m=9 mult=9 ad=0.8056 as=0.8056 pd=10.32 ps=10.32
+XMN2 pb nb nr vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4.6 m=36 mult=36 ad=0.7451 as=0.7451 pd=10.3 ps=10.3
+XRR nr vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.63 m=1 mult=1
+XMP1 nb pb vdd pb sky130_fd_pr__pfet_01v8_lvt w=5 l=3.1 m=13 mult=13 ad=0.7808 as=0.7808 pd=10.31 ps=10.31
+XMP2 pb pb vdd pb sky130_fd_pr__pfet_01v8_lvt w=5 l=3.1 m=16 mult=16 ad=0.7703 as=0.7703 pd=10.31 ps=10.31
 XMSU1 su nb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSU2 pb su vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=4 mult=4 ad=0.9062 as=0.9062 pd=10.36 ps=10.36
-XMSU3 su nb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=48 mult=48 ad=0.5921 as=0.5921 pd=8.296 ps=8.296
-XMPF vb pb vdd pb sky130_fd_pr__pfet_01v8_lvt w=4 l=3.1 m=32 mult=32 ad=0.5981 as=0.5981 pd=8.299 ps=8.299
-XMPT0 vb pb ts0 pb sky130_fd_pr__pfet_01v8_lvt w=4 l=3.1 m=2 mult=2 ad=0.87 as=0.87 pd=8.435 ps=8.435
-XMPS0 ts0 tb0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSU3 su nb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=17 mult=17 ad=0.7676 as=0.7676 pd=10.31 ps=10.31
+XMPF vb pb vdd pb sky130_fd_pr__pfet_01v8_lvt w=5 l=3.1 m=16 mult=16 ad=0.7703 as=0.7703 pd=10.31 ps=10.31
+XMPT0 vb pb ts0 pb sky130_fd_pr__pfet_01v8_lvt w=5 l=3.1 m=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPS0 ts0 tb0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNI0 tb0 trim0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPI0 tb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPT1 vb pb ts1 pb sky130_fd_pr__pfet_01v8_lvt w=4 l=3.1 m=4 mult=4 ad=0.725 as=0.725 pd=8.363 ps=8.363
-XMPS1 ts1 tb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=2 mult=2 ad=0.2175 as=0.2175 pd=2.435 ps=2.435
+XMPT1 vb pb ts1 pb sky130_fd_pr__pfet_01v8_lvt w=5 l=3.1 m=2 mult=2 ad=1.087 as=1.087 pd=10.44 ps=10.44
+XMPS1 ts1 tb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=2 mult=2 ad=0.09135 as=0.09135 pd=1.275 ps=1.275
 XMNI1 tb1 trim1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPI1 tb1 trim1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPT2 vb pb ts2 pb sky130_fd_pr__pfet_01v8_lvt w=4 l=3.1 m=8 mult=8 ad=0.6525 as=0.6525 pd=8.326 ps=8.326
-XMPS2 ts2 tb2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=4 mult=4 ad=0.1812 as=0.1812 pd=2.362 ps=2.362
+XMPT2 vb pb ts2 pb sky130_fd_pr__pfet_01v8_lvt w=5 l=3.1 m=4 mult=4 ad=0.9062 as=0.9062 pd=10.36 ps=10.36
+XMPS2 ts2 tb2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=4 mult=4 ad=0.07612 as=0.07612 pd=1.202 ps=1.202
 XMNI2 tb2 trim2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPI2 tb2 trim2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPT3 vb pb ts3 pb sky130_fd_pr__pfet_01v8_lvt w=4 l=3.1 m=16 mult=16 ad=0.6162 as=0.6162 pd=8.308 ps=8.308
-XMPS3 ts3 tb3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=8 mult=8 ad=0.1631 as=0.1631 pd=2.326 ps=2.326
+XMPT3 vb pb ts3 pb sky130_fd_pr__pfet_01v8_lvt w=5 l=3.1 m=8 mult=8 ad=0.8156 as=0.8156 pd=10.33 ps=10.33
+XMPS3 ts3 tb3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=8 mult=8 ad=0.06851 as=0.06851 pd=1.166 ps=1.166
 XMNI3 tb3 trim3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPI3 tb3 trim3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends qmixer

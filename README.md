@@ -55,9 +55,14 @@ design file's core current, three points at a time, and writes
 doc/explore/qmixer_sky130.csv and doc/explore/qmixer_sky130.png. It is a study
 like the attribution and is kept out of `make` and CI. `make area-trials`
 draws the trial size sets of the area estimate's case file in build/trials and
-sets each outline beside the estimate (layout document, section 2.3). The
-console script
-`nickel-sizer` is build/venv/bin/nickel-sizer.
+sets each outline beside the estimate (layout document, section 2.3).
+`make generator-mc` draws 64 mismatch samples of the bias generator alone at
+tt, ss_cold and ff_hot and sets the spread of its reference voltage beside the
+solver's predicted sigma, in doc/generator_mc/qmixer_sky130.csv, and
+studies/qmixer_sky130_startup_mc.toml runs the startup bench over mismatch
+samples with `signoff sim` (doc/qmixer_sizing.rst, section 1.14). Both are
+studies, kept out of `make` and CI. The console script `nickel-sizer` is
+build/venv/bin/nickel-sizer.
 
 ## 2. Sign-off
 
@@ -83,6 +88,7 @@ The command line has one verb per step.
 | `nickel-sizer area SIZES --kit sky130` | the outline and drawn area that the layout script would give, and each group's share, on standard output (layout document, section 2) |
 | `nickel-sizer extract MAGIC.spice --kit sky130 --schematic SCH -o OUT` | the finger-merged extraction that sign-off simulates |
 | `nickel-sizer explore designs/qmixer.toml --kit sky130 [--gm-id ...] [--lengths ...] [--jobs N] [-o DIR]` | DIR/qmixer_sky130.csv and DIR/qmixer_sky130.png (DIR defaults to build/sky130/qmixer/explore, which also holds one folder a point): predicted gain, area estimate and each check's worst margin at every point, with refused and crashed points marked; a crashed point makes it exit non-zero |
+| `nickel-sizer generator-mc [--sizes FILE] [--samples N] [--seed S] [--corners ...]` | doc/generator_mc/qmixer_sky130.csv: mean, sigma and range of v(nr) over UT ln K at each corner, with the solver's predicted sigma beside them |
 | `nickel-sizer attribution` | build/attribution/attribution.md, the I/Q imbalance's mismatch variance split by device group, on the schematic and the extraction |
 
 ## 4. Layout of the repository

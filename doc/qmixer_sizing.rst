@@ -1295,8 +1295,8 @@ was drawn.
 The centre column sets the height in every attempt, and more than half of
 it is the bias generator: the reference pair (20 fingers of 25 um by 4.6 um,
 2300 um2 of gate) and the PMOS mirror and trim (137 fingers of 4 um by
-3.1 um, 1700 um2). Those sizes stay in the design file until the generator
-is sized from its own targets, so 24000 um2 is out of reach in this step.
+3.1 um, 1700 um2). Those sizes were still given by the design file then, so
+24000 um2 was out of reach in that step.
 The core's own groups shrank: the LO capacitor tiers from 118.4 um to
 103.6 um of height and 13.3 um to 11.3 um of width, the switch gate
 resistors from 25.8 um to 6.6 um, and the channel columns from 35.2 um to

@@ -389,7 +389,7 @@ class Sizer:
         sizes = dict(self.sizes,
                      startup_pull=Size(kit.min_finger_w_um, kit.min_l_um, 1),
                      startup_sense=Size(kit.grid.finger_w_um, kit.min_l_um, 1))
-        sizes, self.slope_values = self.reference(sizes)
+        sizes, _ = self.reference(sizes)
         sizes["trim_switch"] = replace(sizes["trim_switch"], m=self.switch_fingers(sizes))
         while True:
             sizes["startup_sense"] = replace(sizes["startup_sense"], m=self.sense_fingers(sizes))

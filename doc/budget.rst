@@ -135,10 +135,10 @@ Each figure names the command that made it.
      - ``make netlists`` on 8 shared cores, timed with the shell's time, at
        the commit that sized the generator
    * - generator Monte Carlo, 64 copies at 3 corners
-     - 13.9 s wall on 4 jobs
+     - 11.8 s wall on 4 jobs
      - ``make generator-mc``; kept out of CI
    * - startup bench over 16 mismatch samples at ss_cold, extraction
-     - 23.9 s wall on 3 cores
+     - about 25 s wall on 3 cores
      - ``signoff sim studies/qmixer_sky130_startup_mc.toml startup --corner
        ss_cold --samples 16 -j 3``; kept out of CI
    * - design space study, 70 points

@@ -491,9 +491,10 @@ mismatch and well capacitance.
        3 sigma weak (4.61 us at ss_cold), and holds the kick under 1 % of
        the reference with the pull-up 3 sigma strong.
      - The startup bench on the extraction at ss_cold over 16 samples
-       (studies/qmixer_sky130_startup_mc.toml): 3.53 us to 7.59 us into the
-       band around the prediction, 3.71 us to 4.99 us to each sample's own
-       final value, against the 10 us row (doc/qmixer_sizing.rst,
+       (studies/qmixer_sky130_startup_mc.toml): 3.63 us to 4.89 us to each
+       sample's own final value, against the 10 us row. Against the band
+       around the nominal prediction 2 of 16 never settle, their reference
+       5.4 % and 5.1 % off, a listed miss of the study (doc/qmixer_sizing.rst,
        section 1.14).
    * - T2
      - At ff 85 C and 0.63 V with high resistors (a crossing, not a sign-off
@@ -715,7 +716,7 @@ table says so.
      - moderate
      - Open. The corners' operating points, which set the core's
        prediction, include the shortfall; the counts give the ratio only
-       at tt. vb's margin to VDD - 50 mV is 15.7 mV at ss_cold.
+       at tt. vb's margin to VDD - 50 mV is 15.9 mV at ss_cold.
      - None yet.
    * - G5
      - Centring mp1 before the pair is sized leaves the band off-centre

@@ -206,12 +206,13 @@ commit that added this sentence.
      - UT ln 4 over the 0.64 uA reference current, 56.0 kohm at tt
    * - replica (tail) and its switch
      - mr, mrs
-     - 5.0
+     - 5.02 and 5.0
      - 0.35
      - 2 and 2
-     - the transconductor's finger and length, and the fewest fingers whose
-       current at the transconductor's density (0.478 uA a finger) reaches
-       the 0.64 uA reference; one switch finger a tail finger
+     - the transconductor's length, and the width that carries 1.5 times the
+       0.64 uA reference (replica_ratio) at the transconductor's density of
+       0.478 uA a 5 um finger, in fingers of about 5 um; one switch finger a
+       tail finger. The generator then needs no figure of the core
    * - switch-gate replica
      - mwb
      - 5.0
@@ -233,7 +234,7 @@ commit that added this sentence.
      - 16, 13, 16, 1 to 8, 8
      - the mirror_l_um target and the fewest trim units U: fixed plus eight
        units is U over the 1/24 step (24), mp2 takes that over the replica's
-       1.495 times the reference (16), mwp half of mp2, and mp1 the count
+       1.5 times the reference (16), mwp half of mp2, and mp1 the count
        that centres the band
    * - trim switches and inverters
      - mps?, mni?, mpi?
@@ -332,9 +333,9 @@ The worst margin of each check is listed below.
    * - gate bias, at most VDD - 50 mV
      - replica (vb)
      - ss_cold
-     - 504.2 mV
+     - 504.1 mV
      - 520.0 mV
-     - 15.7 mV
+     - 15.9 mV
    * - gate bias
      - switch replica (vsw)
      - ss_cold
@@ -344,33 +345,33 @@ The worst margin of each check is listed below.
    * - gate drive, source at the switch's drop
      - transconductor
      - ss_cold
-     - 515.1 mV
+     - 515.0 mV
      - 520.0 mV
-     - 4.9 mV
+     - 5.0 mV
    * - VDS floor, 4 UT
      - transconductor
      - ss_hot
-     - 369.1 mV
+     - 369.6 mV
      - 123.5 mV
-     - 245.6 mV
+     - 246.2 mV
    * - VDS share, at least 0.12 V
      - transconductor
      - ss_hot
-     - 369.1 mV
+     - 369.6 mV
      - 120.0 mV
-     - 249.1 mV
+     - 249.6 mV
    * - load drop, at most 0.25 V
      - load
      - ff_hot
-     - 219.9 mV
+     - 219.1 mV
      - 250.0 mV
-     - 30.1 mV
+     - 30.9 mV
    * - switch drop, at most 30 mV
      - switch
      - ff_hot
-     - 26.4 mV
+     - 26.3 mV
      - 30.0 mV
-     - 3.6 mV
+     - 3.7 mV
    * - lift, at least 4 UT
      - lift
      - ss_hot
@@ -386,15 +387,15 @@ The worst margin of each check is listed below.
    * - predicted core current, at most 200 uA
      - block
      - ff_hot
-     - 40449.4 nA
+     - 40319.4 nA
      - 200000.0 nA
-     - 159550.6 nA
+     - 159680.6 nA
    * - predicted gain, the conversion_gain row (reported)
      - block
      - ss_hot
-     - 4.180 dB
+     - 4.156 dB
      - 4.000 dB
-     - 0.180 dB
+     - 0.156 dB
    * - reference band, v(nr) within 10 % of UT ln K
      - ref_res
      - ff_cold
@@ -418,7 +419,7 @@ The worst margin of each check is listed below.
      - ff_hot
      - 41.40 MHz
      - 157.16 MHz
-     - 115.76 MHz
+     - 115.77 MHz
    * - RF gate settling to 1 %, at most 30 ns
      - rf gates (rb)
      - ss_cold
@@ -428,7 +429,7 @@ The worst margin of each check is listed below.
    * - RF gate high-pass corner, at most f_RF / 10
      - rf gates (rb)
      - ff_hot
-     - 47.98 MHz
+     - 47.99 MHz
      - 157.59 MHz
      - 109.61 MHz
    * - reference band under 3 sigma of mismatch at tt
@@ -452,9 +453,9 @@ The worst margin of each check is listed below.
    * - trim switch drop, at most 1 UT
      - trim switch
      - ss_cold
-     - 8.2 mV
+     - 7.1 mV
      - 20.1 mV
-     - 11.9 mV
+     - 13.0 mV
    * - kick current running, pull-up 3 sigma strong, at most 1 % of the reference
      - start-up kick
      - ff_hot
@@ -464,9 +465,9 @@ The worst margin of each check is listed below.
    * - start-up of the generator, pull-up 3 sigma weak
      - generator
      - ss_cold
-     - 4.61 us
+     - 4.65 us
      - 8.00 us
-     - 3.39 us
+     - 3.35 us
    * - reference band under 3 sigma elsewhere (reported)
      - reference
      - ff_cold
@@ -589,10 +590,11 @@ switch fingers, 24 lift fingers at 0.5 um, 32 LO capacitor fingers of 5 um by
 core current 14.9 uA to 46.1 uA on the extraction, at 29439 um2.
 
 The bias generator sized from its own targets (section 1.14) leaves the
-core's netlist as it was and changes the prediction by at most 4 %: 23.67,
-13.97 and 40.45 uA of core current at tt, ss_cold and ff_hot, and 6.12,
-5.23 and 7.22 dB of gain. ``signoff run signoff/qmixer_sky130.toml`` on that
-block (a copy of the working tree at the commit that sized the generator)
+core's netlist as it was, but for the replica's finger width (5.02 um), and
+changes the prediction by at most 4 %: 23.59, 13.92 and 40.32 uA of core
+current at tt, ss_cold and ff_hot, and 6.09, 5.20 and 7.19 dB of gain. ``signoff run signoff/qmixer_sky130.toml`` on that
+block (``signoff run signoff/qmixer_sky130.toml --only spec,drc,lvs`` at the
+commit that gave the replica its own width)
 gave on the extraction:
 
 .. list-table::
@@ -603,28 +605,29 @@ gave on the extraction:
      - ss_cold
      - ff_hot
    * - core current, extracted (uA)
-     - 25.08
-     - 15.14
-     - 42.22
+     - 25.00
+     - 15.09
+     - 42.12
    * - current_match, extracted
-     - 1.056
-     - 1.062
-     - 1.004
+     - 1.060
+     - 1.084
+     - 1.045
    * - gain, extracted (dB)
-     - 5.85
-     - 5.40
-     - 6.55
+     - 5.83
+     - 5.37
+     - 6.53
    * - I/Q phase, extracted (degrees)
      - 89.85
      - 89.90
      - 89.86
    * - startup settle_us, extracted
-     - 2.46
-     - 4.19
-     - 1.47
+     - 2.34
+     - 4.15
+     - 1.51
 
 Over the 16 mismatch samples at tt the I/Q imbalance's 3 sigma span ran from
--0.275 dB to +0.323 dB. The samples are drawn anew with every layout change,
+-0.315 dB to +0.353 dB. The run before the replica took its own width (tail
+fingers of 5.0 um, the same core) gave -0.275 dB to +0.323 dB. The samples are drawn anew with every layout change,
 so this span and the -0.346 dB to +0.490 dB above are two draws of blocks
 with the same core.
 
@@ -975,7 +978,7 @@ The weaknesses below are known and not mended yet.
 
 The I/Q imbalance row was met on the extraction by 0.010 dB (-0.346 dB to
 +0.490 dB over the 16 samples at tt) before the bias generator was sized,
-and by 0.177 dB (-0.275 dB to +0.323 dB) with the same core after it. The
+and by 0.147 dB (-0.315 dB to +0.353 dB) with the same core after it. The
 16-sample figure moves with the layout, because the seeded draws follow the
 extracted devices: the same block
 with the switch-gate resistors 0.01 um shorter (0.87 um, the length rounded
@@ -994,7 +997,7 @@ judged at tt only. The block before the re-sizing reached -0.522 dB there.
 
 The design space accepted only the design point (section 1.13), in a study
 run before the bias generator was sized and not run again. The design point
-now sits 3539 um2 inside the area row with its ring and 15.7 mV inside the
+now sits 3539 um2 inside the area row with its ring and 15.9 mV inside the
 gate-bias limit at ss_cold.
 
 The stepped prediction under-predicts this block's lift by 14 % and its mean
@@ -1412,6 +1415,8 @@ table, listed below, by the rules of section 1.3.
      - 10 %, nominally at every corner and at 3 sigma of mismatch at tt
    * - trim step and range (trim_step, trim_range)
      - 1/24 of the code-8 current a code, at least 29 % either side
+   * - transconductor replica current at code 8 (replica_ratio)
+     - 1.5 times the reference current
    * - switch-gate replica current (switch_share)
      - half the reference current
    * - start-up of the generator alone, pull-up 3 sigma weak (startup_us)
@@ -1424,9 +1429,12 @@ The predicted sigma of v(nr) comes from each matching device's slope and the
 kit's Pelgrom coefficients (section 1.3). ``make generator-mc`` runs
 ``nickel-sizer generator-mc``, which draws 64 copies of the generator alone
 at tt, ss_cold and ff_hot, in four decks of 16 copies with seeds 1, 1001,
-2001 and 3001, each copy with its own mismatch and its kick held off. The
-run below took 13.9 s of wall time on four jobs, on the sizes of the commit
-that sized the generator; its table is doc/generator_mc/qmixer_sky130.csv.
+2001 and 3001, each copy with its own mismatch, its kick held off and its nr
+started at UT ln K (without that start, two ss_cold copies once found nr
+near 1e9 UT ln K, the resistor's open state that the conv bench met in
+section 1.5). The run below took 11.8 s of wall time on four jobs, on the
+sizes of the commit that gave the replica its own width; its table is
+doc/generator_mc/qmixer_sky130.csv.
 
 .. list-table::
    :header-rows: 1
@@ -1465,7 +1473,8 @@ current ratio times UT.
 
 The startup bench was run over 16 mismatch samples at ss_cold on the
 extraction with ``signoff sim studies/qmixer_sky130_startup_mc.toml startup
---corner ss_cold --samples 16`` (23.9 s of wall time on three cores). That
+--corner ss_cold --samples 16`` on the build of the commit that gave the
+replica its own width (about 25 s of wall time on three cores). That
 configuration is a study, not a sign-off, because the startup row of the
 specification takes no samples.
 
@@ -1476,18 +1485,25 @@ specification takes no samples.
      - Least
      - Greatest
    * - settle_us, into 5 % of the nominal prediction
-     - 3.53 us
-     - 7.59 us
+     - 3.69 us
+     - never (2 of 16)
    * - settle_own_us, into 5 % of the sample's own final value
-     - 3.71 us
-     - 4.99 us
+     - 3.63 us
+     - 4.89 us
    * - bias_ratio, final v(nr) over the prediction
-     - 0.957
-     - 1.041
+     - 0.946
+     - 1.033
 
-Every sample settles within the 10 us row (design review T1). The solver's
+Every sample settles to its own final value within 4.89 us, against the
+10 us row (design review T1). Judged as the sign-off row judges the nominal
+run, against 5 % of the prediction, 2 of the 16 samples never settle,
+because their reference ends 5.4 % and 5.1 % off (a 2.6 % sigma at ss_cold,
+section above). This is a listed miss of the study; the sign-off row takes
+no samples. The same study on the layout before the replica's width changed
+drew other samples and gave 3.53 us to 7.59 us, every sample inside the
+band. The solver's
 generator alone with the pull-up 3 sigma weak takes 4.61 us at ss_cold,
-against 3.83 us nominal and 4.19 us for the extracted block nominal.
+against 3.83 us nominal and 4.15 us for the extracted block nominal.
 
 The solver also runs the generator's transfer from a supply tone at 4.3 MHz
 (design review B2), without the core's gates behind rb and rk. The pb wells

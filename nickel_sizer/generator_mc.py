@@ -20,6 +20,7 @@ from .kits import load_kit
 from .mismatch import check_seed
 from .operating import GENERATOR_GUARD, echo_lines, figures
 from .sizes_file import read_sizes
+from .table import thermal_voltage
 from .targets import read_plan
 
 DEFAULT_SAMPLES = 64
@@ -164,7 +165,7 @@ def split(samples, seed, copies=COPIES_PER_DECK):
     return [(seed + SEED_STRIDE * index, count) for index, count in enumerate(counts)]
 
 
-def deck(kit, sizes, corner, code, seed, copies, kick):
+def deck(kit, sizes, corner, code, seed, copies, kick, level):
     lines = [f"* bias generator Monte Carlo at {corner.name}, {copies} copies, seed {seed}, "
              f"written by nickel-sizer generator-mc"]
     lines += generator.header(kit, corner, mismatch=True, seed=seed)
@@ -172,6 +173,11 @@ def deck(kit, sizes, corner, code, seed, copies, kick):
     lines += generator.supplies(corner.vdd)
     for index in range(copies):
         lines.append(generator.instance(index, "vdd", code, "gen", {kick: KICK_OFF_V}))
+
+    # Each copy's nr starts at UT ln K. Without it, the operating point put two
+    # of 64 ss_cold copies' nr near 1e9 UT ln K, where the resistor model's
+    # voltage coefficients open the resistor, as the conv bench once found.
+    lines += [f".nodeset v(xg{index}.nr)={level:.6g}" for index in range(copies)]
 
     # v(nr) is printed, not echoed: echo keeps six digits, at which two of 64
     # copies would share a value about one run in ten and fail the repeat check.
@@ -208,6 +214,7 @@ class Run:
     seed: int
     copies: int
     folder: Path
+    k: int = 4
     levels: numpy.ndarray = None
     seconds: float = 0.0
 
@@ -218,8 +225,9 @@ class Run:
 def run_deck(kit, sizes, code, kick, run):
     started = time.monotonic()
     shutil.rmtree(run.folder, ignore_errors=True)
+    level = float(thermal_voltage(run.corner.temp)) * math.log(run.k)
     output = spice.run(kit, run.folder, deck(kit, sizes, run.corner, code, run.seed,
-                                             run.copies, kick))
+                                             run.copies, kick, level))
     run.levels = read_levels(output, run.copies, run.corner, run.folder)
     run.seconds = time.monotonic() - started
     return run
@@ -341,7 +349,8 @@ def study(kit, design, sizes_path, names, samples, seed, jobs, out, report):
     sigmas = predicted_sigmas(document, sizes_path)
     out = Path(out)
 
-    runs = [Run(corner, index, deck_seed, copies, out / corner.name / f"deck{index}")
+    runs = [Run(corner, index, deck_seed, copies, out / corner.name / f"deck{index}",
+                plan.generator.k)
             for corner in corners
             for index, (deck_seed, copies) in enumerate(split(samples, seed))]
     wall = simulate(kit, sizes, plan.trim_code, kick, runs, jobs)

@@ -15,7 +15,7 @@ from .rules import resistor_size
 from .table import thermal_voltage
 
 # Roles that this module sizes
-GENERATOR_ROLES = ("tail", "replica_switch", "bias_cap", "switch_bias", "switch_bias_mirror",
+GENERATOR_ROLES = ("bias_cap", "switch_bias", "switch_bias_mirror",
                    "ref_n1", "ref_n2", "ref_res", "ref_p", "ref_p_out", "trim_fixed", "trim_unit",
                    "trim_switch", "inverter_n", "inverter_p", "startup_pull", "startup_kick",
                    "startup_sense")
@@ -128,6 +128,21 @@ def bias_cap(kit, plan, farads, rb_ohms):
     return Size(cap_w, cap_l, max(1, math.ceil(needed / farads * (1 - 1e-9))))
 
 
+def replica(kit, plan, density, length):
+    """The tail and its switch: the width that carries replica_ratio times the
+    reference at the transconductor's density, in fingers of about the
+    transconductor's width, and one switch finger a tail finger."""
+    finger, shortest = kit.grid.finger_w_um, kit.min_l_um
+    width = plan.generator.replica_ratio * plan.generator.reference / density * finger
+    count = max(1, round(width / finger))
+    each = round(width / count, 2)
+    if each < kit.min_finger_w_um:
+        raise SizerError(f"gate bias: the replica needs {width:.3f} um of width, less than one "
+                         f"{kit.min_finger_w_um:g} um finger, so it cannot set the "
+                         f"transconductor's bias")
+    return Size(each, length, count), Size(finger, shortest, count)
+
+
 def resistor_ohms(rates, size):
     """Value of a resistor of size at the rates' corner."""
     per_um, heads = rates[size.w]
@@ -158,10 +173,11 @@ def fewest_count(short, most, name):
 
 # ---- Sizing ---------------------------------------------------------------------
 class Sizer:
-    """The generator's sizes from the plan's generator targets, for a replica
-    of the transconductor's finger at its current density."""
+    """The generator's sizes from the plan's generator targets. The replica
+    takes replica_ratio times the reference at code 8 whatever its size, so
+    the generator does not depend on the core."""
 
-    def __init__(self, kit, plan, base, tail_length, density, rates, folder, jobs=None):
+    def __init__(self, kit, plan, base, rates, folder, jobs=None):
         self.kit, self.plan, self.targets = kit, plan, plan.generator
         self.typical = plan.corners[0]
         self.runner = Runner(kit, plan, folder, jobs)
@@ -170,18 +186,12 @@ class Sizer:
         finger, shortest = kit.grid.finger_w_um, kit.min_l_um
         targets = self.targets
 
-        # Replica, switch-gate replica and the minimum devices
-        tail = max(1, math.ceil(targets.reference / density * (1 - 1e-9)))
-        self.ratio = tail * density / targets.reference
-        self.sizes["tail"] = Size(finger, tail_length, tail)
-        self.sizes["replica_switch"] = Size(finger, shortest, tail)
+        # Switch-gate replica and the minimum devices
+        self.ratio = targets.replica_ratio
         self.sizes["switch_bias"] = Size(finger, shortest, 1)
         minimum = Size(kit.min_finger_w_um, shortest, 1)
         for role in ("trim_switch", "inverter_n", "inverter_p"):
             self.sizes[role] = minimum
-        self.notes.append(f"replica: {tail} fingers carry {tail * density * 1e6:.3f} uA at the "
-                          f"transconductor's density, {self.ratio:.4g} times the "
-                          f"{targets.reference * 1e6:g} uA reference")
 
         # Reference resistor
         self.ohms = ut(self.typical) * math.log(targets.k) / targets.reference

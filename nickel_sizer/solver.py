@@ -12,7 +12,7 @@ from .checks import (Check, corner_checks, format_value, gate_bias_checks, match
                      refusals, report_lines, worst)
 from .design import SOLVED, Size, load_design
 from .errors import SizerError
-from .generator_rules import (GENERATOR_ROLES, Sizer, bias_cap, capacitor_farads, mirror_counts,
+from .generator_rules import (GENERATOR_ROLES, Sizer, bias_cap, capacitor_farads, replica,
                               resistor_ohms)
 from .kits import load_kit
 from .operating import corner_bias, reference_ratio
@@ -102,36 +102,26 @@ class Context:
     folder: Path
     draft: Path
     jobs: int
-    last: tuple = None
     farads: dict = field(default_factory=dict)
 
 
-# Generator sizings of this process. A sizing depends only on the kit, the
-# plan's corners and generator targets, the replica's finger count and
-# length and the mirror's counts, so solves of one design share them.
+# Generator sizings of this process, by kit and plan
 GENERATORS = {}
 
 
-def generator_for(context, density, core, fresh=True):
-    """The bias generator's sizing for a replica at density; an area search
-    (fresh False) takes the last sizing, because the generator's area does
-    not move with the core."""
+def generator_for(context):
+    """The bias generator's sizing. It depends on the kit and the plan alone,
+    so every solve of a design shares it."""
     plan = context.plan
-    tail = max(1, math.ceil(plan.generator.reference / density * (1 - 1e-9)))
-    ratio = tail * density / plan.generator.reference
     key = (context.kit.name, plan.corners, plan.generator, plan.trim_code,
-           plan.targets.vds_floor_ut, plan.targets.gate_margin, core["transconductor"].l, tail,
-           tuple(mirror_counts(unit, plan.generator, ratio)[0] for unit in range(1, 9)))
-    if key in GENERATORS:
-        context.last = key
-    elif fresh or context.last is None:
-        folder = context.folder / "generator" / f"{len(GENERATORS):02d}"
-        sizer = Sizer(context.kit, plan, context.design.sizes(context.kit),
-                      core["transconductor"].l, density, context.rates, folder, context.jobs)
+           plan.targets.vds_floor_ut, plan.targets.gate_margin)
+    if key not in GENERATORS:
+        folder = context.folder / "generator"
+        sizer = Sizer(context.kit, plan, context.design.sizes(context.kit), context.rates,
+                      folder, context.jobs)
         sizer.size()
         GENERATORS[key] = sizer
-        context.last = key
-    return GENERATORS[context.last]
+    return GENERATORS[key]
 
 
 def vb_capacitor(context, gate, core):
@@ -147,16 +137,17 @@ def vb_capacitor(context, gate, core):
     return bias_cap(kit, context.plan, farads, resistor_ohms(context.rates, core["bias_res"])), farads
 
 
-def compose(context, core, fresh=True):
+def compose(context, core):
     """Every role's size from the core's solved sizes and the bias generator's,
     with the tail at the transconductor's length."""
     design, kit, plan = context.design, context.kit, context.plan
     unit = replace(core["transconductor"], m=1)
     gate, density = transconductor_density(context.devices, plan, unit)
-    sizer = generator_for(context, density, core, fresh)
+    sizer = generator_for(context)
     solved = {role: asdict(sizer.sizes[role]) for role in GENERATOR_ROLES}
     solved.update({role: asdict(size) for role, size in core.items()})
-    solved["tail"]["l"] = core["transconductor"].l
+    tail, switch = replica(kit, plan, density, unit.l)
+    solved["tail"], solved["replica_switch"] = asdict(tail), asdict(switch)
     capacitor, farads = vb_capacitor(context, gate, core)
     solved["bias_cap"] = asdict(capacitor)
     sizes = design.sizes(kit, solved)
@@ -165,7 +156,9 @@ def compose(context, core, fresh=True):
     notes = [f"gm/ID {plan.targets.gm_id:g} /V at tt and L {unit.l:g} um needs VGS {gate:.3f} V "
              f"and gives {density * 1e6:.3f} uA a finger",
              f"reference {reference * 1e6:.3f} uA = UT ln {area:g} / {sizer.ohms / 1e3:.1f} kohm "
-             f"at tt, mirrored by {mirror:g} into the tail"] + sizer.notes + [
+             f"at tt, mirrored by {mirror:g} into the tail",
+             f"replica: {tail.m} fingers of {tail.w:g} um carry {plan.generator.replica_ratio:g} "
+             f"times the reference at the transconductor's density"] + sizer.notes + [
              f"bias capacitor: {capacitor.m} fingers of {farads * 1e15:.0f} fF hold vb "
              f"under rb/{plan.targets.corner_ratio:g} at f_LO"]
     return Sizing(sizes, gate, density, reference, notes, sizer)
@@ -199,7 +192,7 @@ def most_fingers(context, core, role, step):
     """Most fingers of role, in steps, whose block still fits the area row."""
     def fits(count):
         trial = dict(core, **{role: replace(core[role], m=count * step)})
-        return area_check(context, compose(context, trial, fresh=False).sizes).margin >= 0
+        return area_check(context, compose(context, trial).sizes).margin >= 0
 
     low, high = 0, 1
     while fits(high):
@@ -294,7 +287,7 @@ def matching_length(context, core, lengths, fingers_of, needed):
     def fits(length):
         trial = dict(core, transconductor=replace(core["transconductor"], l=length,
                                                   m=fingers_of(length)))
-        return area_check(context, compose(context, trial, fresh=False).sizes).margin >= 0
+        return area_check(context, compose(context, trial).sizes).margin >= 0
 
     fitting = [length for length in lengths if fits(length)]
     if not fitting:

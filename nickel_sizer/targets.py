@@ -52,6 +52,7 @@ class GeneratorTargets:
     startup: float
     pair_l: float
     mirror_l: float
+    replica_ratio: float
 
 
 @dataclass(frozen=True)
@@ -135,6 +136,7 @@ def read_plan(design, kit):
         startup=number("generator", "startup_us", 1e-3) * 1e-6,
         pair_l=number("generator", "pair_l_um", 1e-3),
         mirror_l=number("generator", "mirror_l_um", 1e-3),
+        replica_ratio=number("generator", "replica_ratio", 1e-3),
     )
     if not generator.band < 1:
         fail("generator", "band", "must lie below 1")

@@ -127,8 +127,9 @@ def test_samples_split_into_seeded_decks():
 
 def test_deck_draws_mismatch_with_every_kick_held_off(kit):
     sizes = {role: Size(1.0, 1.0, 1) for role in ROLES}
-    text = generator_mc.deck(kit, sizes, TT, 8, 1001, 3, "msu2")
+    text = generator_mc.deck(kit, sizes, TT, 8, 1001, 3, "msu2", 0.0358)
     instances = [line for line in text.splitlines() if line.startswith("xg")]
+    assert re.findall(r"^\.nodeset v\((xg\d)\.nr\)=0\.0358$", text, re.MULTILINE) == ["xg0", "xg1", "xg2"]
     assert len(instances) == 3
     assert all(line.endswith(" gen s_msu2=-1") for line in instances)
     assert ".param MC_MM_SWITCH=1" in text and ".option seed=1001" in text

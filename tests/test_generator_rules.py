@@ -305,3 +305,22 @@ def test_band_under_mismatch_is_reported_away_from_tt(plan):
     cold = next(check for check in checks if check.corner == "ss_cold")
     assert cold.margin < 0 and not cold.refuses
     assert all(check.refuses == (check.corner == "tt") for check in checks)
+
+
+# ---- Replica ----------------------------------------------------------------------
+def test_replica_by_hand(plan):
+    # 1.5 x 0.64 uA at 0.478 uA a 5 um finger is 10.04 um: two fingers of 5.02 um
+    tail, switch = generator_rules.replica(load_kit("sky130"), plan, 0.478e-6, 0.35)
+    assert (tail.m, tail.w, tail.l) == (2, 5.02, 0.35)
+    assert (switch.m, switch.w, switch.l) == (2, 5.0, 0.35)
+
+
+@pytest.mark.parametrize("density, refused", [(11.2e-6, False), (11.6e-6, True)])
+def test_replica_narrower_than_a_finger_refused(plan, density, refused):
+    """0.96 uA at 11.2 uA a 5 um finger is 0.429 um, just over the 0.42 um finger."""
+    kit = load_kit("sky130")
+    if refused:
+        with pytest.raises(SizerError, match="gate bias: the replica needs"):
+            generator_rules.replica(kit, plan, density, 0.35)
+    else:
+        assert generator_rules.replica(kit, plan, density, 0.35)[0].w >= 0.42

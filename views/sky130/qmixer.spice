@@ -32,7 +32,7 @@ XMCP rf_p gp rf_p rf_p sky130_fd_pr__pfet_01v8_lvt w=10 l=4 m=30 mult=30 ad=1.49
 XMCN rf_n gn rf_n rf_n sky130_fd_pr__pfet_01v8_lvt w=10 l=4 m=30 mult=30 ad=1.498 as=1.498 pd=20.3 ps=20.3
 XRBP vb gp vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.81 m=5 mult=5
 XRBN vb gn vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.81 m=5 mult=5
-XMR vb vb sr vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=2 mult=2 ad=1.087 as=1.087 pd=10.44 ps=10.44
+XMR vb vb sr vss sky130_fd_pr__nfet_01v8_lvt w=5.02 l=0.35 m=2 mult=2 ad=1.092 as=1.092 pd=10.47 ps=10.47
 XMRS sr vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=2 mult=2 ad=1.087 as=1.087 pd=10.44 ps=10.44
 XMCB vss vb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=5 m=7 mult=7 ad=0.8286 as=0.8286 pd=10.33 ps=10.33
 XMWB vsw vsw vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

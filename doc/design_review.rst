@@ -668,7 +668,10 @@ The bias generator's sizing rules were written into a copy of the plan
 through them for about ten minutes before they were built, with ngspice
 runs of single devices and of a sketch of the generator, and hand
 estimates. The rules as built differ from the reviewed text where the
-table says so.
+table says so, and in one rule the review did not see: the replica takes the
+width that carries a fixed 1.5 times the reference (replica_ratio) instead of
+the fewest whole fingers, so that the generator's sizing does not depend on
+the core and one sizing serves every solve.
 
 .. list-table::
    :header-rows: 1

@@ -711,8 +711,9 @@ the core and one sizing serves every solve.
        unit has (8 on bit 3), and the solver sizes the switch for a drop of
        at most 1 UT at every corner. The drop is 8.2 mV at ss_cold against
        20.1 mV.
-     - The trim switch check at every corner of the sizing report. Trim
-       codes 0 and 15 were not run (R9).
+     - The trim switch check at every corner of the sizing report. Run on
+       the bias section alone, trim codes 0 and 15 fall short of trim_range
+       (sizing report, section 1.14). No bench of the project runs them (R9).
    * - G4
      - The trim and mwp outputs get no VSD floor, and at ss_cold a mirror
        output at 50 mV copies a third of its share.

@@ -42,14 +42,19 @@ n-wells sit on the RF pins and whose gates sit at the transconductor bias.
        must centre-tap its secondary to vss.
    * - lo_ip, lo_in, lo_qp, lo_qn
      - input
-     - LO at 0, 180, 270 and 90 degrees: lo_qp lags lo_ip by a quarter LO
-       period. With a low-side LO the Q output then leads I by 90 degrees.
+     - LO at 0, 180, 270 and 90 degrees, each a sine from 0 V to VDD at
+       the pin. lo_qp lags lo_ip by a quarter LO period, so with a low-side
+       LO the Q output leads I by 90 degrees.
    * - if_ip, if_in, if_qp, if_qn
      - output
      - differential IF of the I and Q channels, 0.5 pF load each
    * - trim0 to trim3
      - input
      - bias trim, binary, trim3 most significant, nominal code 8
+
+The conversion gain row holds at ss, 85 C and 0.57 V (ss_hot) only with
+that full swing at the LO pins. A 50 ohm source with an open-circuit swing of
+0 V to VDD leaves the gain below the row there.
 
 The conv bench drives the RF pins at 50 mV, the end of the range that gives
 the least coupling capacitance. The gate of a PMOS capacitor sits about
@@ -1414,7 +1419,12 @@ table, listed below, by the rules of section 1.3.
    * - band of v(nr) around UT ln K (band, band_sigmas)
      - 10 %, nominally at every corner and at 3 sigma of mismatch at tt
    * - trim step and range (trim_step, trim_range)
-     - 1/24 of the code-8 current a code, at least 29 % either side
+     - 1/24 of the code-8 current a code, and a sizing target of 29 % either
+       side of code 8. Run on the bias section alone at tt, ss_cold, ff_hot,
+       and ff at 0.57 V and 85 C, the drawn trim reaches less than that
+       above code 8 at each of them, and less than that below code 8 at each
+       but tt. It falls furthest short at ff and 85 C, where the off trim
+       switches leak.
    * - transconductor replica current at code 8 (replica_ratio)
      - 1.5 times the reference current
    * - switch-gate replica current (switch_share)
